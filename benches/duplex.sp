@@ -1,0 +1,66 @@
+* cadmus-split duplex: ANT to RX, TX to ANT, TX to RX and ANT to TX in one run
+
+.include spice/cadmus_split.spice
+
+* frequency plan
+* band and fpos each get a plain param before use
+.param high={band}
+.param position={fpos}
+.param f0={high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
+.param fm={f0 - 20e6}
+.param offset={position > 0.5 ? -5e6 : 5e6}
+.param ftx={f0 + fm + offset}
+.param fclk={2*fm}
+.param range_v={high > 0.5 ? vdd : 0}
+
+* available powers: -30 dBm at ANT, 0 dBm at TX and at each clock pad
+.param p_ant=-30 p_tx=0
+.param a_ant={sqrt(8*50*1e-3*pow(10, p_ant/10))}
+.param a_tx={sqrt(8*50*1e-3*pow(10, p_tx/10))}
+.param a_clk={sqrt(8*50*1e-3)}
+.param t_settle=60n t_window=200n
+
+* supply and controls, ramped from zero because every run starts from uic
+VDD vdd 0 pwl(0 0 2n {vdd})
+VEN en 0 pwl(0 0 2n {vdd})
+VRANGE range 0 pwl(0 0 2n {range_v})
+
+* 50 ohm ports
+VANT ant_src 0 sin(0 {a_ant} {f0})
+RANT ant_src ant 50
+VTX tx_src 0 sin(0 {a_tx} {ftx})
+RTX tx_src tx 50
+RRX rx 0 50
+
+* differential bench clock, one 50 ohm source each side
+VCLKP clkp_src 0 sin(0 {a_clk} {fclk})
+RCLKP clkp_src clkp 50
+VCLKN clkn_src 0 sin(0 {-a_clk} {fclk})
+RCLKN clkn_src clkn 50
+
+xdut ant tx rx clkp clkn range en eno vdd 0 cadmus_split
+CENO eno 0 50f
+
+.csparam f0_hz={f0} fm_hz={fm} offset_hz={offset} band_sel={high} vdd_v={vdd}
+.csparam p_ant_dbm={p_ant} p_tx_dbm={p_tx} t_start={t_settle} t_stop={t_settle + t_window}
+
+.save v(ant) v(rx) v(tx) i(vdd) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+.tran 25p {t_settle + t_window} 0 10p uic
+
+.control
+run
+echo "f0_hz $&f0_hz" > duplex.plan
+echo "fm_hz $&fm_hz" >> duplex.plan
+echo "offset_hz $&offset_hz" >> duplex.plan
+echo "band $&band_sel" >> duplex.plan
+echo "vdd $&vdd_v" >> duplex.plan
+echo "p_ant_dbm $&p_ant_dbm" >> duplex.plan
+echo "p_tx_dbm $&p_tx_dbm" >> duplex.plan
+echo "window_start $&t_start" >> duplex.plan
+echo "window_stop $&t_stop" >> duplex.plan
+linearize v(ant) v(rx) v(tx) i(vdd) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+set wr_singlescale
+set wr_vecnames
+wrdata duplex.dat v(ant) v(rx) v(tx) i(vdd) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+.endc
+.end

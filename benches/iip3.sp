@@ -1,0 +1,63 @@
+* cadmus-split iip3: two ANT tones 10 MHz apart with TX at 0 dBm, lower third-order product at RX
+
+.include spice/cadmus_split.spice
+
+* frequency plan; TX sits 40 MHz above f0 + fM (60 MHz below at the upper edge) so that no
+* product of TX up to third order lands on the 5 MHz IM3 bin
+* band and fpos each get a plain param before use
+.param high={band}
+.param position={fpos}
+.param f0={high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
+.param fm={f0 - 20e6}
+.param spacing=10e6
+.param ftx={position > 0.5 ? f0 + fm - 60e6 : f0 + fm + 40e6}
+.param fclk={2*fm}
+.param range_v={high > 0.5 ? vdd : 0}
+
+* -15 dBm available per tone, 0 dBm TX
+.param p_tone=-15 p_tx=0
+.param a_tone={sqrt(8*50*1e-3*pow(10, p_tone/10))}
+.param a_tx={sqrt(8*50*1e-3*pow(10, p_tx/10))}
+.param a_clk={sqrt(8*50*1e-3)}
+.param t_settle=60n t_window=200n
+
+VDD vdd 0 pwl(0 0 2n {vdd})
+VEN en 0 pwl(0 0 2n {vdd})
+VRANGE range 0 pwl(0 0 2n {range_v})
+
+* two tones in series behind one 50 ohm source resistance
+VLOW ant_mid 0 sin(0 {a_tone} {f0 - spacing/2})
+VHIGH ant_src ant_mid sin(0 {a_tone} {f0 + spacing/2})
+RANT ant_src ant 50
+VTX tx_src 0 sin(0 {a_tx} {ftx})
+RTX tx_src tx 50
+RRX rx 0 50
+
+VCLKP clkp_src 0 sin(0 {a_clk} {fclk})
+RCLKP clkp_src clkp 50
+VCLKN clkn_src 0 sin(0 {-a_clk} {fclk})
+RCLKN clkn_src clkn 50
+
+xdut ant tx rx clkp clkn range en eno vdd 0 cadmus_split
+CENO eno 0 50f
+
+.csparam f0_hz={f0} fm_hz={fm} spacing_hz={spacing} p_tone_dbm={p_tone}
+.csparam t_start={t_settle} t_stop={t_settle + t_window}
+
+.save v(rx)
+.tran 25p {t_settle + t_window} 0 10p uic
+
+.control
+run
+echo "f0_hz $&f0_hz" > iip3.plan
+echo "fm_hz $&fm_hz" >> iip3.plan
+echo "spacing_hz $&spacing_hz" >> iip3.plan
+echo "p_tone_dbm $&p_tone_dbm" >> iip3.plan
+echo "window_start $&t_start" >> iip3.plan
+echo "window_stop $&t_stop" >> iip3.plan
+linearize v(rx)
+set wr_singlescale
+set wr_vecnames
+wrdata iip3.dat v(rx)
+.endc
+.end

@@ -1,0 +1,42 @@
+"""Input IP3 from two ANT tones, taken on the lower third-order product at RX."""
+import sys
+
+from records import MeasureError, dbm, print_figures, read_plan, read_wrdata, run_dir, tone, window
+
+
+def figures(plan, data):
+    f0, fm, spacing = plan["f0_hz"], plan["fm_hz"], plan["spacing_hz"]
+    lower, upper = f0 - spacing / 2 - fm, f0 + spacing / 2 - fm
+    product = 2 * lower - upper
+    if product <= 0:
+        raise MeasureError("lower third-order product is not above DC")
+    time, rx = window(data["time"], data["v(rx)"], start=plan["window_start"], stop=plan["window_stop"])
+
+    p_lower = dbm(tone(time, rx, lower))
+    p_upper = dbm(tone(time, rx, upper))
+    p_product = dbm(tone(time, rx, product))
+
+    # The product sits below the lower tone in IF, and the RX path has no DC block, so the
+    # lower tone's conversion loss refers it to ANT.
+    p_in = plan["p_tone_dbm"]
+    cl_lower = p_in - p_lower
+    product_at_ant = p_product + cl_lower
+    return {
+        "iip3_dbm": p_in + (p_in - product_at_ant) / 2.0,
+        "cl_lower_db": cl_lower,
+        "cl_upper_db": p_in - p_upper,
+        "im3_dbc": p_product - p_lower,
+    }
+
+
+def main():
+    folder = run_dir()
+    print_figures(figures(read_plan(folder / "iip3.plan"), read_wrdata(folder / "iip3.dat")))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"iip3: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,98 @@
+"""Waveform files written by the benches, and single-bin tone measurement."""
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_plan(path):
+    """Read the 'name value' lines that a deck echoes before its run."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    plan = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasureError(f"{path}:{number}: expected 'name value', got {line!r}")
+        try:
+            plan[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {words[1]!r} is not a number") from None
+    return plan
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def window(time, *signals, start, stop):
+    """Cut a uniform record to [start, stop), one sample per step, no repeated end point."""
+    step = np.diff(time)
+    if len(step) == 0 or np.any(step <= 0):
+        raise MeasureError("time is not increasing")
+    if np.ptp(step) > 1e-6 * step.mean():
+        raise MeasureError("time grid is not uniform (linearize before wrdata)")
+    dt = step.mean()
+    first = int(round((start - time[0]) / dt))
+    count = int(round((stop - start) / dt))
+    if first < 0 or first + count > len(time):
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the record")
+    cut = slice(first, first + count)
+    return (time[cut],) + tuple(signal[cut] for signal in signals)
+
+
+def tone(time, signal, frequency):
+    """Complex amplitude (peak) of one tone; the record must hold whole cycles of it."""
+    count = len(time)
+    if count < 4:
+        raise MeasureError("record too short")
+    dt = (time[-1] - time[0]) / (count - 1)
+    cycles = frequency * dt * count
+    if abs(cycles - round(cycles)) > 1e-3:
+        raise MeasureError(f"{frequency:g} Hz is not on the record's grid ({cycles:.4f} cycles)")
+    phase = np.exp(-2j * math.pi * frequency * (time - time[0]))
+    return 2.0 * np.mean(signal * phase)
+
+
+def dbm(amplitude, resistance=50.0):
+    """Power in dBm of a peak amplitude across a resistance."""
+    power = abs(amplitude) ** 2 / (2.0 * resistance)
+    if power <= 0:
+        return -300.0
+    return 10.0 * math.log10(power / 1e-3)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
