@@ -44,18 +44,18 @@ xdxn comn txn rxn 0 cs_diplex
 .csparam f0_hz={f0} fm_hz={fm} p_ant_dbm={p_ant} t_start={t_settle} t_stop={t_settle + t_window}
 .csparam f_if={f0 - fm}
 
-.save v(rx) v(rxn)
 .tran 25p {t_settle + t_window} 0 10p uic
 
 .control
+save v(rx)
 run
 linearize v(rx)
 set wr_singlescale
 set wr_vecnames
 wrdata nf.dat v(rx)
+save all
 noise v(rxn) VANTN lin 1 $&f_if $&f_if
-setplot noise1
-let density = onoise_spectrum[0]
+let density = onoise_spectrum
 echo "f0_hz $&f0_hz" > nf.plan
 echo "fm_hz $&fm_hz" >> nf.plan
 echo "p_ant_dbm $&p_ant_dbm" >> nf.plan

@@ -6,8 +6,8 @@
 .param f0={high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
 .param fedge={high > 0.5 ? 960e6 : 480e6}
 .param range_v={high > 0.5 ? vdd : 0}
-* branch termination: the design level of 265 ohm at 910 MHz, scaling with f0 because the inductors are fixed
-.param rterm={265*f0/910e6}
+* branch termination: the design level of 273 ohm at 910 MHz, scaling with f0 because the inductors are fixed
+.param rterm={273*f0/910e6}
 .csparam f0_hz={f0} f_low={f0 - 45e6} f_top={fedge} r_term={rterm}
 
 VDD vdd 0 {vdd}

@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
+by hand. DR-1 to DR-9 are that review's findings. DR-10 to DR-14 come from a second review of the
+plan, also by hand, whose cases were then checked here by simulation. Each row says what was done and
+which bench or row covers it. "Pending" means the covering row runs in CI and prints its figure, but
+the figure is not yet met and the row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - Isolation budget mis-added; fails at band edges and cap corners; TX image route (k = -3,
+       f0 - 40 MHz) missing.
+     - blocks iso
+     - Isolation is judged at both edges and every corner, with all three routes present in the
+       transient. The network was tuned on the whole duplex run rather than on a star return-loss
+       budget, and the duplex bench prints the TX image level (``img_dbc``).
+     - ``duplex``: rows ``iso``, ``iso_mc`` (corners and edges pending); ``qnet``: ``mode_rl_db``
+   * - DR-2
+     - A series inductor at a switch node has no path for the branch's f0 current while the switch is
+       open, so the node rings by volts.
+     - blocks the design
+     - Every switch node starts with the same shunt inductor to VSS, and the low-pass branches add
+       a shunt MIM there. No series inductor touches a switch node.
+     - ``duplex``: ``vb_pk_v`` (printed)
+   * - DR-3
+     - The four branches differ in input admittance and loss at f0, so reflected TX-made f0 leaks to
+       RX.
+     - costs iso margin
+     - The +-135 degree branches are built from two 67.5 degree sections, which halves their loaded
+       Q. The bench compares the four ports; the spread is not yet within the budget.
+     - ``qnet``: ``port_spread_pct``, ``loss_spread_db`` (pending)
+   * - DR-4
+     - The RX low-pass inductor modelled with fa = fb = 20 MHz is a 200 ohm resistor at the TX
+       frequency.
+     - costs 1 dB of IL
+     - fa and fb sit at the ends of each inductor's working range: 20 and 1900 MHz in the RX
+       low-pass, 780 and 1900 MHz in the TX high-pass, 400 and 960 MHz in cs_qnet.
+     - ``diplex``: ``il_tx_max_db``, ``zin_lpf_tx_ohm``
+   * - DR-5
+     - The 25 % gating lets neighbouring pulses overlap; VDD/2 is the wrong level to judge it.
+     - blocks startup
+     - cs_div2 holds each phase low until the previous one has fallen, through an RC hold whose
+       delay tracks the corner. The dead time is judged at 0.15 V on the switch gates.
+     - ``clkdrv``: ``dead_min_ps``, ``dead_max_ps``; ``startup``
+   * - DR-6
+     - A clock input terminated behind its coupling capacitors charges too slowly from all-zero
+       nodes.
+     - costs startup
+     - 50 ohm terminations at the pads, 0.5 pF coupling, 1 kOhm bias.
+     - ``startup``: ``cycles``
+   * - DR-7
+     - A band switch in a series position is not held off under RF.
+     - costs il_high, iip3_high
+     - Every series band switch has MIM on both sides, and in the high band both of its terminals
+       sit at VDD through 18 kOhm poly resistors from the buffered RANGE line. Shunt band switches
+       have their drain held the same way.
+     - ``duplex`` at ff_hot (``il_high``), ``iip3``
+   * - DR-8
+     - The iip3 tone plan puts a second-order TX product on the IM3 bin.
+     - costs iip3_high
+     - TX at f0 + fM + 40 MHz, and 60 MHz below f0 + fM at the upper edge (see DR-14).
+     - ``iip3``
+   * - DR-9
+     - The long runs were not budgeted against CI's 30 minutes.
+     - costs CI time
+     - One duplex run was timed early; the figure is in the design notes.
+     - design notes, "Run time"
+   * - DR-10
+     - The switch nodes had no return path for the IF current, so ANT to RX could not convert (the
+       plan forbade any IF path at a switch node).
+     - blocks cl
+     - Held. Each switch node has an identical shunt inductor (69 nH, 9 ohm at 20 MHz) absorbed
+       into its branch.
+     - ``duplex``: ``cl_db``
+   * - DR-11
+     - One-inductor 135 degree sections pass their cutoff inside the required range.
+     - costs edges and corners
+     - Held. Both 135 degree branches are two cascaded 67.5 degree sections.
+     - ``duplex`` at the band edges and cap corners (pending); ``qnet``: ``phase_err_deg``
+   * - DR-12
+     - The conversion-loss budget omits the 3 dB that goes to the image.
+     - costs cl margin
+     - Held. ANT to RX is budgeted from 3 dB, and the network was tuned on the whole duplex run.
+       The low band keeps less than 1 dB of margin at typical.
+     - ``duplex``: ``cl_low``, ``cl_high``
+   * - DR-13
+     - Divider pulse width and driver dead time cannot both be met as budgeted.
+     - blocks startup
+     - Held. cs_div2 creates the gap (65 ps at VDD/2 at tt), so each P pulse is a quarter period less
+       that gap wide. cs_clkdrv keeps it and turns it into the dead time at 0.15 V.
+     - ``div2``: ``gap_min_ps``; ``clkdrv``: ``dead_min_ps``
+   * - DR-14
+     - At the upper edge a second-order TX product lands on the 5 MHz IM3 bin; a DC block at RX
+       would make IIP3 read high.
+     - costs iip3_high
+     - Held for the tone plan: TX sits 60 MHz below f0 + fM at the upper edge. The RX path has no DC
+       block (the channel sits at 0 V through the shunt inductors), so the IF response is flat to
+       DC. The product is referred to ANT with the conversion loss of the lower tone (15 MHz IF),
+       and the bench prints both tones' losses so that any tilt shows.
+     - ``iip3``: ``iip3_dbm``, ``cl_lower_db``, ``cl_upper_db``
