@@ -112,25 +112,30 @@ foreach g 0 65 50 80
   foreach k 0 1 2 3
     meas tran pr$k when v(p$k)=$&vh rise=1 td=$&tfrom > /dev/null
     let tx = pr$k
-    meas tran gr$k when v(g$k)=$&vh rise=1 td=$&tx > /dev/null
-    meas tran gon$k when v(g$k)=$&von rise=1 td=$&tx > /dev/null
-    meas tran gtr$k trig v(g$k) val=$&vlo rise=1 td=$&tx targ v(g$k) val=$&vhi rise=1 td=$&tx > /dev/null
     meas tran ptr$k trig v(p$k) val=$&vlo rise=1 td=$&tfrom targ v(p$k) val=$&vhi rise=1 td=$&tfrom > /dev/null
     meas tran pf$k when v(p$k)=$&vh fall=1 td=$&tx > /dev/null
-    let tx = pf$k
-    meas tran gf$k when v(g$k)=$&vh fall=1 td=$&tx > /dev/null
-    meas tran goff$k when v(g$k)=$&von fall=1 td=$&tx > /dev/null
-    meas tran gtf$k trig v(g$k) val=$&vhi fall=1 td=$&tx targ v(g$k) val=$&vlo fall=1 td=$&tx > /dev/null
     meas tran ptf$k trig v(p$k) val=$&vhi fall=1 td=$&tfrom targ v(p$k) val=$&vlo fall=1 td=$&tfrom > /dev/null
     let tpr[$k] = pr$k
     let tpf[$k] = pf$k
-    let tgr[$k] = gr$k
-    let tgf[$k] = gf$k
-    let ton[$k] = gon$k
-    let toff[$k] = goff$k
-    let trise[$k] = gtr$k
-    let tfall[$k] = gtf$k
     let tpedge[$k] = ptr$k
+
+    * The calibration run only needs P. Its uncorrected gap can be wide enough at ss that G
+    * never reaches VDD/2, and a failed measurement would void the run.
+    if $g > 0
+      meas tran gr$k when v(g$k)=$&vh rise=1 td=$&tx > /dev/null
+      meas tran gon$k when v(g$k)=$&von rise=1 td=$&tx > /dev/null
+      meas tran gtr$k trig v(g$k) val=$&vlo rise=1 td=$&tx targ v(g$k) val=$&vhi rise=1 td=$&tx > /dev/null
+      let tx = pf$k
+      meas tran gf$k when v(g$k)=$&vh fall=1 td=$&tx > /dev/null
+      meas tran goff$k when v(g$k)=$&von fall=1 td=$&tx > /dev/null
+      meas tran gtf$k trig v(g$k) val=$&vhi fall=1 td=$&tx targ v(g$k) val=$&vlo fall=1 td=$&tx > /dev/null
+      let tgr[$k] = gr$k
+      let tgf[$k] = gf$k
+      let ton[$k] = gon$k
+      let toff[$k] = goff$k
+      let trise[$k] = gtr$k
+      let tfall[$k] = gtf$k
+    end
     if ptf$k > ptr$k
       let tpedge[$k] = ptf$k
     end
@@ -142,7 +147,9 @@ foreach g 0 65 50 80
   let tx = tpf[3]
   meas tran pr0next when v(p0)=$&vh rise=1 td=$&tx > /dev/null
   let tx = pr0next
-  meas tran gon0next when v(g0)=$&von rise=1 td=$&tx > /dev/null
+  if $g > 0
+    meas tran gon0next when v(g0)=$&von rise=1 td=$&tx > /dev/null
+  end
 
   let dead = vector(4)
   let pgap = vector(4)

@@ -19,7 +19,9 @@
 .param a_tone={sqrt(8*50*1e-3*pow(10, p_tone/10))}
 .param a_tx={sqrt(8*50*1e-3*pow(10, p_tx/10))}
 .param a_clk={sqrt(8*50*1e-3)}
-.param t_settle=60n t_window=200n
+* The IM3 bin sits one bin above DC, so anything still settling leaks into it. At tt with -15 dBm
+* tones the bin read -68.5 dBm after 60 ns of settling and -76 dBm after 260 ns.
+.param t_settle=200n t_window=200n
 
 VDD vdd 0 pwl(0 0 2n {vdd})
 VEN en 0 pwl(0 0 2n {vdd})

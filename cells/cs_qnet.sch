@@ -41,18 +41,18 @@ T {each switch node has the same 71.6 nH to VSS, which returns the IF current} 0
 C {ind_q10.sym} 0 -150 0 0 {name=L0 l=71.6n fa=400e6 fb=960e6 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=l17 lab=B0}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -150 0 0 {name=C0A model=cap_mim_m3_1 W=26.65 L=26.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -150 0 0 {name=C0A model=cap_mim_m3_1 W=24.43 L=24.43 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -180 0 0 {name=l19 lab=B0}
 C {devices/lab_pin.sym} 150 -120 0 0 {name=l20 lab=m0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -150 0 0 {name=C0AA model=cap_mim_m3_1 W=29.05 L=29.05 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -150 0 0 {name=C0AA model=cap_mim_m3_1 W=25.13 L=25.13 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 350 -180 0 0 {name=l21 lab=B0}
 C {devices/lab_pin.sym} 350 -120 0 0 {name=l22 lab=x0A}
-C {sky130_fd_pr/nfet_01v8.sym} 330 -40 0 0 {name=M0A W=410 L=0.15 nf=82 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 330 -40 0 0 {name=M0A W=310 L=0.15 nf=62 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 350 -70 0 0 {name=l23 lab=x0A}
 C {devices/lab_pin.sym} 310 -40 0 0 {name=l24 lab=rangeb}
 C {devices/lab_pin.sym} 350 -10 0 0 {name=l25 lab=y0A}
 C {devices/lab_pin.sym} 350 -40 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 70 0 0 {name=C0AB model=cap_mim_m3_1 W=29.05 L=29.05 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 70 0 0 {name=C0AB model=cap_mim_m3_1 W=25.13 L=25.13 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 350 40 0 0 {name=l27 lab=y0A}
 C {devices/lab_pin.sym} 350 100 0 0 {name=l28 lab=m0}
 C {sky130_fd_pr/res_high_po.sym} 490 -70 0 0 {name=R0AX W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
@@ -67,18 +67,18 @@ C {ind_q10.sym} 0 300 0 0 {name=L0M l=35.8n fa=400e6 fb=960e6 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l35 lab=m0}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l36 lab=VSS}
 T {mid shunt arm} 20 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 300 0 0 {name=C0B model=cap_mim_m3_1 W=26.65 L=26.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 300 0 0 {name=C0B model=cap_mim_m3_1 W=24.43 L=24.43 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 150 270 0 0 {name=l37 lab=m0}
 C {devices/lab_pin.sym} 150 330 0 0 {name=l38 lab=st}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 300 0 0 {name=C0BA model=cap_mim_m3_1 W=29.05 L=29.05 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 300 0 0 {name=C0BA model=cap_mim_m3_1 W=25.13 L=25.13 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 350 270 0 0 {name=l39 lab=m0}
 C {devices/lab_pin.sym} 350 330 0 0 {name=l40 lab=x0B}
-C {sky130_fd_pr/nfet_01v8.sym} 330 410 0 0 {name=M0B W=410 L=0.15 nf=82 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 330 410 0 0 {name=M0B W=310 L=0.15 nf=62 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 350 380 0 0 {name=l41 lab=x0B}
 C {devices/lab_pin.sym} 310 410 0 0 {name=l42 lab=rangeb}
 C {devices/lab_pin.sym} 350 440 0 0 {name=l43 lab=y0B}
 C {devices/lab_pin.sym} 350 410 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 520 0 0 {name=C0BB model=cap_mim_m3_1 W=29.05 L=29.05 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 520 0 0 {name=C0BB model=cap_mim_m3_1 W=25.13 L=25.13 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 350 490 0 0 {name=l45 lab=y0B}
 C {devices/lab_pin.sym} 350 550 0 0 {name=l46 lab=st}
 C {sky130_fd_pr/res_high_po.sym} 490 380 0 0 {name=R0BX W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
@@ -93,13 +93,13 @@ T {Branch 1, +45 degrees: high-pass} 700 -300 0 0 0.3 0.3 {}
 C {ind_q10.sym} 700 -150 0 0 {name=L1 l=71.6n fa=400e6 fb=960e6 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -180 0 0 {name=l53 lab=B1}
 C {devices/lab_pin.sym} 700 -120 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -150 0 0 {name=C1 model=cap_mim_m3_1 W=10.38 L=10.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -150 0 0 {name=C1 model=cap_mim_m3_1 W=10.44 L=10.44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 850 -180 0 0 {name=l55 lab=B1}
 C {devices/lab_pin.sym} 850 -120 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -150 0 0 {name=C1L model=cap_mim_m3_1 W=20.38 L=20.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -150 0 0 {name=C1L model=cap_mim_m3_1 W=22.15 L=22.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -180 0 0 {name=l57 lab=B1}
 C {devices/lab_pin.sym} 1050 -120 0 0 {name=l58 lab=x1}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 -40 0 0 {name=M1 W=140 L=0.15 nf=28 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1030 -40 0 0 {name=M1 W=160 L=0.15 nf=32 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -70 0 0 {name=l59 lab=x1}
 C {devices/lab_pin.sym} 1010 -40 0 0 {name=l60 lab=rangeb}
 C {devices/lab_pin.sym} 1050 -10 0 0 {name=l61 lab=VSS}
@@ -108,18 +108,18 @@ C {sky130_fd_pr/res_high_po.sym} 1190 -70 0 0 {name=R1 W=0.35 L=20 model=res_hig
 C {devices/lab_pin.sym} 1190 -100 0 0 {name=l63 lab=x1}
 C {devices/lab_pin.sym} 1190 -40 0 0 {name=l64 lab=rng}
 C {devices/lab_pin.sym} 1170 -70 0 0 {name=l65 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 300 0 0 {name=C1S model=cap_mim_m3_1 W=21.51 L=21.51 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 300 0 0 {name=C1S model=cap_mim_m3_1 W=27.95 L=27.95 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 850 270 0 0 {name=l66 lab=B1}
 C {devices/lab_pin.sym} 850 330 0 0 {name=l67 lab=st}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 300 0 0 {name=C1SA model=cap_mim_m3_1 W=28.76 L=28.76 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 300 0 0 {name=C1SA model=cap_mim_m3_1 W=28.74 L=28.74 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 270 0 0 {name=l68 lab=B1}
 C {devices/lab_pin.sym} 1050 330 0 0 {name=l69 lab=x1S}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 410 0 0 {name=M1S W=540 L=0.15 nf=108 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1030 410 0 0 {name=M1S W=400 L=0.15 nf=80 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 380 0 0 {name=l70 lab=x1S}
 C {devices/lab_pin.sym} 1010 410 0 0 {name=l71 lab=rangeb}
 C {devices/lab_pin.sym} 1050 440 0 0 {name=l72 lab=y1S}
 C {devices/lab_pin.sym} 1050 410 0 0 {name=l73 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 520 0 0 {name=C1SB model=cap_mim_m3_1 W=28.76 L=28.76 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 520 0 0 {name=C1SB model=cap_mim_m3_1 W=28.74 L=28.74 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 490 0 0 {name=l74 lab=y1S}
 C {devices/lab_pin.sym} 1050 550 0 0 {name=l75 lab=st}
 C {sky130_fd_pr/res_high_po.sym} 1190 380 0 0 {name=R1SX W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
@@ -134,13 +134,13 @@ T {Branch 2, -45 degrees: low-pass} 1400 -300 0 0 0.3 0.3 {}
 C {ind_q10.sym} 1400 -150 0 0 {name=L2 l=71.6n fa=400e6 fb=960e6 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -180 0 0 {name=l82 lab=B2}
 C {devices/lab_pin.sym} 1400 -120 0 0 {name=l83 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -150 0 0 {name=C2 model=cap_mim_m3_1 W=21.59 L=21.59 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -150 0 0 {name=C2 model=cap_mim_m3_1 W=21.72 L=21.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 -180 0 0 {name=l84 lab=B2}
 C {devices/lab_pin.sym} 1550 -120 0 0 {name=l85 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 -150 0 0 {name=C2L model=cap_mim_m3_1 W=24.32 L=24.32 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 -150 0 0 {name=C2L model=cap_mim_m3_1 W=26.43 L=26.43 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 1750 -180 0 0 {name=l86 lab=B2}
 C {devices/lab_pin.sym} 1750 -120 0 0 {name=l87 lab=x2}
-C {sky130_fd_pr/nfet_01v8.sym} 1730 -40 0 0 {name=M2 W=580 L=0.15 nf=116 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1730 -40 0 0 {name=M2 W=680 L=0.15 nf=136 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1750 -70 0 0 {name=l88 lab=x2}
 C {devices/lab_pin.sym} 1710 -40 0 0 {name=l89 lab=rangeb}
 C {devices/lab_pin.sym} 1750 -10 0 0 {name=l90 lab=VSS}
@@ -157,13 +157,13 @@ T {Branch 3, -135 degrees: two low-pass sections} 2100 -300 0 0 0.3 0.3 {}
 C {ind_q10.sym} 2100 -150 0 0 {name=L3 l=71.6n fa=400e6 fb=960e6 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -180 0 0 {name=l97 lab=B3}
 C {devices/lab_pin.sym} 2100 -120 0 0 {name=l98 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -150 0 0 {name=C3 model=cap_mim_m3_1 W=24.01 L=24.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -150 0 0 {name=C3 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2250 -180 0 0 {name=l99 lab=B3}
 C {devices/lab_pin.sym} 2250 -120 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 -150 0 0 {name=C3L model=cap_mim_m3_1 W=27.04 L=27.04 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 -150 0 0 {name=C3L model=cap_mim_m3_1 W=29.38 L=29.38 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 2450 -180 0 0 {name=l101 lab=B3}
 C {devices/lab_pin.sym} 2450 -120 0 0 {name=l102 lab=x3}
-C {sky130_fd_pr/nfet_01v8.sym} 2430 -40 0 0 {name=M3 W=710 L=0.15 nf=142 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2430 -40 0 0 {name=M3 W=840 L=0.15 nf=168 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2450 -70 0 0 {name=l103 lab=x3}
 C {devices/lab_pin.sym} 2410 -40 0 0 {name=l104 lab=rangeb}
 C {devices/lab_pin.sym} 2450 -10 0 0 {name=l105 lab=VSS}
@@ -175,13 +175,13 @@ C {devices/lab_pin.sym} 2570 -70 0 0 {name=l109 lab=VSS}
 C {ind_q10.sym} 2100 300 0 0 {name=L3A l=44.2n fa=400e6 fb=960e6 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l110 lab=B3}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l111 lab=m3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 300 0 0 {name=C3M model=cap_mim_m3_1 W=24.01 L=24.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 300 0 0 {name=C3M model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2250 270 0 0 {name=l112 lab=m3}
 C {devices/lab_pin.sym} 2250 330 0 0 {name=l113 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 300 0 0 {name=C3ML model=cap_mim_m3_1 W=27.04 L=27.04 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 300 0 0 {name=C3ML model=cap_mim_m3_1 W=29.38 L=29.38 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 2450 270 0 0 {name=l114 lab=m3}
 C {devices/lab_pin.sym} 2450 330 0 0 {name=l115 lab=x3M}
-C {sky130_fd_pr/nfet_01v8.sym} 2430 410 0 0 {name=M3M W=710 L=0.15 nf=142 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2430 410 0 0 {name=M3M W=840 L=0.15 nf=168 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2450 380 0 0 {name=l116 lab=x3M}
 C {devices/lab_pin.sym} 2410 410 0 0 {name=l117 lab=rangeb}
 C {devices/lab_pin.sym} 2450 440 0 0 {name=l118 lab=VSS}
@@ -195,13 +195,13 @@ C {devices/lab_pin.sym} 2100 720 0 0 {name=l123 lab=m3}
 C {devices/lab_pin.sym} 2100 780 0 0 {name=l124 lab=st}
 T {Star, trap and antenna section} 2800 -300 0 0 0.3 0.3 {}
 T {the star-side arms of the four branches cancel, so only the match to ANT sits here} 2800 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 -150 0 0 {name=CST model=cap_mim_m3_1 W=15.38 L=15.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 -150 0 0 {name=CST model=cap_mim_m3_1 W=19.00 L=19.00 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2950 -180 0 0 {name=l125 lab=st}
 C {devices/lab_pin.sym} 2950 -120 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -150 0 0 {name=CSTL model=cap_mim_m3_1 W=23.97 L=23.97 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -150 0 0 {name=CSTL model=cap_mim_m3_1 W=21.49 L=21.49 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3150 -180 0 0 {name=l127 lab=st}
 C {devices/lab_pin.sym} 3150 -120 0 0 {name=l128 lab=xST}
-C {sky130_fd_pr/nfet_01v8.sym} 3130 -40 0 0 {name=MST W=190 L=0.15 nf=38 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3130 -40 0 0 {name=MST W=150 L=0.15 nf=30 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3150 -70 0 0 {name=l129 lab=xST}
 C {devices/lab_pin.sym} 3110 -40 0 0 {name=l130 lab=rangeb}
 C {devices/lab_pin.sym} 3150 -10 0 0 {name=l131 lab=VSS}
@@ -214,13 +214,13 @@ C {ind_q10.sym} 2800 300 0 0 {name=LTR l=15.4n fa=400e6 fb=960e6 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 270 0 0 {name=l136 lab=st}
 C {devices/lab_pin.sym} 2800 330 0 0 {name=l137 lab=trm}
 T {trap below f0 + fM: keeps TX leakage off ANT} 2820 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 300 0 0 {name=CTR model=cap_mim_m3_1 W=14.47 L=14.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 300 0 0 {name=CTR model=cap_mim_m3_1 W=15.56 L=15.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2950 270 0 0 {name=l138 lab=trm}
 C {devices/lab_pin.sym} 2950 330 0 0 {name=l139 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 300 0 0 {name=CTRL model=cap_mim_m3_1 W=18.55 L=18.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 300 0 0 {name=CTRL model=cap_mim_m3_1 W=16.97 L=16.97 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3150 270 0 0 {name=l140 lab=trm}
 C {devices/lab_pin.sym} 3150 330 0 0 {name=l141 lab=xTR}
-C {sky130_fd_pr/nfet_01v8.sym} 3130 410 0 0 {name=MTR W=110 L=0.15 nf=22 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3130 410 0 0 {name=MTR W=100 L=0.15 nf=20 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3150 380 0 0 {name=l142 lab=xTR}
 C {devices/lab_pin.sym} 3110 410 0 0 {name=l143 lab=rangeb}
 C {devices/lab_pin.sym} 3150 440 0 0 {name=l144 lab=VSS}
@@ -233,13 +233,13 @@ C {ind_q10.sym} 2800 750 0 0 {name=LA l=4.99n fa=400e6 fb=960e6 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 720 0 0 {name=l149 lab=st}
 C {devices/lab_pin.sym} 2800 780 0 0 {name=l150 lab=ANT}
 T {star to 50 ohm} 2820 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 750 0 0 {name=CAN model=cap_mim_m3_1 W=24.47 L=24.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 750 0 0 {name=CAN model=cap_mim_m3_1 W=21.81 L=21.81 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2950 720 0 0 {name=l151 lab=ANT}
 C {devices/lab_pin.sym} 2950 780 0 0 {name=l152 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 750 0 0 {name=CANL model=cap_mim_m3_1 W=25.21 L=25.21 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 750 0 0 {name=CANL model=cap_mim_m3_1 W=28.99 L=28.99 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3150 720 0 0 {name=l153 lab=ANT}
 C {devices/lab_pin.sym} 3150 780 0 0 {name=l154 lab=xAN}
-C {sky130_fd_pr/nfet_01v8.sym} 3130 860 0 0 {name=MAN W=620 L=0.15 nf=124 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3130 860 0 0 {name=MAN W=1090 L=0.15 nf=218 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3150 830 0 0 {name=l155 lab=xAN}
 C {devices/lab_pin.sym} 3110 860 0 0 {name=l156 lab=rangeb}
 C {devices/lab_pin.sym} 3150 890 0 0 {name=l157 lab=VSS}

@@ -18,11 +18,11 @@ W_LOW = 2 * math.pi * 440e6
 R_HIGH = 273.4
 X_ANT = 28.53
 L_TRAP = 15.39e-9
-SHUNT = {"high": 1.365, "low": 1.532}
-SERIES = {"high": 2.075, "low": 1.349}
-STAR = {"high": 0.1378, "low": 0.2274}
-ANT = {"high": 0.3466, "low": 0.7009}
-TRAP = {"high": 0.8598, "low": 0.53}
+SHUNT = {"high": 1.381, "low": 1.754}
+SERIES = {"high": 3.49, "low": 1.463}
+STAR = {"high": 0.2096, "low": 0.2308}
+ANT = {"high": 0.2756, "low": 1.072}
+TRAP = {"high": 0.9932, "low": 0.5081}
 
 # pi-section arms for 45 and 67.5 degrees, in units of 1/R and R
 ARM_45 = (1 - math.cos(math.pi / 4)) / math.sin(math.pi / 4)

@@ -56,14 +56,18 @@ def figures(plan, data):
     period = 1.0 / plan["fm_hz"]
     clock = plan["fclk_hz"]
 
-    counts = []
-    for label in ("power_up", "enable"):
+    # Where the sequence never appears, the count is the rest of the record: a lower bound that
+    # fails the row, and sequence_found says so.
+    counts, found_both = [], 1
+    for label, stop in (("power_up", plan["enable_s"]), ("enable", time[-1])):
         start = plan[f"{label}_s"]
-        found = first_good_period(time, gates, level, period, start)
+        found = first_good_period(time[time < stop], [gate[time < stop] for gate in gates], level, period, start)
         if found is None:
-            raise MeasureError(f"no correct sequence after {label} at {start:g} s")
+            found_both = 0
+            found = stop
         counts.append((found - start) * clock)
-    return {"cycles": max(counts), "cycles_power_up": counts[0], "cycles_enable": counts[1]}
+    return {"cycles": max(counts), "cycles_power_up": counts[0], "cycles_enable": counts[1],
+            "sequence_found": found_both}
 
 
 def main():

@@ -50,16 +50,29 @@ def test_worse_start_is_taken_in_either_order():
     assert slow_enable["cycles"] == pytest.approx(8e-9 * FCLK, rel=0.02)
 
 
-def test_reversed_order_fails():
+def test_reversed_order_never_counts():
     data = record(5e-9, 55e-9)
     data["v(xdut.g1)"], data["v(xdut.g3)"] = data["v(xdut.g3)"], data["v(xdut.g1)"]
-    with pytest.raises(MeasureError):
-        startup.figures(PLAN, data)
+    result = startup.figures(PLAN, data)
+    assert result["sequence_found"] == 0
+    assert result["cycles_power_up"] == pytest.approx(50e-9 * FCLK, rel=1e-3)
+    assert result["cycles"] > 20
 
 
-def test_overlapping_gates_fail():
-    with pytest.raises(MeasureError):
-        startup.figures(PLAN, record(5e-9, 55e-9, overlap=True))
+def test_overlapping_gates_never_count():
+    result = startup.figures(PLAN, record(5e-9, 55e-9, overlap=True))
+    assert result["sequence_found"] == 0
+    assert result["cycles"] > 20
+
+
+def test_sequence_before_enable_does_not_count_for_it():
+    data = record(5e-9, 55e-9)
+    late = record(5e-9, 75e-9)
+    for index in range(4):
+        name = f"v(xdut.g{index})"
+        data[name] = np.where(data["time"] < 45e-9, data[name], late[name])
+    result = startup.figures(PLAN, data)
+    assert result["cycles_enable"] == pytest.approx(25e-9 * FCLK, rel=0.02)
 
 
 def test_missing_gate_fails():

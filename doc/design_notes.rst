@@ -1,0 +1,133 @@
+Design notes
+============
+
+These notes keep each design failure met while building the macro, with its cause and its fix, in
+the order they came up. Figures are from schematic simulations at tt unless a corner is named.
+
+Quadrature network
+------------------
+
+**The branch level was a factor of five off.** The plan sized the branches for four times the COM
+level, expecting COM to see a quarter of the branch impedance. A duplex run with ideal gate pulses
+and a 200 ohm branch level showed 0.50 V of TX at the TX pin instead of 0.32 V, which puts COM near
+180 ohm: through a 25 % switch COM sees about 0.8 times the branch level, not a quarter of it. The
+fix was to choose the branch level by simulation. A search over whole duplex runs settled on 273 ohm
+at 910 MHz. Judged from the TX pin voltage, COM then sits near 100 ohm in the high band and 75 ohm in
+the low band, which costs about 0.5 and 0.2 dB of mismatch against the 50 ohm diplexer.
+
+**No IF path at the switch nodes.** The first network followed the plan's rule that a switch node
+has no IF path except through a capacitor. The IF current that a switch delivers to COM must leave
+its own switch node too, so the high-pass branches, which end in a series capacitor, could not
+convert at all. Every switch node now has the same 71.6 nH inductor to VSS (9 ohm at 20 MHz). It is
+absorbed into each branch as part of the first shunt arm, and the low-pass branches add a MIM in
+parallel.
+
+**The 135 degree low-pass branch burned a fifth of the ANT power.** With one pi section per branch,
+the series inductor of the -135 degree branch dissipated 11 % of the available ANT power in the high
+band and 19 % in the low band, measured tone by tone at f0 on each inductor model. The node Q of a
+single 135 degree section is 2.4. Both 135 degree branches are now two cascaded 67.5 degree sections,
+whose node Q is at most 1.3. This also keeps each section well below its cutoff across the band and
+the cap corners.
+
+**TX leaked to ANT through the high-pass branches.** The high-pass branches pass f0 + fM and the
+upper sideband at f0 + 2 fM straight to the star. With the first network TX appeared at ANT 8 dB
+below the wanted output, and in a lossless low-band run the upper sideband came within 2 dB of it.
+A series LC trap from the star to VSS, resonant below f0 + fM in each band, and the two-section
+branches bring both products to 17 to 25 dB below the wanted output.
+
+**The real drivers cost half a dB of high-band conversion loss.** The network was first tuned with
+ideal gate pulses (40 ps edges, 45 ps gap at VDD/2). With the transistor clock path the high-band
+conversion loss rose from 7.36 to 7.94 dB, because the drivers' gates rise in 62 ps, fall in 45 ps
+and keep 25 ps of dead time at 0.15 V, so each switch is fully on for only about half of its
+quarter period at 890 MHz. The network was tuned again with gate pulses of that shape, which gave
+7.78 dB on the transistor macro.
+
+**The low band was tuned a second time.** The low-band capacitor additions sit behind their own
+switches, so they were searched again with the high-band values held. This moved low-band
+isolation at typical from 25.1 dB, a 0.1 dB margin for the main row, to the figure in the README.
+
+**The phase order.** The first typical run of the whole macro carried TX to ANT at f0 + 5 MHz with
+6.7 dB of loss while the upper sideband at ANT stayed 15 to 25 dB lower, and ANT to RX converted at
+20 MHz with 7.9 dB of loss. The order of the plan (branch i lagging by 90 degrees per index) keeps
+the lower sideband, as intended.
+
+Clock path
+----------
+
+**The divider never toggled.** The first latch hold pairs had a loop gain of about 1.3, so the
+start-up asymmetry never grew. The pairs were widened to 8 um with 0.5 mA tails and 1 kOhm loads.
+
+**Two phases never rose, two stuck high.** Taking the enable for a phase from the previous phase
+through three inverters made it arrive after the window had closed, so P1 and P3 stayed low. It is
+now taken from the previous phase's NAND output. In the NAND3 the signal that ends the pulse sat at
+the bottom of the stack, and the weak PMOS had to charge both inner nodes, so P0 and P2 stayed high
+for half a period. That input moved to the top of the stack.
+
+**The start-up asymmetry widened the pulses.** A 5.6 % load mismatch gave 1.6 % width spread at
+ss_hot and 3 % at ss_cold. A 1 % longer load resistor in the master latch starts the divider just
+as reliably and keeps the spread at 0.4 % or less.
+
+**Slow start from a slow bias.** The mirror gates (0.57 pF at L = 0.5) charged through a 20 kOhm
+reference, an 11 ns time constant, which took 16 cycles at ss. Shorter mirrors (L = 0.25) and a
+10 kOhm reference bring it to 8 cycles.
+
+**Current with EN low.** The CML-to-CMOS mirror gates floated to VDD - |Vtp| and leaked 12 uA into
+the output pull-down. PMOS switches now pull them to VDD.
+
+**A dead time made of gate delays moved too far with the corner.** It scaled by 0.79 at ff_hot and
+1.37 at ss_cold, so no typical setting fitted 50 to 90 ps everywhere. Each phase is now held low by
+an NMOS whose gate is discharged from the previous phase through a 13 kOhm poly resistor. An RC
+reaching a threshold is faster at slow corners while gates are slower, so the gap stays within 62 to
+75 ps. A small PMOS recharges the hold node while the previous phase is high, which removed a 7 ps
+difference between the bands.
+
+**The driver's first taper was too slow.** With n3/p5, n8/p14 and n24/p40 the gate rose in 91 ps,
+because the pfets are weak. The last pfet is now about 100 um wide. This is the main reason the
+drivers take 7.5 mW at 940 MHz against a 6 mW budget.
+
+**Dead-time skew in the wrong stage.** Putting it in the weak pfet of stage 2 moved the dead time by
+25 ps across corners, because the first stage's slow edge amplifies threshold shifts. It now sits
+in the stage-3 pfet and the last-stage nfet. At ss in the high band the inner nodes still do not
+reach the rails within a 200 ps pulse, which stretches the dead time to 49 ps (the budget is 40 ps);
+this is listed as pending.
+
+Benches and netlists
+--------------------
+
+**The IIP3 product read a settling floor.** The lower third-order product lands at 5 MHz, one bin
+above DC in the 200 ns window. With the 60 ns settling of the duplex bench, the 5 MHz bin at tt,
+high-band centre, read -68.5 dBm with -15 dBm tones and -68.7 dBm with -10 dBm tones, so it was not
+following the tones at all. After 260 ns of settling it read -76 dBm. The band-switch bias nodes
+charge through 18 kOhm from the supply ramp, which is the slowest start-up path we found, though
+this was not isolated by a run of its own. The iip3 bench now settles for 200 ns. With that, the
+worst high-band points (upper edge at ss_hot and ss_cold) read +3.7 and +3.5 dBm, where the 60 ns
+runs had read -0.25 and +0.9 dBm. The 3:1 slope has not been confirmed on the 200 ns bench yet.
+
+**The inductor symbol netlisted an empty subcircuit.** ``ind_q10.sym`` is a subcircuit symbol with
+no schematic, so xschem wrote an empty ``.subckt ind_q10`` into every cell that used it. The symbol
+is now a SPICE primitive, and the model comes from ``spice/ind_q10.spice`` alone.
+
+**The inductor model failed when two cells used it.** signoff loads the model once for each cell
+that lists it, and the second copy of a subcircuit with its own ``.param`` line broke parameter
+passing in ngspice. The model now computes its resistors inline, and ngspice ignores the repeated
+copy.
+
+**A stale measurement path.** The first divider bench ran ``.meas`` until one failed. A deck that
+leaves a failed measurement is void, so the bench now counts crossings with vector operations before
+it measures.
+
+**A control variable named like an option.** A variable called ``rshunt`` in the diplexer bench set
+ngspice's option of that name, which puts a resistor on every node. It was renamed.
+
+**The noise run saved nothing.** A ``.save`` line that kept only the transient nodes also dropped
+the noise vectors. The nf bench now sets what it saves from its control block.
+
+Run time
+--------
+
+One duplex run of the whole macro at tt, high-band centre, took 72 s of CPU on one core with the
+machine otherwise idle (``signoff sim``, schematic), inside the 90 s budget. The iip3 run, with its
+200 ns of settling, took 134 and 143 s with two runs side by side, which is over the budget. Starting
+the band-switch bias nodes closer to their final level, for example with smaller coupling MIMs on
+the switched additions, would shorten the settling and bring it back under 90 s. A whole
+``signoff run`` took about 20 minutes on 8 cores.
