@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 3270 -70 0 0 {name=l135 lab=VSS}
 C {ind_q10.sym} 2800 300 0 0 {name=LTR l=15.4n fa=400e6 fb=960e6 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 270 0 0 {name=l136 lab=st}
 C {devices/lab_pin.sym} 2800 330 0 0 {name=l137 lab=trm}
-T {trap below f0 + fM: keeps TX leakage off ANT} 2820 290 0 0 0.2 0.2 {}
+T {trap near f0 + fM (high band) and f0 + 2 fM (low band)} 2820 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 300 0 0 {name=CTR model=cap_mim_m3_1 W=15.56 L=15.56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2950 270 0 0 {name=l138 lab=trm}
 C {devices/lab_pin.sym} 2950 330 0 0 {name=l139 lab=VSS}

@@ -196,7 +196,7 @@ def draw():
     sheet.text("Star, trap and antenna section", 2800, -300, 0.3)
     sheet.text("the star-side arms of the four branches cancel, so only the match to ANT sits here", 2800, -270)
     shunt(sheet, "ST", 2950, -150, "st", caps["cst"])
-    sheet.inductor("LTR", 2800, 300, "st", "trm", inductors["ltr"], "trap below f0 + fM: keeps TX leakage off ANT")
+    sheet.inductor("LTR", 2800, 300, "st", "trm", inductors["ltr"], "trap near f0 + fM (high band) and f0 + 2 fM (low band)")
     shunt(sheet, "TR", 2950, 300, "trm", caps["ctr"])
     sheet.inductor("LA", 2800, 750, "st", "ANT", inductors["la"], "star to 50 ohm")
     shunt(sheet, "AN", 2950, 750, "ANT", caps["cant"])

@@ -7,6 +7,12 @@ the order they came up. Figures are from schematic simulations at tt unless a co
 Quadrature network
 ------------------
 
+The network's element values come from the pi-section equations in ``cells/cs_qnet_draw.py`` and a
+set of factors on them. The factors were found by a random search over whole duplex runs at both
+band centres, run on an exploration deck in which ideal gate pulses stood in for the clock path.
+That deck and the search script are not kept in the repository. Figures below from that deck say
+"with ideal gate pulses"; the others come from the transistor macro.
+
 **The branch level was a factor of five off.** The plan sized the branches for four times the COM
 level, expecting COM to see a quarter of the branch impedance. A duplex run with ideal gate pulses
 and a 200 ohm branch level showed 0.50 V of TX at the TX pin instead of 0.32 V, which puts COM near
@@ -24,27 +30,32 @@ parallel.
 
 **The 135 degree low-pass branch burned a fifth of the ANT power.** With one pi section per branch,
 the series inductor of the -135 degree branch dissipated 11 % of the available ANT power in the high
-band and 19 % in the low band, measured tone by tone at f0 on each inductor model. The node Q of a
-single 135 degree section is 2.4. Both 135 degree branches are now two cascaded 67.5 degree sections,
-whose node Q is at most 1.3. This also keeps each section well below its cutoff across the band and
-the cap corners.
+band and 19 % in the low band, measured at f0 on each inductor model in runs with ideal gate
+pulses. The node Q of a single 135 degree section is 2.4. Both 135 degree branches are now two
+cascaded 67.5 degree sections, whose node Q is at most 1.3 and whose cutoff lies further from f0.
 
 **TX leaked to ANT through the high-pass branches.** The high-pass branches pass f0 + fM and the
-upper sideband at f0 + 2 fM straight to the star. With the first network TX appeared at ANT 8 dB
-below the wanted output, and in a lossless low-band run the upper sideband came within 2 dB of it.
-A series LC trap from the star to VSS, resonant below f0 + fM in each band, and the two-section
-branches bring both products to 17 to 25 dB below the wanted output.
+upper sideband at f0 + 2 fM straight to the star. With the first network, in runs with ideal gate
+pulses, TX appeared at ANT 8 dB below the wanted output, and with lossless inductors the low-band
+upper sideband came within 2 dB of it. A series LC trap from the star to VSS, resonant near
+f0 + fM in the high band and near f0 + 2 fM in the low band, and the two-section branches help. With the final network and ideal gate
+pulses shaped like the drivers', TX sits 14 dB (high band) and 9 dB (low band) below the wanted
+output at ANT, and the upper sideband 12 and 21 dB below. This is power lost from the wanted output
+and an emission at the antenna.
 
 **The real drivers cost half a dB of high-band conversion loss.** The network was first tuned with
-ideal gate pulses (40 ps edges, 45 ps gap at VDD/2). With the transistor clock path the high-band
-conversion loss rose from 7.36 to 7.94 dB, because the drivers' gates rise in 62 ps, fall in 45 ps
-and keep 25 ps of dead time at 0.15 V, so each switch is fully on for only about half of its
-quarter period at 890 MHz. The network was tuned again with gate pulses of that shape, which gave
+ideal gate pulses (40 ps edges, 45 ps gap at VDD/2), where it gave 7.36 dB of high-band conversion
+loss. On the transistor macro the same network gave 7.94 dB, because the drivers' gates rise in
+62 ps, fall in 45 ps and keep 25 ps of dead time at 0.15 V, so each switch is fully on for only
+about half of its quarter period at 890 MHz. The network was tuned again with gate pulses of that shape, which gave
 7.78 dB on the transistor macro.
 
-**The low band was tuned a second time.** The low-band capacitor additions sit behind their own
-switches, so they were searched again with the high-band values held. This moved low-band
-isolation at typical from 25.1 dB, a 0.1 dB margin for the main row, to the figure in the README.
+**Each band was tuned a second time.** The low-band capacitor additions sit behind their own
+switches, so they were searched again with the high-band values held. That raised low-band
+isolation at typical from 25.1 dB, only 0.1 dB inside the main row, to 26.6 dB. The wider low-band
+additions need wider band switches, whose off capacitance detuned the high band and raised its
+conversion loss from 7.78 to 7.90 dB, so the always-on capacitors were searched again in turn. The
+result leaves about 0.6 dB of margin in the main row at both band centres.
 
 **The phase order.** The first typical run of the whole macro carried TX to ANT at f0 + 5 MHz with
 6.7 dB of loss while the upper sideband at ANT stayed 15 to 25 dB lower, and ANT to RX converted at

@@ -78,7 +78,7 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - The switch nodes had no return path for the IF current, so ANT to RX could not convert (the
        plan forbade any IF path at a switch node).
      - blocks cl
-     - Held. Each switch node has an identical shunt inductor (69 nH, 9 ohm at 20 MHz) absorbed
+     - Held. Each switch node has an identical shunt inductor (71.6 nH, 9 ohm at 20 MHz) absorbed
        into its branch.
      - ``duplex``: ``cl_db``
    * - DR-11

@@ -19,15 +19,34 @@ RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz.
 
 ## Results
 
-Schematic simulations of the whole macro (every block as transistors, inductors as the Q = 10
-model, estimated wire loads), from `signoff run signoff/cadmus_split.toml`. Corners, band edges and
-the mismatch run are all simulated in that run; rows not yet met stand in `signoff/pending` with
-their figures.
+The figures below are schematic simulations of the whole macro (every block as transistors,
+inductors as the Q = 10 model, estimated wire loads) from the run `signoff run
+signoff/cadmus_split.toml`. That run covers the four corners, both band edges and the 12-sample
+mismatch run. Rows not yet met stand in `signoff/pending` with their figures.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Typical, low / high band centre | Worst | Worst at | Status |
+|---|---|---|---|---|---|---|
+| main_tt | smallest margin of a duplex run (job_db) | >= 0 dB | 0.59 / 0.66 dB | 0.59 dB | tt, low-band centre | met |
+| main | smallest margin of a duplex run, every corner | >= 0 dB | 0.59 / 0.66 dB | -1.50 dB | ss_hot, high-band centre | pending |
+| cl_low | ANT-to-RX conversion loss, low band | <= 7 dB | 6.41 dB | 8.28 dB | ss_hot, low band upper edge | pending |
+| cl_high | ANT-to-RX conversion loss, high band | <= 8 dB | 7.34 dB | 9.50 dB | ss_hot, high-band centre | pending |
+| il_low | TX-to-ANT insertion loss, low band | <= 7 dB | 5.97 dB | 7.50 dB | ss_hot, low band upper edge | pending |
+| il_high | TX-to-ANT insertion loss, high band | <= 8 dB | 6.86 dB | 9.92 dB | ss_hot, high band upper edge | pending |
+| iso | TX-to-RX isolation | >= 25 dB | 26.5 / 33.0 dB | 21.9 dB | ss_cold, low band upper edge | pending |
+| iso_mc | TX-to-RX isolation, high-band centre, 12 mismatch samples | >= 25 dB | | 28.6 dB | tt, sample 11 | met |
+| rev | ANT-to-TX reverse transmission | <= -10 dB | -14.3 / -16.0 dB | -13.0 dB | ff_hot, low band lower edge | met |
+| iip3_high | ANT-to-RX IIP3, high band | >= +3 dBm | +6.1 dBm (high) | +2.9 dBm | ss_cold, high band upper edge | pending |
+| startup | bench-clock cycles to the quadrature sequence | <= 20 | 7.3 (tt, worst point) | 10.8 | ss_cold, high band upper edge | met |
+| p_clk | clock-path power, high band, tt | <= 16 mW | 12.7 mW (high) | 13.1 mW | tt, high band upper edge | met |
+| iso_35 | isolation at band centre (stretch) | >= 35 dB | 26.5 / 33.0 dB | 24.7 dB | ss_cold, low-band centre | not met |
+| nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 6.3 / 7.7 dB | 10.3 dB | ss_hot, high-band centre | not met |
+| model_cl | model against transistors | <= 0.5 dB | | | | model not built |
+
+All figures are from the schematic; nothing is extracted yet and there is no model yet.
 
 The image at f0 - 40 MHz folds onto the same IF, and the macro does not reject it. TX also leaves
-ANT at 2 fM - f0 (f0 - 40 MHz), IMG_TEXT below the wanted output at typical.
+ANT at 2 fM - f0 (f0 - 40 MHz), 10.2 dB (high band) and 12.1 dB (low band) below the wanted output
+in the duplex runs at tt.
 
 ## Ports
 
