@@ -30,7 +30,7 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - blocks the design
      - Every switch node starts with the same shunt inductor to VSS, and the low-pass branches add
        a shunt MIM there. No series inductor touches a switch node.
-     - ``duplex``: ``vb_pk_v`` (printed)
+     - ``duplex``: ``switch_swing`` (pending: 0.54 V at tt against the 0.2 V budget)
    * - DR-3
      - The four branches differ in input admittance and loss at f0, so reflected TX-made f0 leaks to
        RX.

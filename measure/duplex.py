@@ -1,9 +1,7 @@
 """Figures of one duplex run: conversion loss, insertion loss, isolation, reverse transmission."""
-import sys
-
 import numpy as np
 
-from records import MeasureError, dbm, print_figures, read_plan, read_wrdata, run_dir, tone, window
+from records import MeasureError, dbm, run_post, tone, window
 
 
 def figures(plan, data):
@@ -38,16 +36,5 @@ def figures(plan, data):
     return result
 
 
-def main():
-    folder = run_dir()
-    plan = read_plan(folder / "duplex.plan")
-    data = read_wrdata(folder / "duplex.dat")
-    print_figures(figures(plan, data))
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"duplex: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("duplex", figures)

@@ -1,7 +1,5 @@
 """Input IP3 from two ANT tones, taken on the lower third-order product at RX."""
-import sys
-
-from records import MeasureError, dbm, print_figures, read_plan, read_wrdata, run_dir, tone, window
+from records import MeasureError, dbm, run_post, tone, window
 
 
 def figures(plan, data):
@@ -29,14 +27,5 @@ def figures(plan, data):
     }
 
 
-def main():
-    folder = run_dir()
-    print_figures(figures(read_plan(folder / "iip3.plan"), read_wrdata(folder / "iip3.dat")))
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"iip3: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("iip3", figures)

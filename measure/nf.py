@@ -5,9 +5,8 @@ noise density at RX comes from a .noise run of the RF path with every switch hel
 conversion gain comes from a transient run of the whole macro in the same deck.
 """
 import math
-import sys
 
-from records import MeasureError, dbm, print_figures, read_plan, read_wrdata, run_dir, tone, window
+from records import MeasureError, dbm, run_post, tone, window
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -24,14 +23,5 @@ def figures(plan, data):
     return {"nf_db": 10 * math.log10(noise_out / (BOLTZMANN * T0 * gain)), "nf_cl_db": cl_db}
 
 
-def main():
-    folder = run_dir()
-    print_figures(figures(read_plan(folder / "nf.plan"), read_wrdata(folder / "nf.dat")))
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"nf: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("nf", figures)

@@ -1,6 +1,7 @@
 """Waveform files written by the benches, and single-bin tone measurement."""
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -96,3 +97,13 @@ def print_figures(figures):
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+
+
+def run_post(bench, figures):
+    """Entry point of a bench's post script: read BENCH.plan and BENCH.dat, print the figures."""
+    try:
+        folder = run_dir()
+        print_figures(figures(read_plan(folder / f"{bench}.plan"), read_wrdata(folder / f"{bench}.dat")))
+    except (MeasureError, KeyError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,9 +1,7 @@
 """Bench-clock cycles from power-up, and from EN rising, to the correct quadrature sequence."""
-import sys
-
 import numpy as np
 
-from records import MeasureError, print_figures, read_plan, read_wrdata, run_dir
+from records import MeasureError, run_post
 
 PERIODS = 4
 
@@ -70,14 +68,5 @@ def figures(plan, data):
             "sequence_found": found_both}
 
 
-def main():
-    folder = run_dir()
-    print_figures(figures(read_plan(folder / "startup.plan"), read_wrdata(folder / "startup.dat")))
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("startup", figures)

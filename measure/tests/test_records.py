@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from records import MeasureError, dbm, read_plan, read_wrdata, tone, window
+from records import MeasureError, dbm, read_plan, read_wrdata, run_post, tone, window
 from signals import grid, volts_for_dbm, write_plan, write_wrdata
 
 
@@ -73,3 +73,33 @@ def test_round_trip(tmp_path):
     write_wrdata(tmp_path / "x.dat", {"time": time, "v(rx)": np.sin(time * 1e9)})
     data = read_wrdata(tmp_path / "x.dat")
     assert np.allclose(data["v(rx)"], np.sin(time * 1e9))
+
+
+def test_post_without_its_files_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        run_post("duplex", lambda plan, data: {"x": 1.0})
+    assert stop.value.code == 1
+    assert "duplex.plan: missing" in capsys.readouterr().err
+
+
+def test_post_without_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        run_post("duplex", lambda plan, data: {"x": 1.0})
+
+
+def test_post_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_plan(tmp_path / "nf.plan", {"f0_hz": 9.1e8})
+    write_wrdata(tmp_path / "nf.dat", {"time": grid(0, 1e-9), "v(rx)": grid(0, 1e-9)})
+    run_post("nf", lambda plan, data: {"nf_db": plan["f0_hz"] / 1e8})
+    assert capsys.readouterr().out == "nf_db = 9.1\n"
+
+
+def test_post_refuses_a_figure_that_is_not_finite(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_plan(tmp_path / "nf.plan", {"f0_hz": 9.1e8})
+    write_wrdata(tmp_path / "nf.dat", {"time": grid(0, 1e-9), "v(rx)": grid(0, 1e-9)})
+    with pytest.raises(SystemExit):
+        run_post("nf", lambda plan, data: {"nf_db": float("nan")})
