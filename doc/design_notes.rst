@@ -62,6 +62,13 @@ result leaves about 0.6 dB of margin in the main row at both band centres.
 20 MHz with 7.9 dB of loss. The order of the plan (branch i lagging by 90 degrees per index) keeps
 the lower sideband, as intended.
 
+**RX carries a DC level.** In the duplex runs at tt the RX pin sits at 21.9 mV (high band) and
+11.5 mV (low band) on average, about 0.44 and 0.23 mA into the 50 ohm load. This is most likely
+channel charge that the switches inject at every edge, which was not checked by a run of its own. At
+the switch nodes it would return to VSS through the shunt inductors, but at COM the only DC path is
+the RX low-pass. A DC block at RX would remove
+it, at the cost discussed under DR-14 in the design review table. It is left open for now.
+
 Clock path
 ----------
 
@@ -109,10 +116,19 @@ Benches and netlists
 above DC in the 200 ns window. With the 60 ns settling of the duplex bench, the 5 MHz bin at tt,
 high-band centre, read -68.5 dBm with -15 dBm tones and -68.7 dBm with -10 dBm tones, so it was not
 following the tones at all. After 260 ns of settling it read -76 dBm. The band-switch bias nodes
-charge through 18 kOhm from the supply ramp, which is the slowest start-up path we found, though
-this was not isolated by a run of its own. The iip3 bench now settles for 200 ns. With that, the
-worst high-band points (upper edge at ss_hot and ss_cold) read +3.7 and +3.5 dBm, where the 60 ns
-runs had read -0.25 and +0.9 dBm. The 3:1 slope has not been confirmed on the 200 ns bench yet.
+charge through 21 kOhm from the supply ramp, which is the likeliest slow path, but this was not
+isolated by a run of its own. The iip3 bench now settles for 200 ns. With that, and the network
+before its last retune, the worst high-band points (upper edge at ss_hot and ss_cold) read +3.7 and
++3.5 dBm, where the 60 ns runs had read -0.25 and +0.9 dBm. The final network reads +2.9 dBm at
+ss_cold, upper edge, which stays on the pending list.
+
+**The 5 MHz bin does not follow a third-order slope.** On the 200 ns bench at tt, high-band centre,
+the bin read 41.95, 42.28 and 41.69 dB below the tones with -20, -15 and -10 dBm per tone. A third-order
+product would have moved by 20 dB over that range, so the bin holds a product that is linear in the
+tones, most likely the tones' own switch-on transient still decaying through the IF path. The bin
+only bounds the third-order product from above, so ``iip3_dbm`` is a lower bound on the input
+intercept, not a measurement of it. Separating the two needs a longer settle or a window that starts
+the tones earlier, and is still open.
 
 **The inductor symbol netlisted an empty subcircuit.** ``ind_q10.sym`` is a subcircuit symbol with
 no schematic, so xschem wrote an empty ``.subckt ind_q10`` into every cell that used it. The symbol

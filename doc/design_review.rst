@@ -61,14 +61,16 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - A band switch in a series position is not held off under RF.
      - costs il_high, iip3_high
      - Every series band switch has MIM on both sides, and in the high band both of its terminals
-       sit at VDD through 18 kOhm poly resistors from the buffered RANGE line. Shunt band switches
+       sit at VDD through 21 kOhm poly resistors from the buffered RANGE line. Shunt band switches
        have their drain held the same way.
      - ``duplex`` at ff_hot (``il_high``), ``iip3``
    * - DR-8
      - The iip3 tone plan puts a second-order TX product on the IM3 bin.
      - costs iip3_high
-     - TX at f0 + fM + 40 MHz, and 60 MHz below f0 + fM at the upper edge (see DR-14).
-     - ``iip3``
+     - TX at f0 + fM + 40 MHz, and 60 MHz below f0 + fM at the upper edge (see DR-14). The slope
+       check at -20, -15 and -10 dBm per tone showed the 5 MHz bin moving 1:1 with the tones, so the
+       bin is not yet the third-order product alone and ``iip3_dbm`` is a lower bound (design notes).
+     - ``iip3`` (slope check recorded in the design notes; open)
    * - DR-9
      - The long runs were not budgeted against CI's 30 minutes.
      - costs CI time

@@ -80,7 +80,7 @@ make check
 `make check` runs the measurement tests and then `signoff run` on each configuration in `signoff/`.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`, which CI prints. A full run takes about
-30 minutes on 8 cores.
+25 minutes on 8 cores.
 
 ## Files
 
@@ -91,4 +91,5 @@ that everything that failed is listed in `signoff/pending`, which CI prints. A f
 | `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, and one for each block |
 | `measure/` | the DFT and sequence code behind the whole-macro benches, with its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/faults/` | planted faults, each a patch that signoff applies to a copy of the project |
 | `doc/` | design notes and the design review table |
