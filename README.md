@@ -35,14 +35,16 @@ mismatch run. Rows not yet met stand in `signoff/pending` with their figures.
 | iso | TX-to-RX isolation | >= 25 dB | 26.5 / 33.0 dB | 21.9 dB | ss_cold, low band upper edge | pending |
 | iso_mc | TX-to-RX isolation, high-band centre, 12 mismatch samples | >= 25 dB | | 28.6 dB | tt, sample 11 | met |
 | rev | ANT-to-TX reverse transmission | <= -10 dB | -14.3 / -16.0 dB | -13.0 dB | ff_hot, low band lower edge | met |
-| iip3_high | ANT-to-RX IIP3, high band | >= +3 dBm | +6.1 dBm (high) | +2.9 dBm | ss_cold, high band upper edge | pending |
+| iip3_high | ANT-to-RX IIP3, high band, a lower bound (see below) | >= +3 dBm | +6.1 dBm (high) | +2.9 dBm | ss_cold, high band upper edge | pending |
 | startup | bench-clock cycles to the quadrature sequence | <= 20 | 7.3 (tt, worst point) | 10.8 | ss_cold, high band upper edge | met |
 | p_clk | clock-path power, high band, tt | <= 16 mW | 12.7 mW (high) | 13.1 mW | tt, high band upper edge | met |
 | iso_35 | isolation at band centre (stretch) | >= 35 dB | 26.5 / 33.0 dB | 24.7 dB | ss_cold, low-band centre | not met |
 | nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 6.3 / 7.7 dB | 10.3 dB | ss_hot, high-band centre | not met |
 | model_cl | model against transistors | <= 0.5 dB | | | | model not built |
 
-All figures are from the schematic; nothing is extracted yet and there is no model yet.
+All figures come from the schematic. Nothing is extracted yet, and there is no model yet. The
+IIP3 figure is a lower bound, because the 5 MHz bin that it reads still follows the tones 1:1 rather
+than 3:1 (design notes, "The 5 MHz bin does not follow a third-order slope").
 
 The image at f0 - 40 MHz folds onto the same IF, and the macro does not reject it. TX also leaves
 ANT at 2 fM - f0 (f0 - 40 MHz), 10.2 dB (high band) and 12.1 dB (low band) below the wanted output
@@ -59,7 +61,10 @@ in the duplex runs at tt.
 | RANGE | input | CMOS, 0 selects the low band |
 | EN | input | CMOS, 0 powers the clock path down and opens every switch |
 | ENO | output | the internal enable, buffered, drives 50 fF |
-| VDD, VSS | supply | 1.62 to 1.98 V; all supply current is clock path |
+| VDD, VSS | supply | 1.62 to 1.98 V, all of the current drawn by the clock path |
+
+In the duplex runs at tt the RX pin carries 11.5 mV (low band) and 21.9 mV (high band) of DC,
+against the 0 V DC of the port table (design notes, "RX carries a DC level").
 
 ## Running it
 
