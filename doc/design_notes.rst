@@ -157,4 +157,5 @@ machine otherwise idle (``signoff sim``, schematic), inside the 90 s budget. The
 200 ns of settling, took 134 and 143 s with two runs side by side, which is over the budget. Starting
 the band-switch bias nodes closer to their final level, for example with smaller coupling MIMs on
 the switched additions, would shorten the settling and bring it back under 90 s. A whole
-``signoff run`` took about 20 minutes on 8 cores.
+``signoff run`` took 32 minutes on 8 cores, with two other runs beside it for part of the time,
+which is just over the 30 minute aim once the iip3 runs settle for 200 ns. On a 2-core machine the same run would take about four times as long.

@@ -85,7 +85,7 @@ make check
 `make check` runs the measurement tests and then `signoff run` on each configuration in `signoff/`.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`, which CI prints. A full run takes about
-25 minutes on 8 cores.
+30 minutes on 8 cores.
 
 ## Files
 
