@@ -14,12 +14,12 @@ That deck and the search script are not kept in the repository. Figures below fr
 "with ideal gate pulses"; the others come from the transistor macro.
 
 **The branch level was a factor of five off.** The plan sized the branches for four times the COM
-level, expecting COM to see a quarter of the branch impedance. A duplex run with ideal gate pulses
-and a 200 ohm branch level showed 0.50 V of TX at the TX pin instead of 0.32 V, which puts COM near
+level, expecting COM to see a quarter of the branch impedance. A duplex run with ideal gate pulses,
+lossless inductors and a 200 ohm branch level showed 0.50 V of TX at the TX pin instead of 0.32 V, which puts COM near
 180 ohm: through a 25 % switch COM sees about 0.8 times the branch level, not a quarter of it. The
 fix was to choose the branch level by simulation. A search over whole duplex runs settled on 273 ohm
-at 910 MHz. Judged from the TX pin voltage, COM then sits near 100 ohm in the high band and 75 ohm in
-the low band, which costs about 0.5 and 0.2 dB of mismatch against the 50 ohm diplexer.
+at 910 MHz. Judged from the TX pin voltage in runs with ideal gate pulses, COM then sits near 100 ohm
+in the high band and 75 ohm in the low band, which costs about 0.5 and 0.2 dB of mismatch against the 50 ohm diplexer.
 
 **No IF path at the switch nodes.** The first network followed the plan's rule that a switch node
 has no IF path except through a capacitor. The IF current that a switch delivers to COM must leave
@@ -157,5 +157,5 @@ machine otherwise idle (``signoff sim``, schematic), inside the 90 s budget. The
 200 ns of settling, took 134 and 143 s with two runs side by side, which is over the budget. Starting
 the band-switch bias nodes closer to their final level, for example with smaller coupling MIMs on
 the switched additions, would shorten the settling and bring it back under 90 s. A whole
-``signoff run`` took 32 minutes on 8 cores, with two other runs beside it for part of the time,
-which is just over the 30 minute aim once the iip3 runs settle for 200 ns. On a 2-core machine the same run would take about four times as long.
+``signoff run`` took 28 minutes on 8 cores in a clean-clone CI run, close to the 30 minute aim,
+with the iip3 runs the longest. On a 2-core machine the same run would take about four times as long.

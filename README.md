@@ -48,7 +48,7 @@ than 3:1 (design notes, "The 5 MHz bin does not follow a third-order slope").
 
 The image at f0 - 40 MHz folds onto the same IF, and the macro does not reject it. TX also leaves
 ANT at 2 fM - f0 (f0 - 40 MHz), 10.2 dB (high band) and 12.1 dB (low band) below the wanted output
-in the duplex runs at tt.
+in the same run's duplex runs at tt (`img_dbc`).
 
 ## Ports
 
