@@ -5,7 +5,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist qnet-schematic sim check test clean
+.PHONY: all netlist qnet-schematic sim check test clean audit
 
 all: netlist
 
@@ -41,3 +41,7 @@ check: netlist test
 
 clean:
 	rm -rf build
+
+# loss audit at the worst corner of each band, one factor at a time set back to typical
+audit: netlist
+	cd measure && python3 audit.py ../build/audit --jobs 4

@@ -8,7 +8,7 @@
 .param position={fpos}
 .param f0={high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
 .param fm={f0 - 20e6}
-.param offset={position > 0.5 ? -5e6 : 5e6}
+.param offset={position > 0.5 ? -10e6 : 10e6}
 .param ftx={f0 + fm + offset}
 .param fclk={2*fm}
 .param range_v={high > 0.5 ? vdd : 0}
@@ -18,7 +18,8 @@
 .param a_ant={sqrt(8*50*1e-3*pow(10, p_ant/10))}
 .param a_tx={sqrt(8*50*1e-3*pow(10, p_tx/10))}
 .param a_clk={sqrt(8*50*1e-3)}
-.param t_settle=60n t_window=200n
+* every tone sits on the 10 MHz grid of the 100 ns window
+.param t_settle=60n t_window=100n
 
 * supply and controls, ramped from zero because every run starts from uic
 VDD vdd 0 pwl(0 0 2n {vdd})
@@ -41,10 +42,14 @@ RCLKN clkn_src clkn 50
 xdut ant tx rx clkp clkn range en eno vdd 0 cadmus_split
 CENO eno 0 50f
 
+* threshold reference: one switch finger at 100 nA W/L, source and body at VSS
+IREF 0 vth 3.33u
+XMREF vth vth 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+
 .csparam f0_hz={f0} fm_hz={fm} offset_hz={offset} band_sel={high} vdd_v={vdd}
 .csparam p_ant_dbm={p_ant} p_tx_dbm={p_tx} t_start={t_settle} t_stop={t_settle + t_window}
 
-.save v(ant) v(rx) v(tx) i(vdd) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+.save v(ant) v(rx) v(tx) i(vdd) v(vth) v(xdut.com) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
 .tran 25p {t_settle + t_window} 0 10p uic
 
 .control
@@ -58,9 +63,9 @@ echo "p_ant_dbm $&p_ant_dbm" >> duplex.plan
 echo "p_tx_dbm $&p_tx_dbm" >> duplex.plan
 echo "window_start $&t_start" >> duplex.plan
 echo "window_stop $&t_stop" >> duplex.plan
-linearize v(ant) v(rx) v(tx) i(vdd) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+linearize v(ant) v(rx) v(tx) i(vdd) v(vth) v(xdut.com) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
 set wr_singlescale
 set wr_vecnames
-wrdata duplex.dat v(ant) v(rx) v(tx) i(vdd) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+wrdata duplex.dat v(ant) v(rx) v(tx) i(vdd) v(vth) v(xdut.com) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
 .endc
 .end

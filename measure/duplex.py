@@ -28,12 +28,41 @@ def figures(plan, data):
     result["job_db"] = min(limit - result["cl_db"], limit - result["il_db"],
                            result["iso_db"] - 25.0, -10.0 - result["rev_db"])
     result["img_dbc"] = p_ant_image - p_ant_wanted
-    switch_nodes = [data[name] for name in data if name.startswith("v(xdut.b")]
-    if len(switch_nodes) != 4:
-        raise MeasureError("expected the four switch nodes v(xdut.b0..b3)")
     inside = (data["time"] >= plan["window_start"]) & (data["time"] < plan["window_stop"])
-    result["vb_pk_v"] = max(float(np.max(np.abs(node[inside]))) for node in switch_nodes)
+    result["rx_dc_mv"] = float(np.mean(rx)) * 1e3
+    result.update(switch_voltages(plan, data, inside))
     return result
+
+
+def switch_voltages(plan, data, inside):
+    """Switch-node swing and the gate-to-channel voltages of off and on switches in the window."""
+    try:
+        com = data["v(xdut.com)"][inside]
+        nodes = [data[f"v(xdut.b{index})"][inside] for index in range(4)]
+        gates = [data[f"v(xdut.g{index})"][inside] for index in range(4)]
+        threshold = data["v(vth)"][inside]
+    except KeyError as error:
+        raise MeasureError(f"missing column {error}") from None
+    vdd = plan["vdd"]
+    vth = float(np.mean(threshold))
+    if np.ptp(threshold) > 0.01 or not 0.1 < vth < 1.0:
+        raise MeasureError(f"threshold reference did not settle ({vth:.3f} V)")
+
+    off_max, on_min = -np.inf, np.inf
+    for gate, node in zip(gates, nodes):
+        # each gate's own plateaus, because a driver that does not settle never reaches its rail
+        off = gate < np.min(gate) + 0.02 * vdd
+        on = gate > np.max(gate) - 0.02 * vdd
+        if np.max(gate) - np.min(gate) < 0.5 * vdd:
+            raise MeasureError("a switch gate does not swing in the window")
+        off_max = max(off_max, float(np.max(gate[off] - np.minimum(com[off], node[off]))))
+        on_min = min(on_min, float(np.min(gate[on] - np.maximum(com[on], node[on]))))
+    return {
+        "vb_pk_v": max(float(np.max(np.abs(node))) for node in nodes),
+        "vgs_off_max_v": off_max,
+        "vov_on_min_v": on_min - vth,
+        "vth_v": vth,
+    }
 
 
 if __name__ == "__main__":
