@@ -2,15 +2,17 @@
 
 .include spice/cadmus_split.spice
 
-* frequency plan; TX sits 40 MHz above f0 + fM (60 MHz below at the upper edge) so that no
-* product of TX up to third order lands on the 5 MHz IM3 bin
+* frequency plan: tones at f0 and f0 + 10 MHz reach RX at 20 and 30 MHz, and the lower third-order
+* product at 10 MHz, all on the 10 MHz grid of a 100 ns window. TX sits 70 MHz above f0 + fM
+* (100 MHz below at the upper edge, to stay in the TX band), so that no product of TX up to third
+* order lands on the 10 MHz bin.
 * band and fpos each get a plain param before use
 .param high={band}
 .param position={fpos}
 .param f0={high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
 .param fm={f0 - 20e6}
 .param spacing=10e6
-.param ftx={position > 0.5 ? f0 + fm - 60e6 : f0 + fm + 40e6}
+.param ftx={position > 0.5 ? f0 + fm - 100e6 : f0 + fm + 70e6}
 .param fclk={2*fm}
 .param range_v={high > 0.5 ? vdd : 0}
 
@@ -19,17 +21,15 @@
 .param a_tone={sqrt(8*50*1e-3*pow(10, p_tone/10))}
 .param a_tx={sqrt(8*50*1e-3*pow(10, p_tx/10))}
 .param a_clk={sqrt(8*50*1e-3)}
-* The IM3 bin sits one bin above DC, so anything still settling leaks into it. At tt with -15 dBm
-* tones the bin read -68.5 dBm after 60 ns of settling and -76 dBm after 260 ns.
-.param t_settle=200n t_window=200n
+.param t_settle=60n t_window=100n
 
 VDD vdd 0 pwl(0 0 2n {vdd})
 VEN en 0 pwl(0 0 2n {vdd})
 VRANGE range 0 pwl(0 0 2n {range_v})
 
 * two tones in series behind one 50 ohm source resistance
-VLOW ant_mid 0 sin(0 {a_tone} {f0 - spacing/2})
-VHIGH ant_src ant_mid sin(0 {a_tone} {f0 + spacing/2})
+VLOW ant_mid 0 sin(0 {a_tone} {f0})
+VHIGH ant_src ant_mid sin(0 {a_tone} {f0 + spacing})
 RANT ant_src ant 50
 VTX tx_src 0 sin(0 {a_tx} {ftx})
 RTX tx_src tx 50

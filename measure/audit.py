@@ -38,8 +38,9 @@ def header(corner, kit):
     process, rescap = corner["process"], corner["rescap"]
     lines = [f"* audit at {process}, res and cap {rescap}, {corner['vdd']:g} V, {corner['temp']:g} C",
              ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    files = [f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
-             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+    level = "high" if rescap == "high" else "nom"
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{level}.spice",
+             f"continuous/parameters_cap_{level}.spice", "continuous/models_global.spice",
              "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
              f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
@@ -95,7 +96,7 @@ def deck(band, fpos, corner, kit, netlists, inductors, switches):
     lines += [f".include {netlists / cell}.spice" for cell in CELLS]
     lines += [f".include {ROOT}/spice/ind_q10.spice"]
     lines += [line for line in body.splitlines()[1:] if not line.startswith(".save")]
-    lines += [".control", "set num_threads=1", "save " + " ".join(saved), "run"]
+    lines += [".control", "save " + " ".join(saved), "run"]
     lines += plan_lines
     for kind, paths in (("r1", inductors), ("r2", inductors)):
         for path in paths:
@@ -180,6 +181,8 @@ def simulate(folder, text):
     for stale in ("duplex.dat", "duplex.plan", "audit.res"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "audit.sp").write_text(text)
+    # the kit's ngspice settings: BSIM's reading of nf against W, and one thread a run
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "audit.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if status.returncode != 0:

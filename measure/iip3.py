@@ -4,7 +4,7 @@ from records import MeasureError, dbm, run_post, tone, window
 
 def figures(plan, data):
     f0, fm, spacing = plan["f0_hz"], plan["fm_hz"], plan["spacing_hz"]
-    lower, upper = f0 - spacing / 2 - fm, f0 + spacing / 2 - fm
+    lower, upper = f0 - fm, f0 + spacing - fm
     product = 2 * lower - upper
     if product <= 0:
         raise MeasureError("lower third-order product is not above DC")

@@ -34,17 +34,18 @@ def test_header_follows_the_corner(tmp_path):
         (tmp_path / f"continuous/parameters_fet_{process}.spice").touch()
         (tmp_path / f"corners/{process}.spice").touch()
         (tmp_path / f"corners/{process}/specialized_cells.spice").touch()
-    for name in ["parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet", "models_bjt",
+    for name in ["parameters_res_nom", "parameters_cap_nom", "parameters_res_high", "parameters_cap_high",
+                 "models_global", "models_fet", "models_bjt",
                  "models_diodes", "models_resistors", "models_capacitors"]:
         (tmp_path / f"continuous/{name}.spice").touch()
     for rescap in ("high", "typical"):
         (tmp_path / f"rescap/res_{rescap}__cap_{rescap}.spice").touch()
         (tmp_path / f"rescap/res_{rescap}__cap_{rescap}__lin.spice").touch()
     hot = "\n".join(audit.header(audit.settings({}), tmp_path))
-    assert "parameters_fet_ss" in hot and "res_high__cap_high" in hot
+    assert "parameters_fet_ss" in hot and "res_high__cap_high" in hot and "parameters_cap_high" in hot
     assert ".temp 85" in hot and ".param vdd=1.62" in hot
     caps = "\n".join(audit.header(audit.settings({"rescap": "typical"}), tmp_path))
-    assert "res_typical__cap_typical" in caps and "parameters_fet_ss" in caps
+    assert "res_typical__cap_typical" in caps and "parameters_fet_ss" in caps and "parameters_cap_nom" in caps
     (tmp_path / "rescap/res_high__cap_high__lin.spice").unlink()
     with pytest.raises(MeasureError):
         audit.header(audit.settings({}), tmp_path)

@@ -7,17 +7,17 @@ from signals import grid, volts_for_dbm
 
 F0, FM = 910e6, 890e6
 PLAN = {"f0_hz": F0, "fm_hz": FM, "spacing_hz": 10e6, "p_tone_dbm": -15.0,
-        "window_start": 60e-9, "window_stop": 260e-9}
+        "window_start": 60e-9, "window_stop": 160e-9}
 
 
 def record(cl_lower=7.0, cl_upper=7.0, im3_out=-70.0, upper_product=-200.0):
-    time = grid(0, 260e-9)
+    time = grid(0, 160e-9)
 
     def wave(level, frequency):
         return volts_for_dbm(level) * np.cos(2 * np.pi * frequency * time + 1.0)
 
-    rx = (wave(-15 - cl_lower, 15e6) + wave(-15 - cl_upper, 25e6)
-          + wave(im3_out, 5e6) + wave(upper_product, 35e6))
+    rx = (wave(-15 - cl_lower, 20e6) + wave(-15 - cl_upper, 30e6)
+          + wave(im3_out, 10e6) + wave(upper_product, 40e6))
     return {"time": time, "v(rx)": rx}
 
 
@@ -48,7 +48,7 @@ def test_stronger_product_lowers_the_intercept():
 
 def test_missing_rx_fails():
     with pytest.raises(KeyError):
-        iip3.figures(PLAN, {"time": grid(0, 260e-9)})
+        iip3.figures(PLAN, {"time": grid(0, 160e-9)})
 
 
 def test_product_below_dc_fails():
