@@ -1,0 +1,71 @@
+"""Slope of the lower third-order product between two tone levels, on the iip3 bench."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from iip3 import figures
+from records import MeasureError, print_figures, read_plan, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = (-25.0, -15.0)
+
+
+def deck(bench, header, netlist, level):
+    """The iip3 bench at one tone level, on the netlists that signoff hands to a command."""
+    text = Path(bench).read_text()
+    include = ".include spice/cadmus_split.spice"
+    if include not in text:
+        raise MeasureError(f"{bench}: no '{include}' line")
+    text = text.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT}/spice/cadmus_split.spice")
+    text, count = re.subn(r"^\.param p_tone=\S+", f".param p_tone={level:g}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise MeasureError(f"{bench}: expected one '.param p_tone=' line")
+    return text
+
+
+def product_dbm(result, level):
+    """Lower third-order product at RX, in dBm, from the figures of one run."""
+    return result["im3_dbc"] + level - result["cl_lower_db"]
+
+
+def slope(results):
+    (low, low_result), (high, high_result) = sorted(results.items())
+    return (product_dbm(high_result, high) - product_dbm(low_result, low)) / (high - low)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"iip3_slope: {error} is not set", file=sys.stderr)
+        sys.exit(1)
+    try:
+        runs = {}
+        for level in LEVELS:
+            work = folder / f"tone{level:+.0f}"
+            work.mkdir(exist_ok=True)
+            (work / "iip3.sp").write_text(deck(ROOT / "benches/iip3.sp", header, netlist, level))
+            # the kit's ngspice settings: BSIM's reading of nf against W, and one thread a run
+            (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+            log = open(work / "run.log", "w")
+            runs[level] = (work, subprocess.Popen(["ngspice", "-b", "iip3.sp"], cwd=work, stdout=log,
+                                                  stderr=subprocess.STDOUT))
+        results = {}
+        for level, (work, process) in runs.items():
+            if process.wait() != 0:
+                raise MeasureError(f"{work}: ngspice failed, see run.log")
+            results[level] = figures(read_plan(work / "iip3.plan"), read_wrdata(work / "iip3.dat"))
+        out = {"im3_slope": slope(results)}
+        for level, result in results.items():
+            out[f"iip3_dbm_{-level:.0f}"] = result["iip3_dbm"]
+        print_figures(out)
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"iip3_slope: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
