@@ -102,8 +102,11 @@ def deck(band, fpos, corner, kit, netlists, inductors, switches):
         for path in paths:
             lines += [f"let rvalue = @r.{path}.{kind}[resistance]",
                       f"echo \"{path}.{kind} $&rvalue\" >> audit.res"]
-    lines += ["linearize " + " ".join(saved), "set wr_singlescale", "set wr_vecnames",
-              "wrdata duplex.dat " + " ".join(saved), ".endc", ".end"]
+    # the switch currents are integrated on the simulator's own time points, before linearize
+    channels = [f"@m.{path}.{SWITCH_DEVICE}[id]" for path in switches] + ["v(xdut.com)"]
+    channels += [f"v(xdut.b{index})" for index in range(4)]
+    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata switches.dat " + " ".join(channels)]
+    lines += ["linearize " + " ".join(saved), "wrdata duplex.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -125,6 +128,13 @@ def dissipation(time, current, resistance, frequency=None):
     if frequency is None:
         return float(np.mean(current ** 2)) * resistance
     return abs(tone(time, current, frequency)) ** 2 / 2.0 * resistance
+
+
+def mean_on_steps(time, values):
+    """Time average of a record on uneven steps, by the trapezoid rule."""
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("record too short or not increasing in time")
+    return float(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2) / (time[-1] - time[0]))
 
 
 def analyse(folder):
@@ -164,13 +174,15 @@ def analyse(folder):
             total += dissipation(time, current, value)
         result["inductors"][name] = (100 * at_f0 / available_ant, 100 * at_tx / available_tx,
                                      100 * total / available_tx)
-    com = cut["v(xdut.com)"]
-    for column in cut:
+    raw = read_wrdata(folder / "switches.dat")
+    inside = (raw["time"] >= plan["window_start"]) & (raw["time"] <= plan["window_stop"])
+    for column in raw:
         match = re.match(r"@m\.(.*)\." + SWITCH_DEVICE + r"\[id\]", column)
         if match:
             index = int(match.group(1)[-1])
-            drop = com - cut[f"v(xdut.b{index})"]
-            result["switches"][match.group(1)] = 100 * float(np.mean(cut[column] * drop)) / available_tx
+            drop = raw["v(xdut.com)"] - raw[f"v(xdut.b{index})"]
+            result["switches"][match.group(1)] = 100 * mean_on_steps(raw["time"][inside],
+                                                                     (raw[column] * drop)[inside]) / available_tx
     if len(result["switches"]) != 4:
         raise MeasureError(f"{folder}: expected four switch currents")
     return result
@@ -178,7 +190,7 @@ def analyse(folder):
 
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("duplex.dat", "duplex.plan", "audit.res"):
+    for stale in ("duplex.dat", "switches.dat", "duplex.plan", "audit.res"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "audit.sp").write_text(text)
     # the kit's ngspice settings: BSIM's reading of nf against W, and one thread a run

@@ -65,3 +65,11 @@ def test_probes_find_inductors_and_switches(tmp_path):
     (tmp_path / "cs_swbank.spice").write_text(switches.splitlines()[0] + "\n")
     with pytest.raises(MeasureError):
         audit.probes(tmp_path, top)
+
+
+def test_mean_on_uneven_steps():
+    time = np.concatenate([np.linspace(0, 1e-9, 11), np.linspace(1.1e-9, 4e-9, 4)])
+    assert audit.mean_on_steps(time, 3 * np.ones_like(time)) == pytest.approx(3.0)
+    assert audit.mean_on_steps(time, time) == pytest.approx(2e-9)
+    with pytest.raises(MeasureError):
+        audit.mean_on_steps(time[::-1], time)
