@@ -5,7 +5,12 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist qnet-schematic sim check test clean
+# drawn blocks: each has a Magic script layout/NAME.tcl that writes build/layout/NAME.gds
+LAYOUTS := cs_swbank
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: all netlist qnet-schematic layout layout-png sim check test clean
 
 all: netlist
 
@@ -26,6 +31,22 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/netlist
 build/netlist:
 	mkdir -p $@
 
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# magic carries on after a script error, so only a fresh GDS counts as success
+build/layout/%.gds: layout/%.tcl | build/layout
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+build/layout:
+	mkdir -p $@
+
+layout-png: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 800
+
 # main job: one duplex run of the whole macro at tt, high-band centre
 sim: netlist
 	signoff sim signoff/cadmus_split.toml duplex --corner tt --at band=1 --at fpos=0 --samples 0
@@ -33,7 +54,7 @@ sim: netlist
 test:
 	python3 -m pytest -q measure/tests
 
-check: netlist test
+check: netlist layout test
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
