@@ -130,6 +130,57 @@ only bounds the third-order product from above, so ``iip3_dbm`` is a lower bound
 intercept, not a measurement of it. Separating the two needs a longer settle or a window that starts
 the tones earlier, and is still open.
 
+**The TX offset moved the conversion loss.** The duplex bench offsets TX from f0 + fM by one bin, so
+that the TX-made output at ANT and the ANT tone sit in different bins. On the first 10 MHz grid the
+offset was +10 MHz and the high-band conversion loss at tt, band centre, read 7.91 dB, against 7.34 dB
+with the old 5 MHz offset and 7.54 dB with TX switched off (``signoff sim`` with ``p_tx=-100``, same
+window). Reverse transmission moved from -18.9 dB (TX off) to -16.0 dB (5 MHz) and -22.2 dB (10 MHz).
+TX at 0 dBm swings COM by several hundred millivolts and modulates the switches, so products of ANT
+with TX and its own outputs land on the IF and reverse bins, and their phase depends on the offset.
+There is no offset that removes them, because TX at exactly f0 + fM puts its output on the ANT bin. We
+keep the plan's one-bin offset, and the figures include this effect of a 0 dBm TX.
+
+**A TX tone below f0 + fM put its second harmonic on the IF bin.** At the upper band edges the offset
+was first -10 MHz, to keep TX inside its band. The TX leak at RX then sits at 10 MHz, and its second
+harmonic at 20 MHz, exactly on the IF bin. The low-band upper edge at tt read 2.40 dB of conversion
+loss, below the 3 dB that a lossless four-path mixer allows, and 19.5 dB with only the supply set back
+to typical in the loss audit. TX now sits 10 MHz above f0 + fM at every point. At the upper edges this
+is 10 MHz above the TX band, and IL is read at f0 + 10 MHz, 10 MHz past the band edge. A TX-only
+product lands on the IF bin only if a multiple of 20 MHz + offset equals 20 MHz, which a +10 MHz
+offset never meets. The iip3 bench follows the same rule for its 10 MHz bin (TX 70 MHz above f0 + fM,
+100 MHz below it at the upper edge).
+
+**The IIP3 bin held a start-up transient, not a third-order product.** With the tones moved to f0 and
+f0 + 10 MHz on a 10 MHz grid, the lower product bin (10 MHz at RX) read the same level at -25 and
+-15 dBm per tone, a slope of 0.05 dB/dB (``iip3_slope`` at tt, high-band centre). Runs that tell the
+sources apart, all at tt, high-band centre, -25 dBm per tone, with the bin level at RX:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 10 MHz bin at RX
+   * - 60 ns of settling, TX at 0 dBm
+     - -67.6 dBm
+   * - 60 ns of settling, TX off
+     - -69.1 dBm
+   * - 160 ns of settling
+     - -72.6 dBm
+   * - 360 ns of settling
+     - -82.8 dBm
+   * - 60 ns, band-switch bias resistors ten times smaller
+     - -69.4 dBm
+   * - 60 ns, largest time step 4 ps instead of 10 ps
+     - -69.8 dBm
+
+The bin does not follow the tones or TX, and it decays with time, so it is a start-up transient. A
+run that saved the network's inner nodes found it: the band-switch bias line ``rng`` still sat at
+1.33 V at 160 ns and 1.62 V at 360 ns, because its 2 um pfet must charge every off switch's MIMs
+through 13 resistors of 21 kOhm. The bias nodes carry a 10 MHz component of -14 to -21 dBm, which
+the MIMs couple into the network. Smaller resistors alone did not help, because the driver then
+limits. The fix is in cs_qnet: a driver for ``rng`` sized for the load, and bias time constants well
+under the 60 ns of settling.
+
 **The inductor symbol netlisted an empty subcircuit.** ``ind_q10.sym`` is a subcircuit symbol with
 no schematic, so xschem wrote an empty ``.subckt ind_q10`` into every cell that used it. The symbol
 is now a SPICE primitive, and the model comes from ``spice/ind_q10.spice`` alone.

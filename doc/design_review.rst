@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
 by hand. DR-1 to DR-9 are that review's findings. DR-10 to DR-14 come from a second review of the
-plan, also by hand, whose cases were then checked here by simulation. Each row says what was done and
+plan, also by hand, whose cases were then checked here by simulation. DR-15 to DR-26 come from the
+review of the first whole build and of the plan revised after it. Each row says what was done and
 which bench or row covers it. "Pending" means the covering row runs in CI and prints its figure, but
 the figure is not yet met and the row stands in ``signoff/pending``.
 
@@ -109,3 +110,82 @@ the figure is not yet met and the row stands in ``signoff/pending``.
        DC. The product is referred to ANT with the conversion loss of the lower tone (15 MHz IF),
        and the bench prints both tones' losses so that any tilt shows.
      - ``iip3``: ``iip3_dbm``, ``cl_lower_db``, ``cl_upper_db``
+   * - DR-15
+     - cs_qnet was fitted at the band centres by a search with ideal gate pulses, so its phase error
+       (69 degrees), port spread (161 %) and converted-mode return loss (2.7 dB) fail away from the
+       centres, and cl_high, il_high and iso follow at the corners.
+     - blocks cl, il, iso at corners
+     - QNET_FIX
+     - ``qnet`` rows; ``duplex`` rows ``cl_low``, ``cl_high``, ``il_low``, ``il_high``, ``iso`` and
+       ``img_dbc`` at every corner
+   * - DR-16
+     - The switch nodes swing 0.43 to 0.56 V, so off switches approach conduction and the on
+       switches' Ron follows the swing.
+     - costs iip3, il at ff
+     - The 0.2 V swing row is replaced by the two limits it stood for (DR-23). The duplex bench saves
+       G0 to G3, COM and B0 to B3 and prints ``vgs_off_max_v`` and ``vov_on_min_v``.
+     - ``duplex``: rows ``switch_off``, ``switch_on``; ``vth``: ``switch_vth``
+   * - DR-17
+     - The IIP3 bin follows the tones 1:1, so ``iip3_dbm`` is only a lower bound.
+     - iip3 unproven
+     - Runs at two tone levels, with TX off, with longer settling and with smaller time steps showed
+       that the bin holds a start-up transient of the band-switch bias line (design notes, "The IIP3
+       bin held a start-up transient"). IIP3_FIX
+     - ``iip3_slope``: ``im3_slope`` at tt, high-band centre; ``iip3``: ``iip3_high``
+   * - DR-18
+     - At ss the drivers' inner nodes do not settle within the pulse, and the dead time reaches 49 ps.
+     - costs cl_high at ss
+     - CLKDRV_FIX
+     - ``clkdrv``: CLKDRV_ROWS
+   * - DR-19
+     - There was no loss audit, so 2 dB between tt and ss_hot had no breakdown.
+     - blocks the redesign
+     - ``make audit`` runs a duplex at the worst point of each band at ss_hot, with each factor (caps,
+       process, supply, temperature) set back to typical in turn, and tabulates the tones at ANT, TX,
+       RX and the switch nodes and the dissipation in every inductor model and switch. Its tables are
+       in the design notes, before and after the redesign.
+     - ``make audit`` (not a CI row)
+   * - DR-20
+     - The extracted core and the faults will be added to a whole run that already took 10 to 28
+       minutes.
+     - costs CI time
+     - Duplex runs on a 10 MHz grid with a 100 ns window after 60 ns of settling, and iip3 on the same
+       grid, which took its run from 134 to 143 s down to 47 s at tt (schematic). The whole run's time
+       is recorded in the design notes.
+     - design notes, "Run time"
+   * - DR-21
+     - The network's derivation and exploration deck were not kept.
+     - blocks re-derivation
+     - QNET_SCRIPTS
+     - ``qnet``, ``make netlist``
+   * - DR-22
+     - f0 + 3fM at the TX port and f0 + 2fM at the switch nodes had no budget line.
+     - costs il
+     - The loss audit prints both. In the first build at ss_hot, f0 + 3fM leaves at TX 15 dB (low
+       band) and 13 dB (high band) below the ANT tone, and the switch nodes carry 77 to 79 mV at
+       f0 + 2fM + offset against 218 to 232 mV at the wanted f0 + offset. DR22_FIX
+     - ``make audit``
+   * - DR-23
+     - A 0.2 V switch-node swing needs COM under 22 ohm, out of reach within 16 mW.
+     - blocks the budget
+     - The limits are the kit's threshold from a DC run (one switch finger at 100 nA W/L: 0.616 V at
+       tt, 0.533 V at ff_hot, 0.702 V at ss_cold). An off switch stays under 0.43 V of gate-to-channel
+       voltage, and an on switch keeps 0.4 V over the threshold of its own corner at the TX crest.
+       COM_FIX
+     - ``duplex``: ``switch_off``, ``switch_on``
+   * - DR-24
+     - A switch conducts only above about Vth + 0.1 V, so at ss each transition leaves the path open
+       for the gap plus about 15 ps on each side, 1.3 dB per conversion at 940 MHz.
+     - blocks cl_high
+     - CLKDRV_GAP
+     - ``clkdrv``: ``dead_min_ps``, ``dead_max_ps``; ``duplex`` at ss
+   * - DR-25
+     - The cs_qnet bench loads both sequences with one resistor and omits the image from its range.
+     - blocks iso at edges
+     - QNET_BENCH
+     - ``qnet`` rows
+   * - DR-26
+     - A 1 % divider width spread (10.6 ps) alone spends the 4.5 ps route B budget.
+     - costs iso
+     - DIV_FIX
+     - ``div2``: ``width_spread_pct``; ``duplex``: ``iso_mc``
