@@ -5,18 +5,11 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist qnet-schematic sim check test clean
+.PHONY: all netlist sim check test clean
 
 all: netlist
 
-netlist: $(NETLISTS) build/cs_qnet.sch
-
-# cs_qnet is drawn from its section equations; signoff compares the committed sheet with this one
-build/cs_qnet.sch: cells/cs_qnet_draw.py | build/netlist
-	python3 cells/cs_qnet_draw.py $@
-
-qnet-schematic:
-	python3 cells/cs_qnet_draw.py cells/cs_qnet.sch
+netlist: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/netlist
 	@mkdir -p $(HOME)/.xschem

@@ -4,15 +4,82 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by cells/cs_qnet_draw.py: change the factors there and run make qnet-schematic} -400 -520 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -400 -440 0 0 {name=p0 lab=B0}
-C {devices/iopin.sym} -400 -420 0 0 {name=p1 lab=B1}
-C {devices/iopin.sym} -400 -400 0 0 {name=p2 lab=B2}
-C {devices/iopin.sym} -400 -380 0 0 {name=p3 lab=B3}
-C {devices/iopin.sym} -400 -360 0 0 {name=p4 lab=ANT}
-C {devices/ipin.sym} -400 -340 0 0 {name=p5 lab=RANGE}
-C {devices/iopin.sym} -400 -320 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=VSS}
+T {cs_qnet: quadrature network from B0..B3 to ANT} -400 -1120 0 0 0.4 0.4 {}
+T {Section values are the .param lines below; cells/cs_qnet_design.py sets the free choices} -400 -1070 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -1000 0 0 {name=p0 lab=B0}
+C {devices/iopin.sym} -400 -980 0 0 {name=p1 lab=B1}
+C {devices/iopin.sym} -400 -960 0 0 {name=p2 lab=B2}
+C {devices/iopin.sym} -400 -940 0 0 {name=p3 lab=B3}
+C {devices/iopin.sym} -400 -920 0 0 {name=p4 lab=ANT}
+C {devices/ipin.sym} -400 -900 0 0 {name=p5 lab=RANGE}
+C {devices/iopin.sym} -400 -880 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -400 -860 0 0 {name=p7 lab=VSS}
+C {devices/code_shown.sym} -400 -800 0 0 {name=sections only_toplevel=false value="
+* band centres; every inductor is fixed, so a section's level scales with f0
+.param pi_=3.141592653589793
+.param fh=910e6 fl=440e6 wh=\{2*pi_*fh\} wl=\{2*pi_*fl\}
+
+* branch level: the forward load of a 25 % four-path switch on the 50 ohm COM
+.param r_com=50 r_ant=50 rh=\{r_com*pi_*pi_/2\} rl=\{rh*fl/fh\}
+.param t45=\{tan(pi_/8)\} t67=\{tan(3*pi_/16)\} s45=\{sin(pi_/4)\} s67=\{sin(3*pi_/8)\}
+
+* band switch at ss (benches/qnet_bank.sp): Ron*W, off capacitance per um, poly resistor
+.param ron_um=1057 coff_um=0.49e-15 q_sw=30 mim_area=2e-15
+.param rpoly_um=995 rpoly_end=970
+.param k_off=\{coff_um*ron_um*wl*q_sw\} k_bank=\{k_off/(1 + k_off/2)\}
+
+* high-pass series arms, and the loading of their banks while off
+.param c0s_h=\{1/(wh*rh*s67)\} c0s_l=\{1/(wl*rl*s67)\} add_0s=\{c0s_l - c0s_h\}
+.param c1s_h=\{1/(wh*rh*s45)\} c1s_l=\{1/(wl*rl*s45)\} add_1s=\{c1s_l - c1s_h\}
+
+* IF return: the +67.5 degree arm of branch 0, which also cancels its series bank while off
+.param b_if=\{t67/rh + wh*k_bank*add_0s\}
+.param l_if=\{1/(wh*b_if)\}
+
+* port arms: what each branch needs on top of the IF return
+.param c0p_h=0 c0p_l=\{(b_if*wh/wl - t67/rl)/wl\}
+.param c1p_h=\{(b_if - t45/rh)/wh - k_bank*add_1s\} c1p_l=\{(b_if*wh/wl - t45/rl)/wl\}
+.param c2p_h=\{(b_if + t45/rh)/wh\} c2p_l=\{(b_if*wh/wl + t45/rl)/wl\}
+.param c3p_h=\{(b_if + t67/rh)/wh\} c3p_l=\{(b_if*wh/wl + t67/rl)/wl\}
+
+* middle arms of the two 67.5 degree sections
+.param b_0m=\{2*t67/rh + 2*wh*k_bank*add_0s\}
+.param l_0m=\{1/(wh*b_0m)\}
+.param c0m_h=0 c0m_l=\{(b_0m*wh/wl - 2*t67/rl)/wl\}
+.param c3m_h=\{2*t67/(wh*rh)\} c3m_l=\{2*t67/(wl*rl)\}
+
+* low-pass series arms
+.param l_2s=\{rh*s45/wh\} l_3s=\{rh*s67/wh\}
+
+* star to ANT: pi section with a fixed series inductor, so sin(theta) scales with sqrt(f0)
+.param rst_h=\{rh/4\} rst_l=\{rl/4\}
+.param th_h=\{pi_/4\} th_l=\{asin(sin(th_h)*sqrt(fl/fh))\}
+.param g_h=\{sqrt(rst_h*r_ant)*sin(th_h)\} g_l=\{sqrt(rst_l*r_ant)*sin(th_l)\}
+.param l_a=\{g_h/wh\}
+.param bst_h=\{(1 - sqrt(r_ant/rst_h)*cos(th_h))/g_h\} bst_l=\{(1 - sqrt(r_ant/rst_l)*cos(th_l))/g_l\}
+.param ban_h=\{(1 - sqrt(rst_h/r_ant)*cos(th_h))/g_h\} ban_l=\{(1 - sqrt(rst_l/r_ant)*cos(th_l))/g_l\}
+
+* star: the four star-side arms and the antenna section's star arm in one tank
+* the tank inductor is raised until the low-band star capacitor exceeds the high-band one by 20 %
+.param b_arm=\{(t67 + t45)/rh\}
+.param b_min=\{(1.2*bst_h/wh - bst_l/wl)/(wh/(wl*wl) - 1.2/wh)\}
+.param b_st=\{b_arm > b_min ? b_arm : b_min\} l_st=\{1/(wh*b_st)\}
+.param cst_h=\{(b_st + bst_h)/wh - k_bank*(add_0s + add_1s)\} cst_l=\{(b_st*wh/wl + bst_l)/wl\}
+.param can_h=\{ban_h/wh\} can_l=\{ban_l/wl\}
+
+* shunt banks: always-on part and low-band addition, net of the off bank
+.param a0p=\{(c0p_l - c0p_h)/(1 - k_bank)\}
+.param a1p=\{(c1p_l - c1p_h)/(1 - k_bank)\} o1p=\{c1p_h - k_bank*a1p\}
+.param a2p=\{(c2p_l - c2p_h)/(1 - k_bank)\} o2p=\{c2p_h - k_bank*a2p\}
+.param a3p=\{(c3p_l - c3p_h)/(1 - k_bank)\} o3p=\{c3p_h - k_bank*a3p\}
+.param a0m=\{(c0m_l - c0m_h)/(1 - k_bank)\}
+.param a3m=\{(c3m_l - c3m_h)/(1 - k_bank)\} o3m=\{c3m_h - k_bank*a3m\}
+.param ast=\{(cst_l - cst_h)/(1 - k_bank)\} ost=\{cst_h - k_bank*ast\}
+.param aan=\{(can_l - can_h)/(1 - k_bank)\} oan=\{can_h - k_bank*aan\}
+
+* bias resistors: 60 times the node level while off; the VSS-side node of a shunt bank carries no RF
+.param r_b=\{60*rh\} r_st=\{60*rst_h\} r_an=\{60*r_ant\} r_y=2000
+"}
 T {RANGE decode} -400 -200 0 0 0.3 0.3 {}
 T {rangeb turns the band switches on in the low band} -400 -170 0 0 0.2 0.2 {}
 T {rng holds both terminals of every off switch at VDD in the high band} -400 -150 0 0 0.2 0.2 {}
@@ -26,225 +93,295 @@ C {devices/lab_pin.sym} -280 -130 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=l6 lab=RANGE}
 C {devices/lab_pin.sym} -280 -70 0 0 {name=l7 lab=rangeb}
 C {devices/lab_pin.sym} -280 -100 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -150 0 0 0 {name=MRN2 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -150 0 0 0 {name=MRN2 W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -130 -30 0 0 {name=l9 lab=rng}
 C {devices/lab_pin.sym} -170 0 0 0 {name=l10 lab=rangeb}
 C {devices/lab_pin.sym} -130 30 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} -130 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -150 -100 0 0 {name=MRP2 W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -150 -100 0 0 {name=MRP2 W=8 L=0.15 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -130 -130 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -170 -100 0 0 {name=l14 lab=rangeb}
 C {devices/lab_pin.sym} -130 -70 0 0 {name=l15 lab=rng}
 C {devices/lab_pin.sym} -130 -100 0 0 {name=l16 lab=VDD}
-T {Branch 0, +135 degrees: two high-pass sections} 0 -300 0 0 0.3 0.3 {}
-T {each switch node has the same 71.6 nH to VSS, which returns the IF current} 0 -270 0 0 0.2 0.2 {}
-C {ind_q10.sym} 0 -150 0 0 {name=L0 l=71.6n fa=400e6 fb=960e6 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -180 0 0 {name=l17 lab=B0}
-C {devices/lab_pin.sym} 0 -120 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -150 0 0 {name=C0A model=cap_mim_m3_1 W=24.43 L=24.43 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 150 -180 0 0 {name=l19 lab=B0}
-C {devices/lab_pin.sym} 150 -120 0 0 {name=l20 lab=m0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -150 0 0 {name=C0AA model=cap_mim_m3_1 W=25.13 L=25.13 MF=3 spiceprefix=X}
-C {devices/lab_pin.sym} 350 -180 0 0 {name=l21 lab=B0}
-C {devices/lab_pin.sym} 350 -120 0 0 {name=l22 lab=x0A}
-C {sky130_fd_pr/nfet_01v8.sym} 330 -40 0 0 {name=M0A W=310 L=0.15 nf=62 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 350 -70 0 0 {name=l23 lab=x0A}
-C {devices/lab_pin.sym} 310 -40 0 0 {name=l24 lab=rangeb}
-C {devices/lab_pin.sym} 350 -10 0 0 {name=l25 lab=y0A}
-C {devices/lab_pin.sym} 350 -40 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 70 0 0 {name=C0AB model=cap_mim_m3_1 W=25.13 L=25.13 MF=3 spiceprefix=X}
-C {devices/lab_pin.sym} 350 40 0 0 {name=l27 lab=y0A}
-C {devices/lab_pin.sym} 350 100 0 0 {name=l28 lab=m0}
-C {sky130_fd_pr/res_high_po.sym} 490 -70 0 0 {name=R0AX W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 490 -100 0 0 {name=l29 lab=x0A}
-C {devices/lab_pin.sym} 490 -40 0 0 {name=l30 lab=rng}
-C {devices/lab_pin.sym} 470 -70 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 490 50 0 0 {name=R0AY W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 490 20 0 0 {name=l32 lab=y0A}
-C {devices/lab_pin.sym} 490 80 0 0 {name=l33 lab=rng}
-C {devices/lab_pin.sym} 470 50 0 0 {name=l34 lab=VSS}
-C {ind_q10.sym} 0 300 0 0 {name=L0M l=35.8n fa=400e6 fb=960e6 spiceprefix=X}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l35 lab=m0}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l36 lab=VSS}
-T {mid shunt arm} 20 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 300 0 0 {name=C0B model=cap_mim_m3_1 W=24.43 L=24.43 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 150 270 0 0 {name=l37 lab=m0}
-C {devices/lab_pin.sym} 150 330 0 0 {name=l38 lab=st}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 300 0 0 {name=C0BA model=cap_mim_m3_1 W=25.13 L=25.13 MF=3 spiceprefix=X}
-C {devices/lab_pin.sym} 350 270 0 0 {name=l39 lab=m0}
-C {devices/lab_pin.sym} 350 330 0 0 {name=l40 lab=x0B}
-C {sky130_fd_pr/nfet_01v8.sym} 330 410 0 0 {name=M0B W=310 L=0.15 nf=62 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 350 380 0 0 {name=l41 lab=x0B}
-C {devices/lab_pin.sym} 310 410 0 0 {name=l42 lab=rangeb}
-C {devices/lab_pin.sym} 350 440 0 0 {name=l43 lab=y0B}
-C {devices/lab_pin.sym} 350 410 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 520 0 0 {name=C0BB model=cap_mim_m3_1 W=25.13 L=25.13 MF=3 spiceprefix=X}
-C {devices/lab_pin.sym} 350 490 0 0 {name=l45 lab=y0B}
-C {devices/lab_pin.sym} 350 550 0 0 {name=l46 lab=st}
-C {sky130_fd_pr/res_high_po.sym} 490 380 0 0 {name=R0BX W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 490 350 0 0 {name=l47 lab=x0B}
-C {devices/lab_pin.sym} 490 410 0 0 {name=l48 lab=rng}
-C {devices/lab_pin.sym} 470 380 0 0 {name=l49 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 490 500 0 0 {name=R0BY W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 490 470 0 0 {name=l50 lab=y0B}
-C {devices/lab_pin.sym} 490 530 0 0 {name=l51 lab=rng}
-C {devices/lab_pin.sym} 470 500 0 0 {name=l52 lab=VSS}
-T {Branch 1, +45 degrees: high-pass} 700 -300 0 0 0.3 0.3 {}
-C {ind_q10.sym} 700 -150 0 0 {name=L1 l=71.6n fa=400e6 fb=960e6 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -180 0 0 {name=l53 lab=B1}
-C {devices/lab_pin.sym} 700 -120 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 -150 0 0 {name=C1 model=cap_mim_m3_1 W=10.44 L=10.44 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 850 -180 0 0 {name=l55 lab=B1}
-C {devices/lab_pin.sym} 850 -120 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -150 0 0 {name=C1L model=cap_mim_m3_1 W=22.15 L=22.15 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1050 -180 0 0 {name=l57 lab=B1}
-C {devices/lab_pin.sym} 1050 -120 0 0 {name=l58 lab=x1}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 -40 0 0 {name=M1 W=160 L=0.15 nf=32 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1050 -70 0 0 {name=l59 lab=x1}
-C {devices/lab_pin.sym} 1010 -40 0 0 {name=l60 lab=rangeb}
-C {devices/lab_pin.sym} 1050 -10 0 0 {name=l61 lab=VSS}
-C {devices/lab_pin.sym} 1050 -40 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1190 -70 0 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1190 -100 0 0 {name=l63 lab=x1}
-C {devices/lab_pin.sym} 1190 -40 0 0 {name=l64 lab=rng}
-C {devices/lab_pin.sym} 1170 -70 0 0 {name=l65 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 300 0 0 {name=C1S model=cap_mim_m3_1 W=27.95 L=27.95 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 850 270 0 0 {name=l66 lab=B1}
-C {devices/lab_pin.sym} 850 330 0 0 {name=l67 lab=st}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 300 0 0 {name=C1SA model=cap_mim_m3_1 W=28.74 L=28.74 MF=3 spiceprefix=X}
-C {devices/lab_pin.sym} 1050 270 0 0 {name=l68 lab=B1}
-C {devices/lab_pin.sym} 1050 330 0 0 {name=l69 lab=x1S}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 410 0 0 {name=M1S W=400 L=0.15 nf=80 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1050 380 0 0 {name=l70 lab=x1S}
-C {devices/lab_pin.sym} 1010 410 0 0 {name=l71 lab=rangeb}
-C {devices/lab_pin.sym} 1050 440 0 0 {name=l72 lab=y1S}
-C {devices/lab_pin.sym} 1050 410 0 0 {name=l73 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 520 0 0 {name=C1SB model=cap_mim_m3_1 W=28.74 L=28.74 MF=3 spiceprefix=X}
-C {devices/lab_pin.sym} 1050 490 0 0 {name=l74 lab=y1S}
-C {devices/lab_pin.sym} 1050 550 0 0 {name=l75 lab=st}
-C {sky130_fd_pr/res_high_po.sym} 1190 380 0 0 {name=R1SX W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1190 350 0 0 {name=l76 lab=x1S}
-C {devices/lab_pin.sym} 1190 410 0 0 {name=l77 lab=rng}
-C {devices/lab_pin.sym} 1170 380 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1190 500 0 0 {name=R1SY W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1190 470 0 0 {name=l79 lab=y1S}
-C {devices/lab_pin.sym} 1190 530 0 0 {name=l80 lab=rng}
-C {devices/lab_pin.sym} 1170 500 0 0 {name=l81 lab=VSS}
-T {Branch 2, -45 degrees: low-pass} 1400 -300 0 0 0.3 0.3 {}
-C {ind_q10.sym} 1400 -150 0 0 {name=L2 l=71.6n fa=400e6 fb=960e6 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -180 0 0 {name=l82 lab=B2}
-C {devices/lab_pin.sym} 1400 -120 0 0 {name=l83 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -150 0 0 {name=C2 model=cap_mim_m3_1 W=21.72 L=21.72 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1550 -180 0 0 {name=l84 lab=B2}
-C {devices/lab_pin.sym} 1550 -120 0 0 {name=l85 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 -150 0 0 {name=C2L model=cap_mim_m3_1 W=26.43 L=26.43 MF=3 spiceprefix=X}
-C {devices/lab_pin.sym} 1750 -180 0 0 {name=l86 lab=B2}
-C {devices/lab_pin.sym} 1750 -120 0 0 {name=l87 lab=x2}
-C {sky130_fd_pr/nfet_01v8.sym} 1730 -40 0 0 {name=M2 W=680 L=0.15 nf=136 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1750 -70 0 0 {name=l88 lab=x2}
-C {devices/lab_pin.sym} 1710 -40 0 0 {name=l89 lab=rangeb}
-C {devices/lab_pin.sym} 1750 -10 0 0 {name=l90 lab=VSS}
-C {devices/lab_pin.sym} 1750 -40 0 0 {name=l91 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1890 -70 0 0 {name=R2 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1890 -100 0 0 {name=l92 lab=x2}
-C {devices/lab_pin.sym} 1890 -40 0 0 {name=l93 lab=rng}
-C {devices/lab_pin.sym} 1870 -70 0 0 {name=l94 lab=VSS}
-C {ind_q10.sym} 1400 300 0 0 {name=L2S l=33.8n fa=400e6 fb=960e6 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 270 0 0 {name=l95 lab=B2}
-C {devices/lab_pin.sym} 1400 330 0 0 {name=l96 lab=st}
-T {series arm} 1420 290 0 0 0.2 0.2 {}
-T {Branch 3, -135 degrees: two low-pass sections} 2100 -300 0 0 0.3 0.3 {}
-C {ind_q10.sym} 2100 -150 0 0 {name=L3 l=71.6n fa=400e6 fb=960e6 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -180 0 0 {name=l97 lab=B3}
-C {devices/lab_pin.sym} 2100 -120 0 0 {name=l98 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 -150 0 0 {name=C3 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2250 -180 0 0 {name=l99 lab=B3}
-C {devices/lab_pin.sym} 2250 -120 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 -150 0 0 {name=C3L model=cap_mim_m3_1 W=29.38 L=29.38 MF=3 spiceprefix=X}
-C {devices/lab_pin.sym} 2450 -180 0 0 {name=l101 lab=B3}
-C {devices/lab_pin.sym} 2450 -120 0 0 {name=l102 lab=x3}
-C {sky130_fd_pr/nfet_01v8.sym} 2430 -40 0 0 {name=M3 W=840 L=0.15 nf=168 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2450 -70 0 0 {name=l103 lab=x3}
-C {devices/lab_pin.sym} 2410 -40 0 0 {name=l104 lab=rangeb}
-C {devices/lab_pin.sym} 2450 -10 0 0 {name=l105 lab=VSS}
-C {devices/lab_pin.sym} 2450 -40 0 0 {name=l106 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2590 -70 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2590 -100 0 0 {name=l107 lab=x3}
-C {devices/lab_pin.sym} 2590 -40 0 0 {name=l108 lab=rng}
-C {devices/lab_pin.sym} 2570 -70 0 0 {name=l109 lab=VSS}
-C {ind_q10.sym} 2100 300 0 0 {name=L3A l=44.2n fa=400e6 fb=960e6 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 270 0 0 {name=l110 lab=B3}
-C {devices/lab_pin.sym} 2100 330 0 0 {name=l111 lab=m3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 300 0 0 {name=C3M model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2250 270 0 0 {name=l112 lab=m3}
-C {devices/lab_pin.sym} 2250 330 0 0 {name=l113 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 300 0 0 {name=C3ML model=cap_mim_m3_1 W=29.38 L=29.38 MF=3 spiceprefix=X}
-C {devices/lab_pin.sym} 2450 270 0 0 {name=l114 lab=m3}
-C {devices/lab_pin.sym} 2450 330 0 0 {name=l115 lab=x3M}
-C {sky130_fd_pr/nfet_01v8.sym} 2430 410 0 0 {name=M3M W=840 L=0.15 nf=168 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2450 380 0 0 {name=l116 lab=x3M}
-C {devices/lab_pin.sym} 2410 410 0 0 {name=l117 lab=rangeb}
-C {devices/lab_pin.sym} 2450 440 0 0 {name=l118 lab=VSS}
-C {devices/lab_pin.sym} 2450 410 0 0 {name=l119 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2590 380 0 0 {name=R3M W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2590 350 0 0 {name=l120 lab=x3M}
-C {devices/lab_pin.sym} 2590 410 0 0 {name=l121 lab=rng}
-C {devices/lab_pin.sym} 2570 380 0 0 {name=l122 lab=VSS}
-C {ind_q10.sym} 2100 750 0 0 {name=L3B l=44.2n fa=400e6 fb=960e6 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 720 0 0 {name=l123 lab=m3}
-C {devices/lab_pin.sym} 2100 780 0 0 {name=l124 lab=st}
-T {Star, trap and antenna section} 2800 -300 0 0 0.3 0.3 {}
-T {the star-side arms of the four branches cancel, so only the match to ANT sits here} 2800 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 -150 0 0 {name=CST model=cap_mim_m3_1 W=19.00 L=19.00 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2950 -180 0 0 {name=l125 lab=st}
-C {devices/lab_pin.sym} 2950 -120 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -150 0 0 {name=CSTL model=cap_mim_m3_1 W=21.49 L=21.49 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3150 -180 0 0 {name=l127 lab=st}
-C {devices/lab_pin.sym} 3150 -120 0 0 {name=l128 lab=xST}
-C {sky130_fd_pr/nfet_01v8.sym} 3130 -40 0 0 {name=MST W=150 L=0.15 nf=30 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3150 -70 0 0 {name=l129 lab=xST}
-C {devices/lab_pin.sym} 3110 -40 0 0 {name=l130 lab=rangeb}
-C {devices/lab_pin.sym} 3150 -10 0 0 {name=l131 lab=VSS}
-C {devices/lab_pin.sym} 3150 -40 0 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3290 -70 0 0 {name=RST W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3290 -100 0 0 {name=l133 lab=xST}
-C {devices/lab_pin.sym} 3290 -40 0 0 {name=l134 lab=rng}
-C {devices/lab_pin.sym} 3270 -70 0 0 {name=l135 lab=VSS}
-C {ind_q10.sym} 2800 300 0 0 {name=LTR l=15.4n fa=400e6 fb=960e6 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 270 0 0 {name=l136 lab=st}
-C {devices/lab_pin.sym} 2800 330 0 0 {name=l137 lab=trm}
-T {trap near f0 + fM (high band) and f0 + 2 fM (low band)} 2820 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 300 0 0 {name=CTR model=cap_mim_m3_1 W=15.56 L=15.56 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2950 270 0 0 {name=l138 lab=trm}
-C {devices/lab_pin.sym} 2950 330 0 0 {name=l139 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 300 0 0 {name=CTRL model=cap_mim_m3_1 W=16.97 L=16.97 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3150 270 0 0 {name=l140 lab=trm}
-C {devices/lab_pin.sym} 3150 330 0 0 {name=l141 lab=xTR}
-C {sky130_fd_pr/nfet_01v8.sym} 3130 410 0 0 {name=MTR W=100 L=0.15 nf=20 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3150 380 0 0 {name=l142 lab=xTR}
-C {devices/lab_pin.sym} 3110 410 0 0 {name=l143 lab=rangeb}
-C {devices/lab_pin.sym} 3150 440 0 0 {name=l144 lab=VSS}
-C {devices/lab_pin.sym} 3150 410 0 0 {name=l145 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3290 380 0 0 {name=RTR W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3290 350 0 0 {name=l146 lab=xTR}
-C {devices/lab_pin.sym} 3290 410 0 0 {name=l147 lab=rng}
-C {devices/lab_pin.sym} 3270 380 0 0 {name=l148 lab=VSS}
-C {ind_q10.sym} 2800 750 0 0 {name=LA l=4.99n fa=400e6 fb=960e6 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 720 0 0 {name=l149 lab=st}
-C {devices/lab_pin.sym} 2800 780 0 0 {name=l150 lab=ANT}
-T {star to 50 ohm} 2820 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 750 0 0 {name=CAN model=cap_mim_m3_1 W=21.81 L=21.81 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2950 720 0 0 {name=l151 lab=ANT}
-C {devices/lab_pin.sym} 2950 780 0 0 {name=l152 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 750 0 0 {name=CANL model=cap_mim_m3_1 W=28.99 L=28.99 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 3150 720 0 0 {name=l153 lab=ANT}
-C {devices/lab_pin.sym} 3150 780 0 0 {name=l154 lab=xAN}
-C {sky130_fd_pr/nfet_01v8.sym} 3130 860 0 0 {name=MAN W=1090 L=0.15 nf=218 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3150 830 0 0 {name=l155 lab=xAN}
-C {devices/lab_pin.sym} 3110 860 0 0 {name=l156 lab=rangeb}
-C {devices/lab_pin.sym} 3150 890 0 0 {name=l157 lab=VSS}
-C {devices/lab_pin.sym} 3150 860 0 0 {name=l158 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3290 830 0 0 {name=RAN W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3290 800 0 0 {name=l159 lab=xAN}
-C {devices/lab_pin.sym} 3290 860 0 0 {name=l160 lab=rng}
-C {devices/lab_pin.sym} 3270 830 0 0 {name=l161 lab=VSS}
+T {rng charges every bias node, so its driver is four times the first} -400 80 0 0 0.2 0.2 {}
+T {Branch 0, +135 degrees: two high-pass 67.5 degree sections} 0 -300 0 0 0.3 0.3 {}
+T {every switch node has l_if to VSS, which returns the IF current} 0 -270 0 0 0.2 0.2 {}
+C {ind_q10.sym} 0 -150 0 0 {name=L0 l=\{l_if\} fa=400e6 fb=960e6 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -180 0 0 {name=l0a lab=B0}
+C {devices/lab_pin.sym} 0 -120 0 0 {name=l0b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -150 0 0 {name=C0PA model=cap_mim_m3_1 W=\{sqrt(2*a0p/mim_area)\} L=\{sqrt(2*a0p/mim_area)\} MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 150 -180 0 0 {name=l0pa1 lab=B0}
+C {devices/lab_pin.sym} 150 -120 0 0 {name=l0pa2 lab=x0p}
+C {sky130_fd_pr/nfet_01v8.sym} 130 -40 0 0 {name=M0P W=\{ron_um*wl*a0p*q_sw\} L=0.15 nf=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 150 -70 0 0 {name=l0pm1 lab=x0p}
+C {devices/lab_pin.sym} 110 -40 0 0 {name=l0pm2 lab=rangeb}
+C {devices/lab_pin.sym} 150 -10 0 0 {name=l0pm3 lab=y0p}
+C {devices/lab_pin.sym} 150 -40 0 0 {name=l0pm4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 70 0 0 {name=C0PB model=cap_mim_m3_1 W=\{sqrt(2*a0p/mim_area)\} L=\{sqrt(2*a0p/mim_area)\} MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 150 40 0 0 {name=l0pb1 lab=y0p}
+C {devices/lab_pin.sym} 150 100 0 0 {name=l0pb2 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 -70 0 0 {name=R0PX W=0.35 L=\{(r_b-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -100 0 0 {name=l0px1 lab=x0p}
+C {devices/lab_pin.sym} 300 -40 0 0 {name=l0px2 lab=rng}
+C {devices/lab_pin.sym} 280 -70 0 0 {name=l0px3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 50 0 0 {name=R0PY W=0.35 L=\{(r_y-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 20 0 0 {name=l0py1 lab=y0p}
+C {devices/lab_pin.sym} 300 80 0 0 {name=l0py2 lab=rng}
+C {devices/lab_pin.sym} 280 50 0 0 {name=l0py3 lab=VSS}
+T {first series arm} 0 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C0A model=cap_mim_m3_1 W=\{sqrt(c0s_h/mim_area)\} L=\{sqrt(c0s_h/mim_area)\} MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l0a1 lab=B0}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l0a2 lab=m0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 300 0 0 {name=C0AA model=cap_mim_m3_1 W=\{sqrt(2*add_0s/(3*mim_area))\} L=\{sqrt(2*add_0s/(3*mim_area))\} MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 150 270 0 0 {name=l0aa1 lab=B0}
+C {devices/lab_pin.sym} 150 330 0 0 {name=l0aa2 lab=x0a}
+C {sky130_fd_pr/nfet_01v8.sym} 130 410 0 0 {name=M0A W=\{ron_um*wl*add_0s*q_sw\} L=0.15 nf=44 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 150 380 0 0 {name=l0am1 lab=x0a}
+C {devices/lab_pin.sym} 110 410 0 0 {name=l0am2 lab=rangeb}
+C {devices/lab_pin.sym} 150 440 0 0 {name=l0am3 lab=y0a}
+C {devices/lab_pin.sym} 150 410 0 0 {name=l0am4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 520 0 0 {name=C0AB model=cap_mim_m3_1 W=\{sqrt(2*add_0s/(3*mim_area))\} L=\{sqrt(2*add_0s/(3*mim_area))\} MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 150 490 0 0 {name=l0ab1 lab=y0a}
+C {devices/lab_pin.sym} 150 550 0 0 {name=l0ab2 lab=m0}
+C {sky130_fd_pr/res_high_po.sym} 300 380 0 0 {name=R0AX W=0.35 L=\{(r_b-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 350 0 0 {name=l0ax1 lab=x0a}
+C {devices/lab_pin.sym} 300 410 0 0 {name=l0ax2 lab=rng}
+C {devices/lab_pin.sym} 280 380 0 0 {name=l0ax3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 500 0 0 {name=R0AY W=0.35 L=\{(r_b-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 470 0 0 {name=l0ay1 lab=y0a}
+C {devices/lab_pin.sym} 300 530 0 0 {name=l0ay2 lab=rng}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l0ay3 lab=VSS}
+T {middle arm} 0 680 0 0 0.2 0.2 {}
+C {ind_q10.sym} 0 750 0 0 {name=L0M l=\{l_0m\} fa=400e6 fb=960e6 spiceprefix=X}
+C {devices/lab_pin.sym} 0 720 0 0 {name=l0m1 lab=m0}
+C {devices/lab_pin.sym} 0 780 0 0 {name=l0m2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 750 0 0 {name=C0MA model=cap_mim_m3_1 W=\{sqrt(2*a0m/(2*mim_area))\} L=\{sqrt(2*a0m/(2*mim_area))\} MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 150 720 0 0 {name=l0ma1 lab=m0}
+C {devices/lab_pin.sym} 150 780 0 0 {name=l0ma2 lab=x0m}
+C {sky130_fd_pr/nfet_01v8.sym} 130 860 0 0 {name=M0M W=\{ron_um*wl*a0m*q_sw\} L=0.15 nf=16 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 150 830 0 0 {name=l0mm1 lab=x0m}
+C {devices/lab_pin.sym} 110 860 0 0 {name=l0mm2 lab=rangeb}
+C {devices/lab_pin.sym} 150 890 0 0 {name=l0mm3 lab=y0m}
+C {devices/lab_pin.sym} 150 860 0 0 {name=l0mm4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 970 0 0 {name=C0MB model=cap_mim_m3_1 W=\{sqrt(2*a0m/(2*mim_area))\} L=\{sqrt(2*a0m/(2*mim_area))\} MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 150 940 0 0 {name=l0mb1 lab=y0m}
+C {devices/lab_pin.sym} 150 1000 0 0 {name=l0mb2 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 830 0 0 {name=R0MX W=0.35 L=\{(r_b-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 800 0 0 {name=l0mx1 lab=x0m}
+C {devices/lab_pin.sym} 300 860 0 0 {name=l0mx2 lab=rng}
+C {devices/lab_pin.sym} 280 830 0 0 {name=l0mx3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 950 0 0 {name=R0MY W=0.35 L=\{(r_y-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 920 0 0 {name=l0my1 lab=y0m}
+C {devices/lab_pin.sym} 300 980 0 0 {name=l0my2 lab=rng}
+C {devices/lab_pin.sym} 280 950 0 0 {name=l0my3 lab=VSS}
+T {second series arm} 0 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C0B model=cap_mim_m3_1 W=\{sqrt(c0s_h/mim_area)\} L=\{sqrt(c0s_h/mim_area)\} MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l0b1 lab=m0}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l0b2 lab=st}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 1200 0 0 {name=C0BA model=cap_mim_m3_1 W=\{sqrt(2*add_0s/(3*mim_area))\} L=\{sqrt(2*add_0s/(3*mim_area))\} MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 150 1170 0 0 {name=l0ba1 lab=m0}
+C {devices/lab_pin.sym} 150 1230 0 0 {name=l0ba2 lab=x0b}
+C {sky130_fd_pr/nfet_01v8.sym} 130 1310 0 0 {name=M0B W=\{ron_um*wl*add_0s*q_sw\} L=0.15 nf=44 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 150 1280 0 0 {name=l0bm1 lab=x0b}
+C {devices/lab_pin.sym} 110 1310 0 0 {name=l0bm2 lab=rangeb}
+C {devices/lab_pin.sym} 150 1340 0 0 {name=l0bm3 lab=y0b}
+C {devices/lab_pin.sym} 150 1310 0 0 {name=l0bm4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 1420 0 0 {name=C0BB model=cap_mim_m3_1 W=\{sqrt(2*add_0s/(3*mim_area))\} L=\{sqrt(2*add_0s/(3*mim_area))\} MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 150 1390 0 0 {name=l0bb1 lab=y0b}
+C {devices/lab_pin.sym} 150 1450 0 0 {name=l0bb2 lab=st}
+C {sky130_fd_pr/res_high_po.sym} 300 1280 0 0 {name=R0BX W=0.35 L=\{(r_b-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1250 0 0 {name=l0bx1 lab=x0b}
+C {devices/lab_pin.sym} 300 1310 0 0 {name=l0bx2 lab=rng}
+C {devices/lab_pin.sym} 280 1280 0 0 {name=l0bx3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 1400 0 0 {name=R0BY W=0.35 L=\{(r_st-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1370 0 0 {name=l0by1 lab=y0b}
+C {devices/lab_pin.sym} 300 1430 0 0 {name=l0by2 lab=rng}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=l0by3 lab=VSS}
+T {Branch 1, +45 degrees: high-pass} 900 -300 0 0 0.3 0.3 {}
+C {ind_q10.sym} 900 -150 0 0 {name=L1 l=\{l_if\} fa=400e6 fb=960e6 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -180 0 0 {name=l1a lab=B1}
+C {devices/lab_pin.sym} 900 -120 0 0 {name=l1b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -150 0 0 {name=C1P model=cap_mim_m3_1 W=\{sqrt(o1p/mim_area)\} L=\{sqrt(o1p/mim_area)\} MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -180 0 0 {name=l1p1 lab=B1}
+C {devices/lab_pin.sym} 1000 -120 0 0 {name=l1p2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -150 0 0 {name=C1PA model=cap_mim_m3_1 W=\{sqrt(2*a1p/(2*mim_area))\} L=\{sqrt(2*a1p/(2*mim_area))\} MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 -180 0 0 {name=l1pa1 lab=B1}
+C {devices/lab_pin.sym} 1150 -120 0 0 {name=l1pa2 lab=x1p}
+C {sky130_fd_pr/nfet_01v8.sym} 1130 -40 0 0 {name=M1P W=\{ron_um*wl*a1p*q_sw\} L=0.15 nf=20 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 -70 0 0 {name=l1pm1 lab=x1p}
+C {devices/lab_pin.sym} 1110 -40 0 0 {name=l1pm2 lab=rangeb}
+C {devices/lab_pin.sym} 1150 -10 0 0 {name=l1pm3 lab=y1p}
+C {devices/lab_pin.sym} 1150 -40 0 0 {name=l1pm4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 70 0 0 {name=C1PB model=cap_mim_m3_1 W=\{sqrt(2*a1p/(2*mim_area))\} L=\{sqrt(2*a1p/(2*mim_area))\} MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 40 0 0 {name=l1pb1 lab=y1p}
+C {devices/lab_pin.sym} 1150 100 0 0 {name=l1pb2 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1300 -70 0 0 {name=R1PX W=0.35 L=\{(r_b-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -100 0 0 {name=l1px1 lab=x1p}
+C {devices/lab_pin.sym} 1300 -40 0 0 {name=l1px2 lab=rng}
+C {devices/lab_pin.sym} 1280 -70 0 0 {name=l1px3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1300 50 0 0 {name=R1PY W=0.35 L=\{(r_y-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 20 0 0 {name=l1py1 lab=y1p}
+C {devices/lab_pin.sym} 1300 80 0 0 {name=l1py2 lab=rng}
+C {devices/lab_pin.sym} 1280 50 0 0 {name=l1py3 lab=VSS}
+T {series arm} 900 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C1S model=cap_mim_m3_1 W=\{sqrt(c1s_h/mim_area)\} L=\{sqrt(c1s_h/mim_area)\} MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 270 0 0 {name=l1s1 lab=B1}
+C {devices/lab_pin.sym} 900 330 0 0 {name=l1s2 lab=st}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 300 0 0 {name=C1SA model=cap_mim_m3_1 W=\{sqrt(2*add_1s/(4*mim_area))\} L=\{sqrt(2*add_1s/(4*mim_area))\} MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 270 0 0 {name=l1sa1 lab=B1}
+C {devices/lab_pin.sym} 1050 330 0 0 {name=l1sa2 lab=x1s}
+C {sky130_fd_pr/nfet_01v8.sym} 1030 410 0 0 {name=M1S W=\{ron_um*wl*add_1s*q_sw\} L=0.15 nf=58 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 380 0 0 {name=l1sm1 lab=x1s}
+C {devices/lab_pin.sym} 1010 410 0 0 {name=l1sm2 lab=rangeb}
+C {devices/lab_pin.sym} 1050 440 0 0 {name=l1sm3 lab=y1s}
+C {devices/lab_pin.sym} 1050 410 0 0 {name=l1sm4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 520 0 0 {name=C1SB model=cap_mim_m3_1 W=\{sqrt(2*add_1s/(4*mim_area))\} L=\{sqrt(2*add_1s/(4*mim_area))\} MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 490 0 0 {name=l1sb1 lab=y1s}
+C {devices/lab_pin.sym} 1050 550 0 0 {name=l1sb2 lab=st}
+C {sky130_fd_pr/res_high_po.sym} 1200 380 0 0 {name=R1SX W=0.35 L=\{(r_b-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 350 0 0 {name=l1sx1 lab=x1s}
+C {devices/lab_pin.sym} 1200 410 0 0 {name=l1sx2 lab=rng}
+C {devices/lab_pin.sym} 1180 380 0 0 {name=l1sx3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=R1SY W=0.35 L=\{(r_st-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 470 0 0 {name=l1sy1 lab=y1s}
+C {devices/lab_pin.sym} 1200 530 0 0 {name=l1sy2 lab=rng}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l1sy3 lab=VSS}
+T {Branch 2, -45 degrees: low-pass} 1800 -300 0 0 0.3 0.3 {}
+C {ind_q10.sym} 1800 -150 0 0 {name=L2 l=\{l_if\} fa=400e6 fb=960e6 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -180 0 0 {name=l2a lab=B2}
+C {devices/lab_pin.sym} 1800 -120 0 0 {name=l2b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -150 0 0 {name=C2P model=cap_mim_m3_1 W=\{sqrt(o2p/mim_area)\} L=\{sqrt(o2p/mim_area)\} MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -180 0 0 {name=l2p1 lab=B2}
+C {devices/lab_pin.sym} 1900 -120 0 0 {name=l2p2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 -150 0 0 {name=C2PA model=cap_mim_m3_1 W=\{sqrt(2*a2p/(4*mim_area))\} L=\{sqrt(2*a2p/(4*mim_area))\} MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2050 -180 0 0 {name=l2pa1 lab=B2}
+C {devices/lab_pin.sym} 2050 -120 0 0 {name=l2pa2 lab=x2p}
+C {sky130_fd_pr/nfet_01v8.sym} 2030 -40 0 0 {name=M2P W=\{ron_um*wl*a2p*q_sw\} L=0.15 nf=52 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2050 -70 0 0 {name=l2pm1 lab=x2p}
+C {devices/lab_pin.sym} 2010 -40 0 0 {name=l2pm2 lab=rangeb}
+C {devices/lab_pin.sym} 2050 -10 0 0 {name=l2pm3 lab=y2p}
+C {devices/lab_pin.sym} 2050 -40 0 0 {name=l2pm4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 70 0 0 {name=C2PB model=cap_mim_m3_1 W=\{sqrt(2*a2p/(4*mim_area))\} L=\{sqrt(2*a2p/(4*mim_area))\} MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2050 40 0 0 {name=l2pb1 lab=y2p}
+C {devices/lab_pin.sym} 2050 100 0 0 {name=l2pb2 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2200 -70 0 0 {name=R2PX W=0.35 L=\{(r_b-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 -100 0 0 {name=l2px1 lab=x2p}
+C {devices/lab_pin.sym} 2200 -40 0 0 {name=l2px2 lab=rng}
+C {devices/lab_pin.sym} 2180 -70 0 0 {name=l2px3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2200 50 0 0 {name=R2PY W=0.35 L=\{(r_y-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 20 0 0 {name=l2py1 lab=y2p}
+C {devices/lab_pin.sym} 2200 80 0 0 {name=l2py2 lab=rng}
+C {devices/lab_pin.sym} 2180 50 0 0 {name=l2py3 lab=VSS}
+T {series arm} 1800 230 0 0 0.2 0.2 {}
+C {ind_q10.sym} 1800 300 0 0 {name=L2S l=\{l_2s\} fa=400e6 fb=960e6 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 270 0 0 {name=l2s1 lab=B2}
+C {devices/lab_pin.sym} 1800 330 0 0 {name=l2s2 lab=st}
+T {Branch 3, -135 degrees: two low-pass 67.5 degree sections} 2700 -300 0 0 0.3 0.3 {}
+C {ind_q10.sym} 2700 -150 0 0 {name=L3 l=\{l_if\} fa=400e6 fb=960e6 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 -180 0 0 {name=l3a lab=B3}
+C {devices/lab_pin.sym} 2700 -120 0 0 {name=l3b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -150 0 0 {name=C3P model=cap_mim_m3_1 W=\{sqrt(o3p/mim_area)\} L=\{sqrt(o3p/mim_area)\} MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 -180 0 0 {name=l3p1 lab=B3}
+C {devices/lab_pin.sym} 2800 -120 0 0 {name=l3p2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 -150 0 0 {name=C3PA model=cap_mim_m3_1 W=\{sqrt(2*a3p/(5*mim_area))\} L=\{sqrt(2*a3p/(5*mim_area))\} MF=5 spiceprefix=X}
+C {devices/lab_pin.sym} 2950 -180 0 0 {name=l3pa1 lab=B3}
+C {devices/lab_pin.sym} 2950 -120 0 0 {name=l3pa2 lab=x3p}
+C {sky130_fd_pr/nfet_01v8.sym} 2930 -40 0 0 {name=M3P W=\{ron_um*wl*a3p*q_sw\} L=0.15 nf=64 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2950 -70 0 0 {name=l3pm1 lab=x3p}
+C {devices/lab_pin.sym} 2910 -40 0 0 {name=l3pm2 lab=rangeb}
+C {devices/lab_pin.sym} 2950 -10 0 0 {name=l3pm3 lab=y3p}
+C {devices/lab_pin.sym} 2950 -40 0 0 {name=l3pm4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 70 0 0 {name=C3PB model=cap_mim_m3_1 W=\{sqrt(2*a3p/(5*mim_area))\} L=\{sqrt(2*a3p/(5*mim_area))\} MF=5 spiceprefix=X}
+C {devices/lab_pin.sym} 2950 40 0 0 {name=l3pb1 lab=y3p}
+C {devices/lab_pin.sym} 2950 100 0 0 {name=l3pb2 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3100 -70 0 0 {name=R3PX W=0.35 L=\{(r_b-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3100 -100 0 0 {name=l3px1 lab=x3p}
+C {devices/lab_pin.sym} 3100 -40 0 0 {name=l3px2 lab=rng}
+C {devices/lab_pin.sym} 3080 -70 0 0 {name=l3px3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3100 50 0 0 {name=R3PY W=0.35 L=\{(r_y-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3100 20 0 0 {name=l3py1 lab=y3p}
+C {devices/lab_pin.sym} 3100 80 0 0 {name=l3py2 lab=rng}
+C {devices/lab_pin.sym} 3080 50 0 0 {name=l3py3 lab=VSS}
+T {first series arm} 2700 230 0 0 0.2 0.2 {}
+C {ind_q10.sym} 2700 300 0 0 {name=L3A l=\{l_3s\} fa=400e6 fb=960e6 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 270 0 0 {name=l3s1 lab=B3}
+C {devices/lab_pin.sym} 2700 330 0 0 {name=l3s2 lab=m3}
+T {middle arm} 2800 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 300 0 0 {name=C3M model=cap_mim_m3_1 W=\{sqrt(o3m/mim_area)\} L=\{sqrt(o3m/mim_area)\} MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 270 0 0 {name=l3m1 lab=m3}
+C {devices/lab_pin.sym} 2800 330 0 0 {name=l3m2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 300 0 0 {name=C3MA model=cap_mim_m3_1 W=\{sqrt(2*a3m/(4*mim_area))\} L=\{sqrt(2*a3m/(4*mim_area))\} MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2950 270 0 0 {name=l3ma1 lab=m3}
+C {devices/lab_pin.sym} 2950 330 0 0 {name=l3ma2 lab=x3m}
+C {sky130_fd_pr/nfet_01v8.sym} 2930 410 0 0 {name=M3M W=\{ron_um*wl*a3m*q_sw\} L=0.15 nf=56 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2950 380 0 0 {name=l3mm1 lab=x3m}
+C {devices/lab_pin.sym} 2910 410 0 0 {name=l3mm2 lab=rangeb}
+C {devices/lab_pin.sym} 2950 440 0 0 {name=l3mm3 lab=y3m}
+C {devices/lab_pin.sym} 2950 410 0 0 {name=l3mm4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 520 0 0 {name=C3MB model=cap_mim_m3_1 W=\{sqrt(2*a3m/(4*mim_area))\} L=\{sqrt(2*a3m/(4*mim_area))\} MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2950 490 0 0 {name=l3mb1 lab=y3m}
+C {devices/lab_pin.sym} 2950 550 0 0 {name=l3mb2 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3100 380 0 0 {name=R3MX W=0.35 L=\{(r_b-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3100 350 0 0 {name=l3mx1 lab=x3m}
+C {devices/lab_pin.sym} 3100 410 0 0 {name=l3mx2 lab=rng}
+C {devices/lab_pin.sym} 3080 380 0 0 {name=l3mx3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3100 500 0 0 {name=R3MY W=0.35 L=\{(r_y-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3100 470 0 0 {name=l3my1 lab=y3m}
+C {devices/lab_pin.sym} 3100 530 0 0 {name=l3my2 lab=rng}
+C {devices/lab_pin.sym} 3080 500 0 0 {name=l3my3 lab=VSS}
+T {second series arm} 2700 680 0 0 0.2 0.2 {}
+C {ind_q10.sym} 2700 750 0 0 {name=L3B l=\{l_3s\} fa=400e6 fb=960e6 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 720 0 0 {name=l3t1 lab=m3}
+C {devices/lab_pin.sym} 2700 780 0 0 {name=l3t2 lab=st}
+T {Star: the four star-side arms and the antenna section's star arm as one tank} 3600 -300 0 0 0.3 0.3 {}
+C {ind_q10.sym} 3600 -150 0 0 {name=LST l=\{l_st\} fa=400e6 fb=960e6 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 -180 0 0 {name=lsta lab=st}
+C {devices/lab_pin.sym} 3600 -120 0 0 {name=lstb lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -150 0 0 {name=CST model=cap_mim_m3_1 W=\{sqrt(ost/(2*mim_area))\} L=\{sqrt(ost/(2*mim_area))\} MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 3700 -180 0 0 {name=lst1 lab=st}
+C {devices/lab_pin.sym} 3700 -120 0 0 {name=lst2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3850 -150 0 0 {name=CSTA model=cap_mim_m3_1 W=\{sqrt(2*ast/(2*mim_area))\} L=\{sqrt(2*ast/(2*mim_area))\} MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 3850 -180 0 0 {name=lsta1 lab=st}
+C {devices/lab_pin.sym} 3850 -120 0 0 {name=lsta2 lab=xst}
+C {sky130_fd_pr/nfet_01v8.sym} 3830 -40 0 0 {name=MST W=\{ron_um*wl*ast*q_sw\} L=0.15 nf=16 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3850 -70 0 0 {name=lstm1 lab=xst}
+C {devices/lab_pin.sym} 3810 -40 0 0 {name=lstm2 lab=rangeb}
+C {devices/lab_pin.sym} 3850 -10 0 0 {name=lstm3 lab=yst}
+C {devices/lab_pin.sym} 3850 -40 0 0 {name=lstm4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3850 70 0 0 {name=CSTB model=cap_mim_m3_1 W=\{sqrt(2*ast/(2*mim_area))\} L=\{sqrt(2*ast/(2*mim_area))\} MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 3850 40 0 0 {name=lstb1 lab=yst}
+C {devices/lab_pin.sym} 3850 100 0 0 {name=lstb2 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4000 -70 0 0 {name=RSTX W=0.35 L=\{(r_st-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4000 -100 0 0 {name=lstx1 lab=xst}
+C {devices/lab_pin.sym} 4000 -40 0 0 {name=lstx2 lab=rng}
+C {devices/lab_pin.sym} 3980 -70 0 0 {name=lstx3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4000 50 0 0 {name=RSTY W=0.35 L=\{(r_y-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4000 20 0 0 {name=lsty1 lab=yst}
+C {devices/lab_pin.sym} 4000 80 0 0 {name=lsty2 lab=rng}
+C {devices/lab_pin.sym} 3980 50 0 0 {name=lsty3 lab=VSS}
+T {Antenna section: series inductor and the ANT arm} 3600 230 0 0 0.3 0.3 {}
+C {ind_q10.sym} 3600 300 0 0 {name=LA l=\{l_a\} fa=400e6 fb=960e6 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 270 0 0 {name=laa lab=st}
+C {devices/lab_pin.sym} 3600 330 0 0 {name=lab lab=ANT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 300 0 0 {name=CAN model=cap_mim_m3_1 W=\{sqrt(oan/mim_area)\} L=\{sqrt(oan/mim_area)\} MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3700 270 0 0 {name=lan1 lab=ANT}
+C {devices/lab_pin.sym} 3700 330 0 0 {name=lan2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3850 300 0 0 {name=CANA model=cap_mim_m3_1 W=\{sqrt(2*aan/(7*mim_area))\} L=\{sqrt(2*aan/(7*mim_area))\} MF=7 spiceprefix=X}
+C {devices/lab_pin.sym} 3850 270 0 0 {name=lana1 lab=ANT}
+C {devices/lab_pin.sym} 3850 330 0 0 {name=lana2 lab=xan}
+C {sky130_fd_pr/nfet_01v8.sym} 3830 410 0 0 {name=MAN W=\{ron_um*wl*aan*q_sw\} L=0.15 nf=96 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3850 380 0 0 {name=lanm1 lab=xan}
+C {devices/lab_pin.sym} 3810 410 0 0 {name=lanm2 lab=rangeb}
+C {devices/lab_pin.sym} 3850 440 0 0 {name=lanm3 lab=yan}
+C {devices/lab_pin.sym} 3850 410 0 0 {name=lanm4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3850 520 0 0 {name=CANB model=cap_mim_m3_1 W=\{sqrt(2*aan/(7*mim_area))\} L=\{sqrt(2*aan/(7*mim_area))\} MF=7 spiceprefix=X}
+C {devices/lab_pin.sym} 3850 490 0 0 {name=lanb1 lab=yan}
+C {devices/lab_pin.sym} 3850 550 0 0 {name=lanb2 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4000 380 0 0 {name=RANX W=0.35 L=\{(r_an-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4000 350 0 0 {name=lanx1 lab=xan}
+C {devices/lab_pin.sym} 4000 410 0 0 {name=lanx2 lab=rng}
+C {devices/lab_pin.sym} 3980 380 0 0 {name=lanx3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4000 500 0 0 {name=RANY W=0.35 L=\{(r_y-rpoly_end)/rpoly_um\} model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4000 470 0 0 {name=lany1 lab=yan}
+C {devices/lab_pin.sym} 4000 530 0 0 {name=lany2 lab=rng}
+C {devices/lab_pin.sym} 3980 500 0 0 {name=lany3 lab=VSS}
