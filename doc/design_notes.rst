@@ -7,11 +7,14 @@ the order they came up. Figures are from schematic simulations at tt unless a co
 Quadrature network
 ------------------
 
-The network's element values come from the pi-section equations in ``cells/cs_qnet_draw.py`` and a
-set of factors on them. The factors were found by a random search over whole duplex runs at both
-band centres, run on an exploration deck in which ideal gate pulses stood in for the clock path.
-That deck and the search script are not kept in the repository. Figures below from that deck say
-"with ideal gate pulses"; the others come from the transistor macro.
+The network is drawn by hand in ``cells/cs_qnet.sch``, and every element value is a ``.param``
+expression on that sheet: image-level pi sections at the branch level, the star-side arms as one
+tank at the star, and a pi section from the star to ANT whose series inductor is shared by both
+bands. ``cells/cs_qnet_design.py`` prints the free choices (the branch levels, the antenna section
+angle and the branch losses that Q = 10 allows), and ``benches/qnet_bank.sp`` measures the band
+switch and bias resistor constants that the sheet uses. The paragraphs below up to "The phase
+order" describe the earlier network, which was fitted by a random search over duplex runs with
+ideal gate pulses; that deck was not kept, and figures from it say "with ideal gate pulses".
 
 **The branch level was a factor of five off.** The plan sized the branches for four times the COM
 level, expecting COM to see a quarter of the branch impedance. A duplex run with ideal gate pulses,

@@ -1,0 +1,38 @@
+* cs_qnet band switch: Ron and off capacitance per um, and the high_po resistor per um of length
+
+.param wsw=100
+VG g 0 0
+VX x 0 dc {vdd} ac 1
+VY y 0 dc {vdd}
+XM x g y 0 sky130_fd_pr__nfet_01v8 L=0.15 W={wsw} nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* two lengths give the resistance per um and the two heads
+VR1 r1 0 1
+XR1 r1 0 0 sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
+VR2 r2 0 1
+XR2 r2 0 0 sky130_fd_pr__res_high_po W=0.35 L=5 mult=1 m=1
+.csparam w_um={wsw} v_on={vdd}
+
+.control
+* off: gate at 0 V, both terminals at VDD, the switch node seen at 910 MHz
+ac lin 1 910e6 910e6
+let coff_um = imag(-i(vx))/(2*pi*910e6)/$&w_um
+echo "coff_per_um_f = $&coff_um"
+
+* on: gate at VDD, both terminals at 0 V
+alter vg dc = $&v_on
+alter vx dc = 0
+alter vy dc = 0
+ac lin 1 440e6 440e6
+let ron_um = real(1/(-i(vx)))*$&w_um
+echo "ron_ohm_um = $&ron_um"
+
+op
+let r20 = -1/i(vr1)
+let r5 = -1/i(vr2)
+let rpoly_um = (r20 - r5)/15
+let rpoly_end = r5 - 5*rpoly_um
+echo "rpoly_ohm_um = $&rpoly_um"
+echo "rpoly_end_ohm = $&rpoly_end"
+.endc
+.end

@@ -91,7 +91,7 @@ that everything that failed is listed in `signoff/pending`, which CI prints. A f
 
 | Folder | Contents |
 |---|---|
-| `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, and the script that draws `cs_qnet` |
+| `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, and the script behind the free choices of `cs_qnet` |
 | `spice/` | the top cell `cadmus_split` with its wire loads, and the inductor model `ind_q10` |
 | `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, and one for each block |
 | `measure/` | the DFT and sequence code behind the whole-macro benches, with its tests |
