@@ -1,6 +1,7 @@
 * cs_qnet band switch: Ron and off capacitance per um, and the high_po resistor per um of length
 
-.param wsw=100
+* band and fpos are not used: the constants hold for both bands
+.param wsw=100 unused_band={band} unused_fpos={fpos}
 VG g 0 0
 VX x 0 dc {vdd} ac 1
 VY y 0 dc {vdd}

@@ -23,7 +23,7 @@ C {devices/code_shown.sym} -400 -800 0 0 {name=sections only_toplevel=false valu
 .param r_com=50 r_ant=50 rh=\{r_com*pi_*pi_/2\} rl=\{rh*fl/fh\}
 .param t45=\{tan(pi_/8)\} t67=\{tan(3*pi_/16)\} s45=\{sin(pi_/4)\} s67=\{sin(3*pi_/8)\}
 
-* band switch at ss (benches/qnet_bank.sp): Ron*W, off capacitance per um, poly resistor
+* band switch from benches/qnet_bank.sp with ss devices and a 1.62 V gate at 27 C (ss_hot reads 1199 ohm um)
 .param ron_um=1057 coff_um=0.49e-15 q_sw=30 mim_area=2e-15
 .param rpoly_um=995 rpoly_end=970
 .param k_off=\{coff_um*ron_um*wl*q_sw\} k_bank=\{k_off/(1 + k_off/2)\}
