@@ -10,18 +10,11 @@ LAYOUTS := cs_swbank
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist qnet-schematic layout layout-png sim check test clean audit
+.PHONY: all netlist layout layout-png sim check test clean audit
 
 all: netlist
 
-netlist: $(NETLISTS) build/cs_qnet.sch
-
-# cs_qnet is drawn from its section equations; signoff compares the committed sheet with this one
-build/cs_qnet.sch: cells/cs_qnet_draw.py | build/netlist
-	python3 cells/cs_qnet_draw.py $@
-
-qnet-schematic:
-	python3 cells/cs_qnet_draw.py cells/cs_qnet.sch
+netlist: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/netlist
 	@mkdir -p $(HOME)/.xschem
