@@ -13,7 +13,11 @@ T {28 x 30 um: 51 pF, 36 dB at 380 MHz with the caps 12 % low} 60 110 0 0 0.2 0.
 T {68 nH: third pole, for margin at the cap corners} 60 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -320 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -350 0 0 {name=lc1t lab=COM}
-C {devices/lab_pin.sym} 0 -290 0 0 {name=lc1b lab=TX}
+C {devices/lab_pin.sym} 0 -290 0 0 {name=lc1b lab=txs}
+T {3 nH: about +j34 ohm at 1.8 GHz matches TX to the COM level (cells/cs_qnet_sweep.py --tx-series)} 260 -330 0 0 0.2 0.2 {}
+C {ind_q10.sym} 200 -320 0 0 {name=L4 l=3n fa=780e6 fb=1900e6 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -350 0 0 {name=ll4a lab=txs}
+C {devices/lab_pin.sym} 200 -290 0 0 {name=ll4b lab=TX}
 C {ind_q10.sym} 0 -200 0 0 {name=L1 l=33n fa=780e6 fb=1900e6 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=ll1a lab=TX}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=ll1b lab=VSS}

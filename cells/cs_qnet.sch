@@ -19,12 +19,13 @@ C {devices/code_shown.sym} -400 -800 0 0 {name=sections only_toplevel=false valu
 .param pi_=3.141592653589793
 .param fh=910e6 fl=440e6 wh=\{2*pi_*fh\} wl=\{2*pi_*fl\}
 
-* branch level: the forward load of a 25 % four-path switch on the 50 ohm COM
-.param r_com=50 r_ant=50 rh=\{r_com*pi_*pi_/2\} rl=\{rh*fl/fh\}
+* branch level: the forward load of a 25 % four-path switch on the COM level r_com
+* r_com = 40 ohm balances the two bands' conversion loss at tt (cells/cs_qnet_sweep.py, 25 to 50 ohm)
+.param r_com=40 r_ant=50 rh=\{r_com*pi_*pi_/2\} rl=\{rh*fl/fh\}
 .param t45=\{tan(pi_/8)\} t67=\{tan(3*pi_/16)\} s45=\{sin(pi_/4)\} s67=\{sin(3*pi_/8)\}
 
-* band switch from benches/qnet_bank.sp with ss devices and a 1.62 V gate at 27 C (ss_hot reads 1199 ohm um)
-.param ron_um=1057 coff_um=0.49e-15 q_sw=30 mim_area=2e-15
+* band switch from benches/qnet_bank.sp at ss_hot
+.param ron_um=1199 coff_um=0.49e-15 q_sw=30 mim_area=2e-15
 .param rpoly_um=995 rpoly_end=970
 .param k_off=\{coff_um*ron_um*wl*q_sw\} k_bank=\{k_off/(1 + k_off/2)\}
 
@@ -52,8 +53,9 @@ C {devices/code_shown.sym} -400 -800 0 0 {name=sections only_toplevel=false valu
 .param l_2s=\{rh*s45/wh\} l_3s=\{rh*s67/wh\}
 
 * star to ANT: pi section with a fixed series inductor, so sin(theta) scales with sqrt(f0)
+* 60 degrees in the high band from cells/cs_qnet_sweep.py (45 to 75 degrees)
 .param rst_h=\{rh/4\} rst_l=\{rl/4\}
-.param th_h=\{pi_/4\} th_l=\{asin(sin(th_h)*sqrt(fl/fh))\}
+.param th_h=\{pi_/3\} th_l=\{asin(sin(th_h)*sqrt(fl/fh))\}
 .param g_h=\{sqrt(rst_h*r_ant)*sin(th_h)\} g_l=\{sqrt(rst_l*r_ant)*sin(th_l)\}
 .param l_a=\{g_h/wh\}
 .param bst_h=\{(1 - sqrt(r_ant/rst_h)*cos(th_h))/g_h\} bst_l=\{(1 - sqrt(r_ant/rst_l)*cos(th_l))/g_l\}

@@ -83,7 +83,7 @@ def probes(netlists, top):
     return inductors, switches
 
 
-def deck(band, fpos, corner, kit, netlists, inductors, switches):
+def deck(band, fpos, corner, kit, netlists, inductors, switches, replaced=None):
     bench = (ROOT / "benches/duplex.sp").read_text()
     body, control = bench.split(".control", 1)
     body = body.replace(".include spice/", f".include {ROOT}/spice/")
@@ -93,7 +93,8 @@ def deck(band, fpos, corner, kit, netlists, inductors, switches):
     saved += [f"v(xdut.b{index})" for index in range(4)]
     plan_lines = [line for line in control.splitlines() if line.startswith("echo") and "duplex.plan" in line]
     lines = header(corner, kit) + [f".param band={band} fpos={fpos}"]
-    lines += [f".include {netlists / cell}.spice" for cell in CELLS]
+    replaced = replaced or {}
+    lines += [f".include {replaced.get(cell, netlists / (cell + '.spice'))}" for cell in CELLS]
     lines += [f".include {ROOT}/spice/ind_q10.spice"]
     lines += [line for line in body.splitlines()[1:] if not line.startswith(".save")]
     lines += [".control", "save " + " ".join(saved), "run"]
@@ -154,6 +155,7 @@ def analyse(folder):
         "cl_db": plan["p_ant_dbm"] - dbm(tone(time, cut["v(rx)"], f0 - fm)),
         "il_db": plan["p_tx_dbm"] - dbm(tone(time, cut["v(ant)"], f0 + offset)),
         "iso_db": plan["p_tx_dbm"] - dbm(tone(time, cut["v(rx)"], f0 + fm + offset - 2 * fm)),
+        "com_tx_mv": abs(tone(time, cut["v(xdut.com)"], f0 + fm + offset)) * 1e3,
         "ports": {}, "inductors": {}, "switches": {},
     }
     for port, column in (("ant", "v(ant)"), ("tx", "v(tx)"), ("rx", "v(rx)")):
