@@ -43,6 +43,7 @@ RCLKN clkn_src clkn 50
 
 xdut ant tx rx clkp clkn range en eno vdd 0 cadmus_split
 CENO eno 0 50f
+.include benches/qnet_bias.ic
 
 * threshold reference: one switch finger at 100 nA W/L, source and body at VSS
 IREF 0 vth 3.33u

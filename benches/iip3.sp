@@ -42,6 +42,7 @@ RCLKN clkn_src clkn 50
 
 xdut ant tx rx clkp clkn range en eno vdd 0 cadmus_split
 CENO eno 0 50f
+.include benches/qnet_bias.ic
 
 .csparam f0_hz={f0} fm_hz={fm} spacing_hz={spacing} p_tone_dbm={p_tone}
 .csparam t_start={t_settle} t_stop={t_settle + t_window}

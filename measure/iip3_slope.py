@@ -19,6 +19,7 @@ def deck(bench, header, netlist, level):
     if include not in text:
         raise MeasureError(f"{bench}: no '{include}' line")
     text = text.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT}/spice/cadmus_split.spice")
+    text = text.replace(".include benches/", f".include {ROOT}/benches/")
     text, count = re.subn(r"^\.param p_tone=\S+", f".param p_tone={level:g}", text, flags=re.MULTILINE)
     if count != 1:
         raise MeasureError(f"{bench}: expected one '.param p_tone=' line")
