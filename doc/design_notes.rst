@@ -65,6 +65,96 @@ result leaves about 0.6 dB of margin in the main row at both band centres.
 20 MHz with 7.9 dB of loss. The order of the plan (branch i lagging by 90 degrees per index) keeps
 the lower sideband, as intended.
 
+The network that replaced the fitted one was derived from its section equations, and its free
+choices were then set by a kept sweep. The paragraphs below record what that design met.
+
+**The star-to-ANT section cannot hold COM near 50 ohm in both bands.** Every low-pass branch has a
+fixed series inductor, and a section that matches R1 to R2 at angle theta needs a series reactance of
+sqrt(R1 R2) sin(theta). The product of the port and star-side levels therefore scales with f0 at a
+fixed angle, so the low-band ports sit at 119 ohm against a forward load of 247 ohm when the high band
+is matched. The star-to-ANT section can only match whatever level the star ends up at. That mismatch
+gives 15 to 35 degrees of branch phase error in the cs_qnet bench and costs about 0.5 dB of low-band
+loss. Holding the port level in both bands needs a band-switched transformation at COM, or parallel
+tanks on the fixed inductors, which roughly double the low-band loss.
+
+**Q = 10 sets a branch loss spread near 1 dB.** A branch's inductor reactance in units of its level,
+divided by Q, is its own dissipation. With the IF return counted, that gives 0.97, 0.30, 0.64 and
+1.26 dB for the +135, +45, -45 and -135 degree branches (``cells/cs_qnet_design.py``). Equal port match
+and unequal dissipation cannot both hold, so the 0.3 dB spread budget cannot be met with HP, HP, LP,
+LP branches of 45 and 135 degrees at Q = 10.
+
+**The forward load is reactive.** The upper sideband at f0 + 2fM sits in series with the forward
+sequence, and the network shows it about 7 - j88 ohm in the reverse pattern (tt, high-band centre).
+Port-to-ANT shares taken on that load spread by 3 dB, against 1.3 dB on a resistive load. The
+cs_qnet bench therefore loads each sequence with R_COM pi^2 / 2 in series with the network's own
+reverse-sequence impedance, at f0 + 2fM for the forward sequence and at the image for the reverse one.
+
+**An off band bank keeps part of its addition.** With the switch sized for a Q of 30 at 440 MHz, the
+off switch node leaves 4.2 % of the low-band addition in place in the high band. For the series banks
+of the high-pass branches that loading falls on nodes that have no capacitor to trim, so it is taken
+into the IF-return inductor and the branch 0 middle inductor, and the low band gets it back through
+two small shunt banks.
+
+**Short bias time constants cost high-band loss.** While its bank is off, the node between the
+switch and its branch-side MIM follows the RF node, and its bias resistor loads the RF node directly.
+At 60 times the node level each resistor costs about 1.7 %, which makes 11.8 kOhm at branch level and
+70 to 110 ns with the MIMs that the low band needs. Only the VSS-side node of a shunt bank (2 kOhm) and
+the star and ANT nodes settle fast. The RF benches start these nodes at their DC level
+(``benches/qnet_bias.ic``), because the power-up transient otherwise reaches the IF bins: at tt,
+high-band centre, it lowered the conversion loss reading from 8.15 to 8.00 dB and the clock-path
+power from 14.56 to 12.95 mW, and it raised the IIP3 slope from 1.31 to 2.34 dB/dB.
+
+**A sheet expression with spaces netlists wrongly.** xschem splits an instance attribute at spaces,
+so ``L={(r_b - rpoly_end)/rpoly_um}`` came out as ``L={(r_b``. Device expressions are written without
+spaces, and the ``.param`` block keeps them.
+
+**The equation design lost at typical what it gained at the corners.** The first equation-derived
+network (COM level 50 ohm, 45 degree antenna section, schematic bank) improved the corner worsts of
+cl_low (8.28 to 7.63 dB), il_low (7.50 to 7.34 dB) and il_high (9.92 to 8.93 dB), but at tt it read
+7.15 dB (low) and 8.35 dB (high) of conversion loss at the band centres, where the fitted network had
+held main_tt. A sweep of the two free choices at tt, band centres (``cells/cs_qnet_sweep.py``, plain
+ngspice on the schematic, duplex stimulus) gave, among its ten points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - COM level, antenna angle
+     - CL low
+     - CL high
+     - IL low
+     - IL high
+   * - 25 ohm, 45 degrees
+     - 8.11
+     - 8.09
+     - 7.62
+     - 7.55
+   * - 35 ohm, 60 degrees
+     - 7.34
+     - 8.12
+     - 6.88
+     - 7.53
+   * - 40 ohm, 60 degrees
+     - 7.16
+     - 8.16
+     - 6.72
+     - 7.60
+   * - 50 ohm, 45 degrees
+     - 7.15
+     - 8.35
+     - 6.60
+     - 7.71
+   * - 50 ohm, 60 degrees
+     - 7.10
+     - 8.34
+     - 6.57
+     - 7.79
+
+The low band wants a high COM level and the high band a low one, and the fixed inductors tie the two.
+The sheet takes 40 ohm and 60 degrees. The same sweep with an inductor between the TX high-pass
+capacitor and the TX pin (``--tx-series``) showed the TX arm's match at work: 3 nH lowered IL to 6.45
+(low) and 6.82 dB (high) at a cost of 0.04 and 0.10 dB of conversion loss, while 10 nH overshot
+(8.55 dB high-band IL). cs_diplex now has 3 nH there.
+
 **RX carries a DC level.** In the duplex runs at tt the RX pin sits at 21.9 mV (high band) and
 11.5 mV (low band) on average, about 0.44 and 0.23 mA into the 50 ohm load. This is most likely
 channel charge that the switches inject at every edge, which was not checked by a run of its own. At

@@ -23,8 +23,8 @@ TYPICAL = {"process": "tt", "rescap": "typical", "vdd": 1.8, "temp": 27.0}
 FACTORS = [("ss_hot", {}), ("caps", {"rescap": "typical"}), ("process", {"process": "tt"}),
            ("supply", {"vdd": 1.8}), ("temperature", {"temp": 27.0}), ("tt", dict(TYPICAL))]
 
-# worst points of the last full run: low band upper edge, high-band centre
-POINTS = [(0, 1), (1, 0)]
+# worst points of the last full run at ss_hot: both upper band edges
+POINTS = [(0, 1), (1, 1)]
 
 
 def settings(changes):
@@ -86,7 +86,8 @@ def probes(netlists, top):
 def deck(band, fpos, corner, kit, netlists, inductors, switches, replaced=None):
     bench = (ROOT / "benches/duplex.sp").read_text()
     body, control = bench.split(".control", 1)
-    body = body.replace(".include spice/", f".include {ROOT}/spice/")
+    for folder in ("spice", "benches"):
+        body = body.replace(f".include {folder}/", f".include {ROOT}/{folder}/")
     saved = ["v(ant)", "v(rx)", "v(tx)", "i(vdd)", "v(xdut.com)"]
     saved += [f"@r.{path}.r1[i]" for path in inductors] + [f"@r.{path}.r2[i]" for path in inductors]
     saved += [f"@m.{path}.{SWITCH_DEVICE}[id]" for path in switches]

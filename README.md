@@ -68,13 +68,19 @@ against the 0 V DC of the port table (design notes, "RX carries a DC level").
 
 ## Running it
 
-The macro needs ngspice 45, xschem, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy and
-pytest, make, and `signoff`, the project's sign-off command. Set up and run the main job (one duplex
-run of the whole macro at tt, high-band centre):
+The macro needs ngspice 45, xschem, Magic, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy
+and pytest, make, and `signoff`, the project's sign-off command. Set up and run the main job (one
+duplex run of the whole macro at tt, high-band centre):
 
 ```
-make netlist && make sim
+make netlist layout && make sim
 ```
+
+`make layout` draws the two drawn blocks into `build/layout/` from their Magic scripts, and
+`make layout-png` renders the pictures in `doc/`. `make audit` runs the loss audit (a duplex run at
+the worst point of each band at ss_hot, with each corner factor set back to typical in turn) and
+writes its tables to `build/audit/audit.rst`. There is no synthesised logic in this IP (RANGE and EN
+are pins), so there is no logic bench and no OpenROAD flow.
 
 Run the tests and the whole sign-off:
 
@@ -82,7 +88,9 @@ Run the tests and the whole sign-off:
 make check
 ```
 
-`make check` runs the measurement tests and then `signoff run` on each configuration in `signoff/`.
+`make check` draws the layouts, runs the measurement tests and then `signoff run` on each
+configuration in `signoff/`: `cadmus_split.toml` for the whole macro, and `cs_swbank.toml` and
+`cs_clkdrv.toml` for the drawn blocks on their own (DRC, LVS and one row each on the extracted block).
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`, which CI prints. A full run takes about
 30 minutes on 8 cores.
@@ -91,10 +99,11 @@ that everything that failed is listed in `signoff/pending`, which CI prints. A f
 
 | Folder | Contents |
 |---|---|
-| `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, and the script behind the free choices of `cs_qnet` |
+| `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, and the scripts behind the free choices of `cs_qnet` (`cs_qnet_design.py`, `cs_qnet_sweep.py`) |
 | `spice/` | the top cell `cadmus_split` with its wire loads, and the inductor model `ind_q10` |
 | `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, and one for each block |
-| `measure/` | the DFT and sequence code behind the whole-macro benches, with its tests |
+| `measure/` | the DFT and sequence code behind the whole-macro benches, the IIP3 slope check and the loss audit, with their tests |
+| `layout/` | Magic Tcl scripts that draw `cs_swbank` and `cs_clkdrv`, and the PNG renderer |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy of the project |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table and the layout pictures |
