@@ -4,8 +4,10 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist qnet-schematic sim check test clean
+.PHONY: all netlist qnet-schematic layout layout-plots sim check test clean
 
 all: netlist
 
@@ -25,6 +27,22 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/netlist
 
 build/netlist:
 	mkdir -p $@
+
+# drawn blocks, one Magic script each
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl | build/layout
+	$(MAGIC) $< >build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@test -s $@
+
+build/layout:
+	mkdir -p $@
+
+# layout pictures in doc/, drawn by layout/plot.py
+layout-plots: doc/cs_clkdrv_layout.png
+
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 # main job: one duplex run of the whole macro at tt, high-band centre
 sim: netlist

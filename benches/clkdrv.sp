@@ -58,6 +58,8 @@ cw_g3 g3 0 20f
 
 .control
 save v(p0) v(p1) v(p2) v(p3) v(g0) v(g1) v(g2) v(g3) v(vdrv) i(vdrv)
+save v(xdut.s1_0) v(xdut.s2_0) v(xdut.s3_0) v(xdut.s1_1) v(xdut.s2_1) v(xdut.s3_1)
+save v(xdut.s1_2) v(xdut.s2_2) v(xdut.s3_2) v(xdut.s1_3) v(xdut.s2_3) v(xdut.s3_3)
 
 * every P low, as with EN low upstream
 op
@@ -190,6 +192,42 @@ foreach g 0 65 50 80
     let p_gap_min_ps = vecmin(pgap)*1e12
     let p_gap_max_ps = vecmax(pgap)*1e12
     let p_edge_ps = vecmax(tpedge)*1e12
+
+    * How close each inner node comes to its rail before the pulse's end reaches it.
+    * S1 and S3 head for VSS while P is high, S2 and G for VDD. The window ends where
+    * the node crosses VDD/2 on its way back.
+    let settle = 0
+    foreach k 0 1 2 3
+      let tx = tpr[$k]
+      let ty = tpf[$k]
+      foreach node s1_$k s3_$k
+        let tback = unset
+        let vext = unset
+        meas tran tback when v(xdut.$node)=$&vh rise=1 td=$&ty > /dev/null
+        meas tran vext min v(xdut.$node) from=$&tx to=$&tback > /dev/null
+        if vext > settle
+          let settle = vext
+        end
+      end
+      foreach node s2_$k
+        let tback = unset
+        let vext = unset
+        meas tran tback when v(xdut.$node)=$&vh fall=1 td=$&ty > /dev/null
+        meas tran vext max v(xdut.$node) from=$&tx to=$&tback > /dev/null
+        if vs - vext > settle
+          let settle = vs - vext
+        end
+      end
+      let tback = unset
+      let vext = unset
+      meas tran tback when v(g$k)=$&vh fall=1 td=$&ty > /dev/null
+      meas tran vext max v(g$k) from=$&tx to=$&tback > /dev/null
+      if vs - vext > settle
+        let settle = vs - vext
+      end
+    end
+    let settle_mv = settle*1e3
+    let settle_pct = settle/vs*100
     echo p_drv_mw = $&p_drv_mw
     echo dead_min_ps = $&dead_min_ps
     echo dead_max_ps = $&dead_max_ps
@@ -204,6 +242,8 @@ foreach g 0 65 50 80
     echo p_gap_min_ps = $&p_gap_min_ps
     echo p_gap_max_ps = $&p_gap_max_ps
     echo p_edge_ps = $&p_edge_ps
+    echo settle_mv = $&settle_mv
+    echo settle_pct = $&settle_pct
   end
 
   if $g > 0

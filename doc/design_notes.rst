@@ -109,6 +109,71 @@ in the stage-3 pfet and the last-stage nfet. At ss in the high band the inner no
 reach the rails within a 200 ps pulse, which stretches the dead time to 49 ps (the budget is 40 ps);
 this is listed as pending.
 
+**The inner driver nodes did not reach their rails at ss.** The minimum first stage (p2/n1) drove
+an 11 um second stage, so at ss_hot, upper high-band edge, the worst inner node stopped 171 mV
+(10.6 % of VDD) short of its rail before the end of the pulse reached it, and 13.5 % at ss_cold. The
+clkdrv testbench now prints this distance as ``settle_pct``. The chain is now tapered 12, 29.5, 60
+and 112 um (p8/n4, p18/n11.5, p42/n18, p84/n28), found with ``cells/cs_clkdrv_sweep.py``, and every
+node reaches its rail at every corner, band and edge (``signoff sim`` of the clkdrv bench,
+schematic).
+
+**Unsettled nodes opened the dead time at ss.** A node that has not reached its rail returns early,
+so the G pulse came out narrower at ss and the dead time grew to 49 ps at ss_hot while tt read
+27 ps. With settled nodes the driver delays scale with the corner in the normal way, and the dead
+time at 0.15 V falls at slow corners instead of rising.
+
+**ss_cold ran 15 ps above ss_hot.** With stage 2 at p14/n7.5 and stage 3 at p48/n24, the dead
+time at the upper high-band edge read 16.6 ps at ss_hot and 31.1 ps at ss_cold. The G rise path
+(n1, p2, n3, p4) carried more of its delay in pfets than the fall path, and from 85 C to -40 C at
+ss the nfet edges get about 15 % faster while the pfet edges get about 5 % slower. A larger
+stage-2 pfet and a smaller stage 3 shift that weight, and the two slow corners now sit within 7 ps
+of each other (12.4 to 14.4 ps at ss_hot, 18.9 to 19.1 ps at ss_cold, 22.1 ps at tt and 20.0 ps at
+ff_hot, schematic, with the testbench's 65 ps gap).
+
+**The first stage set the width spread.** Scaling the whole front end with the first stage gave a
+worst width spread over the 12 fixed-seed samples of 11.5, 7.6, 6.2, 4.8 and 3.9 ps for first
+stages of p2/n1, p3/n1.5, p4/n2, p6/n3 and p8/n4. The first stage is now p8/n4, which gives
+4.28 ps of width spread and 3.66 ps of skew spread at tt, high-band centre (limit 4.5 ps). Its input
+is four times the load that the divider's output stage (p3/n1.5) was sized for, and the P edge in
+the testbench's stand-in slows from 58 to 94 ps at tt.
+
+**The drivers cannot reach 6 mW with 50 ps edges.** One switch gate holds 204 fF (charge on a
+0 to 1.8 V ramp at tt) and its wire 20 fF, which alone take 2.7 mW at 940 MHz for the four paths.
+A 50 ps rise into that load at tt needs a last pfet of about 84 um, whose gate and drain add about
+as much again, and the front end that keeps the spread under 4.5 ps adds about 2 mW. The best
+sizing found takes 7.45 mW at tt, fM = 940 MHz (7.54 mW before), against the 6 mW row. The whole
+clock path stays inside the specification's 16 mW.
+
+**The divider's gap grows at slow corners.** The div2 testbench reads a gap of 64.8 ps at tt,
+68.7 ps at ss_hot, 72.5 ps at ss_cold and 62.2 ps at ff_hot (upper high-band edge, schematic), while
+the clkdrv testbench holds the gap at 65 ps. The dead time moves by about 1.1 ps for each ps of gap,
+so in the whole macro the dead time will read about 20 ps at ss_hot and 31 ps at ss_cold. To put
+ss near its 10 ps floor the divider's gap must shrink at slow corners, to about 61 ps at ss_hot and
+55 ps at ss_cold, while ff_hot keeps at least 56 ps.
+
+Layout
+------
+
+cs_clkdrv is drawn by ``layout/cs_clkdrv.tcl`` with the PDK's Magic device generators, each
+device in its own guard ring. The four chains are stacked, and chains 1 and 3 are mirrored, so
+neighbouring chains share their nfet or their pfet side. Each chain runs from its P input on the
+west edge to its G output on the east edge, and every G wire inside the block has the same shape
+and length. Sources reach the metal2 rails, which meet metal3 straps at both ends. The stage outputs
+leave each device on a metal2 bus and join on metal3, and the links from stage to stage run on
+metal2 between the pfet and nfet rows.
+
+======== ====== ======================== ===========
+Port     Layer  Edge                     Order
+======== ====== ======================== ===========
+P0..P3   metal2 west                     P0 at the top
+G0..G3   metal2 east                     G0 at the top
+VDD      metal3 straps at both ends      
+VSS      metal3 straps at both ends      
+======== ====== ======================== ===========
+
+The inner nodes S1_i, S2_i and S3_i are labelled on their metal2 links, so the testbench can
+probe them in the extracted netlist as in the schematic.
+
 Benches and netlists
 --------------------
 
