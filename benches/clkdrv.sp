@@ -114,16 +114,20 @@ foreach g 0 65 50 80
   foreach k 0 1 2 3
     meas tran pr$k when v(p$k)=$&vh rise=1 td=$&tfrom > /dev/null
     let tx = pr$k
-    meas tran ptr$k trig v(p$k) val=$&vlo rise=1 td=$&tfrom targ v(p$k) val=$&vhi rise=1 td=$&tfrom > /dev/null
     meas tran pf$k when v(p$k)=$&vh fall=1 td=$&tx > /dev/null
-    meas tran ptf$k trig v(p$k) val=$&vhi fall=1 td=$&tfrom targ v(p$k) val=$&vlo fall=1 td=$&tfrom > /dev/null
     let tpr[$k] = pr$k
     let tpf[$k] = pf$k
-    let tpedge[$k] = ptr$k
 
-    * The calibration run only needs P. Its uncorrected gap can be wide enough at ss that G
-    * never reaches VDD/2, and a failed measurement would void the run.
+    * The calibration run only needs the P crossings at VDD/2. Its uncorrected pulse can be
+    * too short at ss for P to reach 90 % or G to reach VDD/2, and a failed measurement would
+    * void the run.
     if $g > 0
+      meas tran ptr$k trig v(p$k) val=$&vlo rise=1 td=$&tfrom targ v(p$k) val=$&vhi rise=1 td=$&tfrom > /dev/null
+      meas tran ptf$k trig v(p$k) val=$&vhi fall=1 td=$&tfrom targ v(p$k) val=$&vlo fall=1 td=$&tfrom > /dev/null
+      let tpedge[$k] = ptr$k
+      if ptf$k > ptr$k
+        let tpedge[$k] = ptf$k
+      end
       meas tran gr$k when v(g$k)=$&vh rise=1 td=$&tx > /dev/null
       meas tran gon$k when v(g$k)=$&von rise=1 td=$&tx > /dev/null
       meas tran gtr$k trig v(g$k) val=$&vlo rise=1 td=$&tx targ v(g$k) val=$&vhi rise=1 td=$&tx > /dev/null
@@ -137,9 +141,6 @@ foreach g 0 65 50 80
       let toff[$k] = goff$k
       let trise[$k] = gtr$k
       let tfall[$k] = gtf$k
-    end
-    if ptf$k > ptr$k
-      let tpedge[$k] = ptf$k
     end
   end
 
@@ -195,7 +196,7 @@ foreach g 0 65 50 80
 
     * How close each inner node comes to its rail before the pulse's end reaches it.
     * S1 and S3 head for VSS while P is high, S2 and G for VDD. The window ends where
-    * the node crosses VDD/2 on its way back.
+    * the node crosses VDD/2 on its way back. A node that overshoots its rail reads 0.
     let settle = 0
     foreach k 0 1 2 3
       let tx = tpr[$k]

@@ -151,6 +151,14 @@ so in the whole macro the dead time will read about 20 ps at ss_hot and 31 ps at
 ss near its 10 ps floor the divider's gap must shrink at slow corners, to about 61 ps at ss_hot and
 55 ps at ss_cold, while ff_hot keeps at least 56 ps.
 
+**The heavier first stage widens the divider's gap.** The div2 testbench still loads each phase
+with the old p2/n1 first stage. With that load changed to p8/n4 in a copy of the deck, the divider's
+gap reads 80.4 ps at tt and 86.7 ps at ss_cold (upper high-band edge, schematic), against 64.8 and
+72.5 ps with p2/n1, and the P width at tt falls from 201 to 185 ps. The divider's p3/n1.5 output
+stage would have to grow about 2.7 times, to about p8/n4, to drive the new first stage at its old
+fanout. Until it does, the whole macro sees about 17 ps more dead time than the clkdrv testbench
+shows, and the div2 testbench's load should follow the driver.
+
 Layout
 ------
 
@@ -173,6 +181,23 @@ VSS      metal3 straps at both ends
 
 The inner nodes S1_i, S2_i and S3_i are labelled on their metal2 links, so the testbench can
 probe them in the extracted netlist as in the schematic.
+
+``signoff run signoff/cs_clkdrv.toml`` passes DRC and LVS on the 3578 um2 block and simulates the
+clkdrv testbench on the extracted netlist (432 fF of wiring, capacitance only) at the upper
+high-band edge. The switch bank enters that configuration as its schematic netlist.
+
+======== ================= ================= ============== ==============
+Corner   Dead time, sch.   Dead time, ext.   Power, sch.    Power, ext.
+======== ================= ================= ============== ==============
+tt       22.1 ps           22.5 ps           7.45 mW        8.41 mW
+ss_hot   14.4 ps           14.8 ps           5.96 mW        6.71 mW
+ss_cold  19.0 ps           16.5 ps           5.70 mW        6.46 mW
+ff_hot   20.0 ps           20.7 ps           9.62 mW        10.82 mW
+======== ================= ================= ============== ==============
+
+**The drawn wiring adds 1 mW.** The extracted drivers take 8.41 mW at tt against 7.45 mW on the
+schematic. Most of it is the capacitance of the finger stripes and output buses inside each device
+row, which every chain pays on S2, S3 and G. The G rise at tt stays at 48.4 ps.
 
 Benches and netlists
 --------------------

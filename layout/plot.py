@@ -25,4 +25,4 @@ while not iterator.at_end():
         node.visible = False
     iterator.next()
 
-view.save_image(png, 1000, 1100)
+view.save_image(png, 560, 1100)
