@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # drawn blocks: each has a Magic script layout/NAME.tcl that writes build/layout/NAME.gds
-LAYOUTS := cs_swbank
+LAYOUTS := cs_swbank cs_clkdrv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
