@@ -535,185 +535,185 @@ C {devices/lab_pin.sym} 2380 2240 0 0 {name=l404 lab=cbCQB}
 C {devices/lab_pin.sym} 2420 2270 0 0 {name=l405 lab=qbc}
 C {devices/lab_pin.sym} 2420 2240 0 0 {name=l406 lab=VDD}
 T {phase P0} -40 2430 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2560 0 0 {name=MG0PA W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2560 0 0 {name=MG0PA W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2530 0 0 {name=l407 lab=VDD}
 C {devices/lab_pin.sym} -20 2560 0 0 {name=l408 lab=qbc}
 C {devices/lab_pin.sym} 20 2590 0 0 {name=l409 lab=pb0}
 C {devices/lab_pin.sym} 20 2560 0 0 {name=l410 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 160 2560 0 0 {name=MG0PB W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 2560 0 0 {name=MG0PB W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 2530 0 0 {name=l411 lab=VDD}
 C {devices/lab_pin.sym} 140 2560 0 0 {name=l412 lab=ic}
 C {devices/lab_pin.sym} 180 2590 0 0 {name=l413 lab=pb0}
 C {devices/lab_pin.sym} 180 2560 0 0 {name=l414 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2560 0 0 {name=MG0NA W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2560 0 0 {name=MG0NA W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 2530 0 0 {name=l415 lab=pb0}
 C {devices/lab_pin.sym} 300 2560 0 0 {name=l416 lab=qbc}
 C {devices/lab_pin.sym} 340 2590 0 0 {name=l417 lab=g0}
 C {devices/lab_pin.sym} 340 2560 0 0 {name=l418 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 2560 0 0 {name=MG0NB W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2560 0 0 {name=MG0NB W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 2530 0 0 {name=l419 lab=g0}
 C {devices/lab_pin.sym} 460 2560 0 0 {name=l420 lab=ic}
 C {devices/lab_pin.sym} 500 2590 0 0 {name=l421 lab=VSS}
 C {devices/lab_pin.sym} 500 2560 0 0 {name=l422 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2560 0 0 {name=MG0PO W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2560 0 0 {name=MG0PO W=8 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 2530 0 0 {name=l423 lab=VDD}
 C {devices/lab_pin.sym} 620 2560 0 0 {name=l424 lab=pb0}
 C {devices/lab_pin.sym} 660 2590 0 0 {name=l425 lab=P0}
 C {devices/lab_pin.sym} 660 2560 0 0 {name=l426 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2560 0 0 {name=MG0NO W=1.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2560 0 0 {name=MG0NO W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2530 0 0 {name=l427 lab=P0}
 C {devices/lab_pin.sym} 780 2560 0 0 {name=l428 lab=pb0}
 C {devices/lab_pin.sym} 820 2590 0 0 {name=l429 lab=VSS}
 C {devices/lab_pin.sym} 820 2560 0 0 {name=l430 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2560 0 0 {name=MG0NX W=3 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2560 0 0 {name=MG0NX W=8 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 2530 0 0 {name=l431 lab=P0}
 C {devices/lab_pin.sym} 940 2560 0 0 {name=l432 lab=x0}
 C {devices/lab_pin.sym} 980 2590 0 0 {name=l433 lab=VSS}
 C {devices/lab_pin.sym} 980 2560 0 0 {name=l434 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1120 2560 0 0 {name=RG0D W=0.35 L=12.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 2560 0 0 {name=RG0D W=0.35 L=3.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 2530 0 0 {name=l435 lab=P3}
 C {devices/lab_pin.sym} 1120 2590 0 0 {name=l436 lab=x0}
 C {devices/lab_pin.sym} 1100 2560 0 0 {name=l437 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2560 0 0 {name=MG0PH W=0.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2560 0 0 {name=MG0PH W=1.3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 2530 0 0 {name=l438 lab=VDD}
 C {devices/lab_pin.sym} 1260 2560 0 0 {name=l439 lab=pb3}
 C {devices/lab_pin.sym} 1300 2590 0 0 {name=l440 lab=x0}
 C {devices/lab_pin.sym} 1300 2560 0 0 {name=l441 lab=VDD}
-T {dead time: MGxNX holds its phase low until the previous phase has fallen and x has discharged through RGxD (13 kohm) to the NX threshold} -40 2620 0 0 0.2 0.2 {}
-T {that RC-to-threshold delay shrinks at slow corners while the gate delays grow, which holds the gap at 60 to 73 ps over the corners} -40 2640 0 0 0.2 0.2 {}
+T {dead time: MGxNX holds its phase low until the previous phase has fallen and x has discharged through RGxD (about 4.7 kohm) to the NX threshold} -40 2620 0 0 0.2 0.2 {}
+T {that RC-to-threshold delay shrinks at slow corners while the gate delays grow: the gap is 56 to 66 ps over the corners (benches/div2.sp), which puts ss near the 10 ps dead-time floor} -40 2640 0 0 0.2 0.2 {}
 T {MGxPH recharges x to VDD while the previous phase is high, so each discharge starts from VDD and the gap does not change with fM} -40 2660 0 0 0.2 0.2 {}
-T {NAND 2/1.5 um into a 1.5/3 um output stage sized for the first driver inverter and its wire. NX at 3 um keeps a held phase below 0.45 V} -40 2680 0 0 0.2 0.2 {}
+T {NAND 3/4 um into an 8/4 um output stage, sized for the p8/n4 first driver inverter and its wire. NX at 8 um keeps a held phase low against it} -40 2680 0 0 0.2 0.2 {}
 T {phase P1} -40 2750 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MG1PA W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MG1PA W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2850 0 0 {name=l442 lab=VDD}
 C {devices/lab_pin.sym} -20 2880 0 0 {name=l443 lab=ic}
 C {devices/lab_pin.sym} 20 2910 0 0 {name=l444 lab=pb1}
 C {devices/lab_pin.sym} 20 2880 0 0 {name=l445 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 160 2880 0 0 {name=MG1PB W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 2880 0 0 {name=MG1PB W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 2850 0 0 {name=l446 lab=VDD}
 C {devices/lab_pin.sym} 140 2880 0 0 {name=l447 lab=qc}
 C {devices/lab_pin.sym} 180 2910 0 0 {name=l448 lab=pb1}
 C {devices/lab_pin.sym} 180 2880 0 0 {name=l449 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2880 0 0 {name=MG1NA W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2880 0 0 {name=MG1NA W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 2850 0 0 {name=l450 lab=pb1}
 C {devices/lab_pin.sym} 300 2880 0 0 {name=l451 lab=ic}
 C {devices/lab_pin.sym} 340 2910 0 0 {name=l452 lab=g1}
 C {devices/lab_pin.sym} 340 2880 0 0 {name=l453 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 2880 0 0 {name=MG1NB W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2880 0 0 {name=MG1NB W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 2850 0 0 {name=l454 lab=g1}
 C {devices/lab_pin.sym} 460 2880 0 0 {name=l455 lab=qc}
 C {devices/lab_pin.sym} 500 2910 0 0 {name=l456 lab=VSS}
 C {devices/lab_pin.sym} 500 2880 0 0 {name=l457 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2880 0 0 {name=MG1PO W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2880 0 0 {name=MG1PO W=8 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 2850 0 0 {name=l458 lab=VDD}
 C {devices/lab_pin.sym} 620 2880 0 0 {name=l459 lab=pb1}
 C {devices/lab_pin.sym} 660 2910 0 0 {name=l460 lab=P1}
 C {devices/lab_pin.sym} 660 2880 0 0 {name=l461 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2880 0 0 {name=MG1NO W=1.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2880 0 0 {name=MG1NO W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2850 0 0 {name=l462 lab=P1}
 C {devices/lab_pin.sym} 780 2880 0 0 {name=l463 lab=pb1}
 C {devices/lab_pin.sym} 820 2910 0 0 {name=l464 lab=VSS}
 C {devices/lab_pin.sym} 820 2880 0 0 {name=l465 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2880 0 0 {name=MG1NX W=3 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2880 0 0 {name=MG1NX W=8 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 2850 0 0 {name=l466 lab=P1}
 C {devices/lab_pin.sym} 940 2880 0 0 {name=l467 lab=x1}
 C {devices/lab_pin.sym} 980 2910 0 0 {name=l468 lab=VSS}
 C {devices/lab_pin.sym} 980 2880 0 0 {name=l469 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1120 2880 0 0 {name=RG1D W=0.35 L=12.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 2880 0 0 {name=RG1D W=0.35 L=3.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 2850 0 0 {name=l470 lab=P0}
 C {devices/lab_pin.sym} 1120 2910 0 0 {name=l471 lab=x1}
 C {devices/lab_pin.sym} 1100 2880 0 0 {name=l472 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2880 0 0 {name=MG1PH W=0.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2880 0 0 {name=MG1PH W=1.3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 2850 0 0 {name=l473 lab=VDD}
 C {devices/lab_pin.sym} 1260 2880 0 0 {name=l474 lab=pb0}
 C {devices/lab_pin.sym} 1300 2910 0 0 {name=l475 lab=x1}
 C {devices/lab_pin.sym} 1300 2880 0 0 {name=l476 lab=VDD}
 T {phase P2} -40 3070 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MG2PA W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MG2PA W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3170 0 0 {name=l477 lab=VDD}
 C {devices/lab_pin.sym} -20 3200 0 0 {name=l478 lab=qc}
 C {devices/lab_pin.sym} 20 3230 0 0 {name=l479 lab=pb2}
 C {devices/lab_pin.sym} 20 3200 0 0 {name=l480 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 160 3200 0 0 {name=MG2PB W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 3200 0 0 {name=MG2PB W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 3170 0 0 {name=l481 lab=VDD}
 C {devices/lab_pin.sym} 140 3200 0 0 {name=l482 lab=ibc}
 C {devices/lab_pin.sym} 180 3230 0 0 {name=l483 lab=pb2}
 C {devices/lab_pin.sym} 180 3200 0 0 {name=l484 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 3200 0 0 {name=MG2NA W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 3200 0 0 {name=MG2NA W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 3170 0 0 {name=l485 lab=pb2}
 C {devices/lab_pin.sym} 300 3200 0 0 {name=l486 lab=qc}
 C {devices/lab_pin.sym} 340 3230 0 0 {name=l487 lab=g2}
 C {devices/lab_pin.sym} 340 3200 0 0 {name=l488 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 3200 0 0 {name=MG2NB W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 3200 0 0 {name=MG2NB W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 3170 0 0 {name=l489 lab=g2}
 C {devices/lab_pin.sym} 460 3200 0 0 {name=l490 lab=ibc}
 C {devices/lab_pin.sym} 500 3230 0 0 {name=l491 lab=VSS}
 C {devices/lab_pin.sym} 500 3200 0 0 {name=l492 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 3200 0 0 {name=MG2PO W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 3200 0 0 {name=MG2PO W=8 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 3170 0 0 {name=l493 lab=VDD}
 C {devices/lab_pin.sym} 620 3200 0 0 {name=l494 lab=pb2}
 C {devices/lab_pin.sym} 660 3230 0 0 {name=l495 lab=P2}
 C {devices/lab_pin.sym} 660 3200 0 0 {name=l496 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3200 0 0 {name=MG2NO W=1.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3200 0 0 {name=MG2NO W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 3170 0 0 {name=l497 lab=P2}
 C {devices/lab_pin.sym} 780 3200 0 0 {name=l498 lab=pb2}
 C {devices/lab_pin.sym} 820 3230 0 0 {name=l499 lab=VSS}
 C {devices/lab_pin.sym} 820 3200 0 0 {name=l500 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 3200 0 0 {name=MG2NX W=3 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 3200 0 0 {name=MG2NX W=8 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 3170 0 0 {name=l501 lab=P2}
 C {devices/lab_pin.sym} 940 3200 0 0 {name=l502 lab=x2}
 C {devices/lab_pin.sym} 980 3230 0 0 {name=l503 lab=VSS}
 C {devices/lab_pin.sym} 980 3200 0 0 {name=l504 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1120 3200 0 0 {name=RG2D W=0.35 L=12.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 3200 0 0 {name=RG2D W=0.35 L=3.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 3170 0 0 {name=l505 lab=P1}
 C {devices/lab_pin.sym} 1120 3230 0 0 {name=l506 lab=x2}
 C {devices/lab_pin.sym} 1100 3200 0 0 {name=l507 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 3200 0 0 {name=MG2PH W=0.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 3200 0 0 {name=MG2PH W=1.3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 3170 0 0 {name=l508 lab=VDD}
 C {devices/lab_pin.sym} 1260 3200 0 0 {name=l509 lab=pb1}
 C {devices/lab_pin.sym} 1300 3230 0 0 {name=l510 lab=x2}
 C {devices/lab_pin.sym} 1300 3200 0 0 {name=l511 lab=VDD}
 T {phase P3} -40 3390 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3520 0 0 {name=MG3PA W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3520 0 0 {name=MG3PA W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3490 0 0 {name=l512 lab=VDD}
 C {devices/lab_pin.sym} -20 3520 0 0 {name=l513 lab=ibc}
 C {devices/lab_pin.sym} 20 3550 0 0 {name=l514 lab=pb3}
 C {devices/lab_pin.sym} 20 3520 0 0 {name=l515 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 160 3520 0 0 {name=MG3PB W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 3520 0 0 {name=MG3PB W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 3490 0 0 {name=l516 lab=VDD}
 C {devices/lab_pin.sym} 140 3520 0 0 {name=l517 lab=qbc}
 C {devices/lab_pin.sym} 180 3550 0 0 {name=l518 lab=pb3}
 C {devices/lab_pin.sym} 180 3520 0 0 {name=l519 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 3520 0 0 {name=MG3NA W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 3520 0 0 {name=MG3NA W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 3490 0 0 {name=l520 lab=pb3}
 C {devices/lab_pin.sym} 300 3520 0 0 {name=l521 lab=ibc}
 C {devices/lab_pin.sym} 340 3550 0 0 {name=l522 lab=g3}
 C {devices/lab_pin.sym} 340 3520 0 0 {name=l523 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 3520 0 0 {name=MG3NB W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 3520 0 0 {name=MG3NB W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 3490 0 0 {name=l524 lab=g3}
 C {devices/lab_pin.sym} 460 3520 0 0 {name=l525 lab=qbc}
 C {devices/lab_pin.sym} 500 3550 0 0 {name=l526 lab=VSS}
 C {devices/lab_pin.sym} 500 3520 0 0 {name=l527 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 640 3520 0 0 {name=MG3PO W=3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 3520 0 0 {name=MG3PO W=8 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 3490 0 0 {name=l528 lab=VDD}
 C {devices/lab_pin.sym} 620 3520 0 0 {name=l529 lab=pb3}
 C {devices/lab_pin.sym} 660 3550 0 0 {name=l530 lab=P3}
 C {devices/lab_pin.sym} 660 3520 0 0 {name=l531 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3520 0 0 {name=MG3NO W=1.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3520 0 0 {name=MG3NO W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 3490 0 0 {name=l532 lab=P3}
 C {devices/lab_pin.sym} 780 3520 0 0 {name=l533 lab=pb3}
 C {devices/lab_pin.sym} 820 3550 0 0 {name=l534 lab=VSS}
 C {devices/lab_pin.sym} 820 3520 0 0 {name=l535 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 3520 0 0 {name=MG3NX W=3 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 3520 0 0 {name=MG3NX W=8 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 3490 0 0 {name=l536 lab=P3}
 C {devices/lab_pin.sym} 940 3520 0 0 {name=l537 lab=x3}
 C {devices/lab_pin.sym} 980 3550 0 0 {name=l538 lab=VSS}
 C {devices/lab_pin.sym} 980 3520 0 0 {name=l539 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1120 3520 0 0 {name=RG3D W=0.35 L=12.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 3520 0 0 {name=RG3D W=0.35 L=3.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 3490 0 0 {name=l540 lab=P2}
 C {devices/lab_pin.sym} 1120 3550 0 0 {name=l541 lab=x3}
 C {devices/lab_pin.sym} 1100 3520 0 0 {name=l542 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 3520 0 0 {name=MG3PH W=0.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 3520 0 0 {name=MG3PH W=1.3 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 3490 0 0 {name=l543 lab=VDD}
 C {devices/lab_pin.sym} 1260 3520 0 0 {name=l544 lab=pb2}
 C {devices/lab_pin.sym} 1300 3550 0 0 {name=l545 lab=x3}
