@@ -226,6 +226,7 @@ end
 let wavg = wsum/(wn + 1e-30)
 let savg = ssum/(wn + 1e-30)
 let width_spread_pct = 100*(vecmax(wavg) - vecmin(wavg))/tm
+let width_spread_ps = (vecmax(wavg) - vecmin(wavg))*1e12
 let phase_err_pct = 100*vecmax(abs(savg - tm/4))/tm
 let gap_min_ps = gmin*1e12
 let gap_max_ps = gmax*1e12
@@ -260,6 +261,7 @@ if trestart < 0
 end
 if vecmin(wn) < 4
   let width_spread_pct = 999
+  let width_spread_ps = 999
   let phase_err_pct = 999
   let gap_min_ps = -999
   let gap_max_ps = 999
@@ -272,6 +274,7 @@ echo "p_div_mw = $&p_div_mw"
 echo "gap_min_ps = $&gap_min_ps"
 echo "gap_max_ps = $&gap_max_ps"
 echo "width_spread_pct = $&width_spread_pct"
+echo "width_spread_ps = $&width_spread_ps"
 echo "phase_err_pct = $&phase_err_pct"
 echo "width_ps = $&width_ps"
 echo "start_cycles = $&start_cycles"
