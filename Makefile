@@ -38,7 +38,7 @@ build/layout:
 layout-png: $(LAYOUTS:%=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ 800
+	$(PYTHON_EXE) layout/png.py $< $@ 560
 
 # main job: one duplex run of the whole macro at tt, high-band centre
 sim: netlist

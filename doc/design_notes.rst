@@ -252,8 +252,80 @@ stage would have to grow about 2.7 times, to about p8/n4, to drive the new first
 fanout. Until it does, the whole macro sees about 17 ps more dead time than the clkdrv testbench
 shows, and the div2 testbench's load should follow the driver.
 
+The div2 testbench now loads each phase with the p8/n4 first stage, and the divider's output stage
+follows it: the NAND grew from 2/1.5 to 3/4 um, the output stage from p3/n1.5 to p8/n4, the hold
+nfet from 3 to 8 um and its recharge pfet from 0.5 to 1.3 um. The hold resistor was then shortened
+to re-centre the gap. At the upper high-band edge (``signoff sim`` of div2, schematic) the gap reads:
+
+============ ====== ======= ======= =======
+Hold R (L)   tt     ss_hot  ss_cold ff_hot
+============ ====== ======= ======= =======
+4.6 um       66.1   69.7    70.9    62.8
+4.2 um       62.9   66.6    68.3    59.5
+3.8 um       59.6   63.3    66.0    56.3
+============ ====== ======= ======= =======
+
+3.8 um (about 4.7 kOhm) puts ss_hot near 61 ps and keeps ff_hot above 56 ps, so the dead time sits
+near its 10 ps floor at ss_hot and ff_hot. The divider now takes 6.59 mW at tt with the top clock
+(5.34 mW before), inside its 8 mW row. In whole duplex runs (``signoff sim``, switch bank extracted)
+the high-band conversion loss at tt, band centre, read 8.27 dB with the old output stage and the
+drivers as schematic, and 7.76 dB with the new output stage and the drivers extracted. At ss_hot,
+upper high-band edge, the same two runs read 8.77 and 8.20 dB.
+
 Layout
 ------
+
+cs_swbank
+~~~~~~~~~
+
+cs_swbank is drawn by ``layout/cs_swbank.tcl`` from two-finger nfet pairs of the PDK's generator
+(COM, gate, B, gate, COM) in two rows. The upper row repeats the finger order 0123 and the lower row
+3210, so the four switches share one centroid and COM strips are shared between switches. The COM
+bus runs between the rows and the B buses on the outer sides, mirrored between the rows, with
+fourth-metal straps joining each B's two buses. Dummy pairs at both row ends have every terminal on
+VSS, and a p-tap guard ring and a p-tap strip under the COM bus tie the substrate. The finger count
+and width are variables at the top of the script.
+
+``signoff run signoff/cs_swbank.toml`` passes DRC and LVS on the 1700 um2 block. Extracted, COM
+carries 170 fF (30.7 fF to each B), each B 93 to 98 fF and each gate 58 to 60 fF. The on-resistance
+row reads 4.77 ohm at tt and 6.70 ohm at ss_hot extracted, against 5.64 and 7.55 ohm on the
+schematic.
+
+**The dummy fingers were counted as a fifth device.** The first layout continued the shared
+diffusion into end dummies with both strips on COM and the gate on VSS, and LVS reported five
+nfet_01v8 against four, because a dummy is dropped only when all four terminals share one net. The
+dummy pairs now sit on their own diffusion, one diffusion space (0.27 um) from the end strips, with
+every terminal on VSS.
+
+**Second metal along every finger added coupling from COM to B.** With second metal and vias over
+the full 5 um of each source and drain strip, the extracted netlist gave 44 fF from COM to each B.
+First metal now carries the current along the finger, and second metal with its vias covers only the
+2.2 um at the end where each strip leaves the diffusion. The coupling fell to 30.7 fF per switch.
+
+**Neighbouring B paths coupled twice as strongly as B3 and B0.** The first order (0123 3210 in both
+rows) gave B1 to B2 and B2 to B3 about 18.8 fF against 8.9 fF for B3 to B0 (extracted). The upper
+row now repeats 0123 and the lower row 3210, and grounded second-metal shields run between the B
+strips out to the guard ring. Neighbouring pairs now couple 14.1 to 14.3 fF and B3 to B0 6.7 fF. The
+remainder comes from the bus order and the fourth-metal straps, which two rows cannot balance.
+
+**Devices sat more than 15 um from a substrate contact.** Once the bus region grew, Magic's full
+rules flagged LU.2 on the inner edges of both rows, whose only tap was the guard ring. A p-tap strip
+on VSS now runs under the COM bus between the rows.
+
+**The extracted on-resistance reads about 0.9 ohm low.** The kit's xschem symbol gives each switch
+nrd and nrs, which add about 0.9 ohm at tt (5.66 against 4.79 ohm in a bare ngspice run). Magic's
+extracted fingers have no such terms, and with capacitance-only extraction the wiring adds no
+resistance either. So the extracted 6.70 ohm at ss_hot is optimistic against the schematic's
+7.55 ohm, and a hand estimate adds 0.6 to 1 ohm of contacts, vias and buses. Magic's resistance
+extraction is not usable here, because it places each finger's terminal at one point of its
+local-interconnect strip.
+
+**The wire loads between blocks stay.** Neither layout holds the wires from the drivers to the
+switch gates, from the switch nodes to the network, or from COM to the diplexer, so the estimated
+``cw_*`` loads of those wires stay in the top cell with both blocks extracted.
+
+cs_clkdrv
+~~~~~~~~~
 
 cs_clkdrv is drawn by ``layout/cs_clkdrv.tcl`` with the PDK's Magic device generators, each
 device in its own guard ring. The four chains are stacked, and chains 1 and 3 are mirrored, so
