@@ -155,12 +155,13 @@ capacitor and the TX pin (``--tx-series``) showed the TX arm's match at work: 3 
 (low) and 6.82 dB (high) at a cost of 0.04 and 0.10 dB of conversion loss, while 10 nH overshot
 (8.55 dB high-band IL). cs_diplex now has 3 nH there.
 
-**RX carries a DC level.** In the duplex runs at tt the RX pin sits at 21.9 mV (high band) and
-11.5 mV (low band) on average, about 0.44 and 0.23 mA into the 50 ohm load. This is most likely
-channel charge that the switches inject at every edge, which was not checked by a run of its own. At
-the switch nodes it would return to VSS through the shunt inductors, but at COM the only DC path is
-the RX low-pass. A DC block at RX would remove
-it, at the cost discussed under DR-14 in the design review table. It is left open for now.
+**RX carries a DC level.** The duplex bench prints the mean RX voltage of its window
+(``rx_dc_mv``). In the whole run with both drawn blocks extracted it reads 14.0 to 16.4 mV in the low
+band and 23.0 to 32.4 mV in the high band, highest at ff_hot, about 0.3 and 0.6 mA into the 50 ohm
+load. This is most likely channel charge that the switches inject at every edge, which was not
+checked by a run of its own. At the switch nodes it returns to VSS through the shunt inductors, but at
+COM the only DC path is the RX low-pass. The level is stated in the port table. A DC block at the
+20 MHz IF would need nanofarads of MIM, so it is left out.
 
 Clock path
 ----------
@@ -271,6 +272,30 @@ near its 10 ps floor at ss_hot and ff_hot. The divider now takes 6.59 mW at tt w
 the high-band conversion loss at tt, band centre, read 8.27 dB with the old output stage and the
 drivers as schematic, and 7.76 dB with the new output stage and the drivers extracted. At ss_hot,
 upper high-band edge, the same two runs read 8.77 and 8.20 dB.
+
+Switch voltages
+---------------
+
+While a switch is on, its node follows COM, which carries the TX tone, so the switch-node swing is
+set by the COM level and cannot be held to 0.2 V within the clock power. The duplex bench therefore
+judges the two limits that the swing stood for, from its G, COM and B waveforms. An off switch's
+largest gate-to-channel voltage (``vgs_off_max_v``, over the samples where its gate sits on its low
+plateau) must stay under the threshold at ff_hot less 0.1 V. An on switch's smallest gate-to-channel
+voltage on its high plateau, less the threshold of its own corner (``vov_on_min_v``), must stay above
+0.4 V. The threshold is that of one switch finger (W = 5 um, L = 0.15 um) diode-connected at
+100 nA W/L, from ``benches/vth.sp``: 0.616 V at tt, 0.610 V at ss_hot, 0.702 V at ss_cold and
+0.533 V at ff_hot. The duplex deck carries the same reference device, so ``vov_on_min_v`` uses the
+threshold of the corner being run. The off limit is 0.43 V, and the ``switch_vth`` row guards the
+ff_hot threshold that it assumes.
+
+**The off switches see too much of the TX swing.** In the whole run with both drawn blocks
+extracted, the largest off-switch gate-to-channel voltage reads 0.37 to 0.60 V, worst at ff_hot in
+the high band. It meets 0.43 V only in the low band at the slow corners. The network was redesigned
+for a 40 ohm COM level, but the high band still swings more, and the TX arm's series inductor that
+lowers IL raises the TX voltage at COM (390 mV without it and 423 mV with 6 nH in the sweep at tt,
+high-band centre). A channel DC level
+would trade this limit against the on-switch overdrive, which has 0.15 V to spare at ss_cold
+(0.545 V). This row stays pending.
 
 Layout
 ------
@@ -454,6 +479,269 @@ ngspice's option of that name, which puts a resistor on every node. It was renam
 
 **The noise run saved nothing.** A ``.save`` line that kept only the transient nodes also dropped
 the noise vectors. The nf bench now sets what it saves from its control block.
+
+Loss audit
+----------
+
+``make audit`` runs the duplex stimulus at the worst point of each band at ss_hot, on the schematic
+netlists in plain ngspice, once at ss_hot and once with each factor set back to typical (caps with
+their resistors, process, supply, temperature), and once at tt. It takes each tone at ANT, TX, RX and
+the switch nodes from single-bin DFTs, and the power in each inductor model from the currents in its
+two resistors. Switch power is the time average of drain current times the COM-to-node voltage on the
+simulator's own time points. It includes the gate coupling currents at the edges, and values within
+about 2 % of the TX power, of either sign, are at the resolution of that product.
+
+The first build (the fitted network, low-band upper edge and high-band centre, TX 10 MHz above
+f0 + fM) gave this before the redesign. The conversion loss of the low band depended mostly on the
+cap corner (1.3 dB), and in the high band temperature (1.0 dB) and the caps (0.9 dB) led. At f0 the
+inductors took 44 % (low) and 52 % (high) of the available ANT power, and in the high band the first
+series inductor of the -135 degree branch alone took 20 %. The switch figures of this first table
+came from the uniform 25 ps record rather than the simulator's time points.
+
+**Low band, fpos = +1, ss_hot**
+
+CL and IL with one factor set back to typical
+
+===============  =====  =====  ======
+back to typical  CL dB  IL dB  iso dB
+===============  =====  =====  ======
+ss_hot           8.28   7.83   21.2
+caps             6.99   6.74   23.8
+process          8.21   7.72   21.1
+supply           8.21   7.68   21.0
+temperature      8.10   7.71   21.0
+tt               6.69   6.38   23.1
+===============  =====  =====  ======
+
+Tones at the ports at ss_hot (dBm into 50 ohm, switch nodes in mV peak)
+
+===========  ========================  ======
+port         tone                      level
+===========  ========================  ======
+ANT          f0 + o (TX out)           -7.8
+ANT          2fM - f0 - o (TX image)   -19.1
+ANT          f0 + fM + o (TX through)  -16.1
+ANT          f0 + 2fM + o              -22.6
+TX           f0 + fM (ANT upper)       -45.2
+TX           f0 + 3fM (ANT)            -45.1
+TX           5fM - f0 (ANT)            -51.7
+RX           IF (ANT)                  -38.3
+RX           IF + o (TX leak)          -21.2
+RX           fM                        -76.6
+B (largest)  f0 + 2fM + o              77 mV
+B (largest)  f0 + o                    218 mV
+B (largest)  f0                        14 mV
+===========  ========================  ======
+
+Dissipation at ss_hot: at f0 in % of the available ANT power, at f0 + o and in all in % of the available TX power
+
+=======  ==========  =============  ==========
+element  f0 (ANT) %  f0 + o (TX) %  all (TX) %
+=======  ==========  =============  ==========
+xdx.xl1  0.13        0.00           3.73
+xdx.xl2  0.01        0.00           0.65
+xdx.xl3  0.00        0.00           0.02
+xq.xl0   4.49        1.01           1.56
+xq.xl0m  6.66        1.47           1.88
+xq.xl1   0.66        0.43           1.34
+xq.xl2   1.96        0.67           0.88
+xq.xl2s  9.27        2.12           2.82
+xq.xl3   0.66        0.91           1.22
+xq.xl3a  6.74        3.58           4.48
+xq.xl3b  5.71        0.03           0.47
+xq.xla   7.21        1.35           3.76
+xq.xltr  0.16        0.04           2.14
+xsw.xm0                             0.25
+xsw.xm1                             -0.05
+xsw.xm2                             0.20
+xsw.xm3                             0.59
+=======  ==========  =============  ==========
+
+**High band, fpos = +0, ss_hot**
+
+CL and IL with one factor set back to typical
+
+===============  =====  =====  ======
+back to typical  CL dB  IL dB  iso dB
+===============  =====  =====  ======
+ss_hot           9.72   8.68   40.7
+caps             8.86   7.89   38.7
+process          9.17   8.03   39.0
+supply           9.29   8.10   39.5
+temperature      8.69   8.55   40.5
+tt               8.06   6.93   33.9
+===============  =====  =====  ======
+
+Tones at the ports at ss_hot (dBm into 50 ohm, switch nodes in mV peak)
+
+===========  ========================  ======
+port         tone                      level
+===========  ========================  ======
+ANT          f0 + o (TX out)           -8.7
+ANT          2fM - f0 - o (TX image)   -15.3
+ANT          f0 + fM + o (TX through)  -19.2
+ANT          f0 + 2fM + o              -23.3
+TX           f0 + fM (ANT upper)       -57.3
+TX           f0 + 3fM (ANT)            -42.9
+TX           5fM - f0 (ANT)            -55.3
+RX           IF (ANT)                  -39.7
+RX           IF + o (TX leak)          -40.7
+RX           fM                        -86.6
+B (largest)  f0 + 2fM + o              79 mV
+B (largest)  f0 + o                    232 mV
+B (largest)  f0                        13 mV
+===========  ========================  ======
+
+Dissipation at ss_hot: at f0 in % of the available ANT power, at f0 + o and in all in % of the available TX power
+
+=======  ==========  =============  ==========
+element  f0 (ANT) %  f0 + o (TX) %  all (TX) %
+=======  ==========  =============  ==========
+xdx.xl1  0.02        0.02           2.54
+xdx.xl2  0.00        0.00           0.89
+xdx.xl3  0.00        0.00           0.02
+xq.xl0   1.11        0.10           0.75
+xq.xl0m  2.22        0.21           0.43
+xq.xl1   0.66        0.22           0.81
+xq.xl2   1.94        0.58           0.93
+xq.xl2s  7.90        2.14           3.32
+xq.xl3   1.89        0.64           0.89
+xq.xl3a  19.87       2.90           4.24
+xq.xl3b  9.01        0.10           0.59
+xq.xla   6.46        0.98           2.45
+xq.xltr  0.79        0.15           2.57
+xsw.xm0                             -1.39
+xsw.xm1                             -0.63
+xsw.xm2                             -0.88
+xsw.xm3                             0.47
+=======  ==========  =============  ==========
+
+After the redesign (equation-derived network, 6 nH in the TX arm, resized drivers and divider), at
+both upper band edges, the same command gave the tables below. The corner now costs 0.57 dB (low) and
+0.25 dB (high) of conversion loss against tt, with no single factor above 0.3 dB. The inductors take
+39 % (low) and 42 % (high) of the available ANT power at f0, led by the antenna section's series
+inductor (10 and 16 %). The TX arm inductor takes 9 % (low) and 17 % (high) of the TX power, most of
+it at the TX frequency, and still lowers IL because of the match it makes.
+
+**Low band, fpos = +1, ss_hot**
+
+CL and IL with one factor set back to typical
+
+===============  =====  =====  ======
+back to typical  CL dB  IL dB  iso dB
+===============  =====  =====  ======
+ss_hot           7.63   7.36   27.8
+caps             7.36   6.94   27.3
+process          7.51   7.25   27.7
+supply           7.53   7.18   27.5
+temperature      7.47   7.19   27.6
+tt               7.06   6.50   26.6
+===============  =====  =====  ======
+
+Tones at the ports at ss_hot (dBm into 50 ohm, switch nodes in mV peak)
+
+===========  ========================  ======
+port         tone                      level
+===========  ========================  ======
+ANT          f0 + o (TX out)           -7.4
+ANT          2fM - f0 - o (TX image)   -16.9
+ANT          f0 + fM + o (TX through)  -16.2
+ANT          f0 + 2fM + o              -36.5
+TX           f0 + fM (ANT upper)       -45.2
+TX           f0 + 3fM (ANT)            -45.7
+TX           5fM - f0 (ANT)            -52.8
+RX           IF (ANT)                  -37.6
+RX           IF + o (TX leak)          -27.8
+RX           fM                        -89.2
+B (largest)  f0 + 2fM + o              53 mV
+B (largest)  f0 + o                    151 mV
+B (largest)  f0                        12 mV
+===========  ========================  ======
+
+Dissipation at ss_hot: at f0 in % of the available ANT power, at f0 + o and in all in % of the available TX power
+
+=======  ==========  =============  ==========
+element  f0 (ANT) %  f0 + o (TX) %  all (TX) %
+=======  ==========  =============  ==========
+xdx.xl1  0.08        0.02           1.99
+xdx.xl2  0.01        0.00           0.62
+xdx.xl3  0.00        0.00           0.01
+xdx.xl4  0.07        0.02           8.62
+xq.xl0   5.11        0.84           1.58
+xq.xl0m  6.34        0.51           1.00
+xq.xl1   1.14        0.42           1.03
+xq.xl2   4.66        0.62           0.98
+xq.xl2s  5.10        1.36           2.52
+xq.xl3   0.77        0.41           0.74
+xq.xl3a  1.77        1.64           1.96
+xq.xl3b  1.11        0.49           1.06
+xq.xla   10.05       2.46           4.74
+xq.xlst  2.60        0.70           1.24
+xsw.xm0                             1.48
+xsw.xm1                             0.96
+xsw.xm2                             1.48
+xsw.xm3                             1.02
+=======  ==========  =============  ==========
+
+**High band, fpos = +1, ss_hot**
+
+CL and IL with one factor set back to typical
+
+===============  =====  =====  ======
+back to typical  CL dB  IL dB  iso dB
+===============  =====  =====  ======
+ss_hot           8.12   7.52   38.2
+caps             8.03   7.34   35.2
+process          8.14   7.47   37.7
+supply           8.08   7.45   37.2
+temperature      8.12   7.39   38.2
+tt               7.87   7.07   34.0
+===============  =====  =====  ======
+
+Tones at the ports at ss_hot (dBm into 50 ohm, switch nodes in mV peak)
+
+===========  ========================  ======
+port         tone                      level
+===========  ========================  ======
+ANT          f0 + o (TX out)           -7.5
+ANT          2fM - f0 - o (TX image)   -15.7
+ANT          f0 + fM + o (TX through)  -25.4
+ANT          f0 + 2fM + o              -42.7
+TX           f0 + fM (ANT upper)       -47.7
+TX           f0 + 3fM (ANT)            -49.9
+TX           5fM - f0 (ANT)            -57.7
+RX           IF (ANT)                  -38.1
+RX           IF + o (TX leak)          -38.2
+RX           fM                        -101.3
+B (largest)  f0 + 2fM + o              69 mV
+B (largest)  f0 + o                    180 mV
+B (largest)  f0                        14 mV
+===========  ========================  ======
+
+Dissipation at ss_hot: at f0 in % of the available ANT power, at f0 + o and in all in % of the available TX power
+
+=======  ==========  =============  ==========
+element  f0 (ANT) %  f0 + o (TX) %  all (TX) %
+=======  ==========  =============  ==========
+xdx.xl1  0.01        0.00           1.18
+xdx.xl2  0.00        0.00           0.92
+xdx.xl3  0.00        0.00           0.02
+xdx.xl4  0.03        0.01           16.96
+xq.xl0   4.07        0.27           1.44
+xq.xl0m  6.00        0.45           1.47
+xq.xl1   1.06        0.64           1.28
+xq.xl2   4.21        0.43           0.99
+xq.xl2s  4.89        1.00           1.87
+xq.xl3   0.63        0.47           0.89
+xq.xl3a  1.78        1.27           1.86
+xq.xl3b  0.90        0.65           1.18
+xq.xla   16.15       2.45           3.14
+xq.xlst  2.44        0.95           1.20
+xsw.xm0                             0.20
+xsw.xm1                             -1.86
+xsw.xm2                             0.32
+xsw.xm3                             -1.23
+=======  ==========  =============  ==========
 
 Run time
 --------

@@ -115,7 +115,12 @@ the figure is not yet met and the row stands in ``signoff/pending``.
        (69 degrees), port spread (161 %) and converted-mode return loss (2.7 dB) fail away from the
        centres, and cl_high, il_high and iso follow at the corners.
      - blocks cl, il, iso at corners
-     - QNET_FIX
+     - cs_qnet is now derived from its section equations on a hand-drawn sheet whose element values are
+       ``.param`` expressions, and the draw script and its rebuilt check are gone. Its free choices
+       (40 ohm COM level, 60 degree antenna section) and a 6 nH inductor in the TX arm come from kept
+       sweeps. In the whole run with both drawn blocks extracted, il_high is met at every corner and
+       cl_high, cl_low and il_low moved to within 0.4 to 0.7 dB of their limits; iso at the low-band
+       lower edge (20.6 dB at ff_hot) and the qnet budgets stay pending.
      - ``qnet`` rows; ``duplex`` rows ``cl_low``, ``cl_high``, ``il_low``, ``il_high``, ``iso`` and
        ``img_dbc`` at every corner
    * - DR-16
@@ -130,13 +135,18 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - iip3 unproven
      - Runs at two tone levels, with TX off, with longer settling and with smaller time steps showed
        that the bin holds a start-up transient of the band-switch bias line (design notes, "The IIP3
-       bin held a start-up transient"). IIP3_FIX
+       bin held a start-up transient"). The ``rng`` driver is four times the first RANGE inverter, and the RF benches start
+       the bias nodes at their DC level (``benches/qnet_bias.ic``). The slope rose from 0.05 to 2.34
+       dB/dB, still under 2.7, so ``iip3_slope`` stays pending and ``iip3_dbm`` stays a lower bound.
      - ``iip3_slope``: ``im3_slope`` at tt, high-band centre; ``iip3``: ``iip3_high``
    * - DR-18
      - At ss the drivers' inner nodes do not settle within the pulse, and the dead time reaches 49 ps.
      - costs cl_high at ss
-     - CLKDRV_FIX
-     - ``clkdrv``: CLKDRV_ROWS
+     - The chains are re-tapered (p8/n4, p18/n11.5, p42/n18, p84/n28), so every inner node
+       reaches its rail at every corner, band and edge, and the divider's output stage and gap follow
+       the larger first stage (design notes, "Clock path").
+     - ``clkdrv``: ``settle_pct``, ``dead_min_ps``, ``dead_max_ps``, ``width_spread_ps``, ``skew_spread_ps``;
+       ``cs_clkdrv.toml``: ``dead_min`` on the extracted block
    * - DR-19
      - There was no loss audit, so 2 dB between tt and ss_hot had no breakdown.
      - blocks the redesign
@@ -156,14 +166,20 @@ the figure is not yet met and the row stands in ``signoff/pending``.
    * - DR-21
      - The network's derivation and exploration deck were not kept.
      - blocks re-derivation
-     - QNET_SCRIPTS
+     - ``cells/cs_qnet_design.py`` prints the sheet's free choices, ``benches/qnet_bank.sp``
+       measures the band-switch and poly constants, ``cells/cs_qnet_sweep.py`` sets the COM level,
+       the antenna angle and the TX arm inductor, and ``cells/cs_clkdrv_sweep.py`` the driver sizes.
+       The divider's hold resistor comes from div2 runs recorded in the design notes.
      - ``qnet``, ``make netlist``
    * - DR-22
      - f0 + 3fM at the TX port and f0 + 2fM at the switch nodes had no budget line.
      - costs il
      - The loss audit prints both. In the first build at ss_hot, f0 + 3fM leaves at TX 15 dB (low
        band) and 13 dB (high band) below the ANT tone, and the switch nodes carry 77 to 79 mV at
-       f0 + 2fM + offset against 218 to 232 mV at the wanted f0 + offset. DR22_FIX
+       f0 + 2fM + offset against 218 to 232 mV at the wanted f0 + offset. The reactive load went where the
+       audit and the sweep showed it pays: a 6 nH inductor in the TX arm matches TX to the COM level.
+       With it, at ss_hot, upper band edges, f0 + 3fM leaves at TX 16 dB (low) and 20 dB (high)
+       below the ANT tone, so no trap is added.
      - ``make audit``
    * - DR-23
      - A 0.2 V switch-node swing needs COM under 22 ohm, out of reach within 16 mW.
@@ -171,18 +187,25 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - The limits are the kit's threshold from a DC run (one switch finger at 100 nA W/L: 0.616 V at
        tt, 0.533 V at ff_hot, 0.702 V at ss_cold). An off switch stays under 0.43 V of gate-to-channel
        voltage, and an on switch keeps 0.4 V over the threshold of its own corner at the TX crest.
-       COM_FIX
+       The network is designed for a 40 ohm COM level, but the switch nodes still reach
+       0.60 V of gate-to-channel voltage at ff_hot, so ``switch_off`` stays pending. ``switch_on``
+       holds with 0.55 V at ss_cold.
      - ``duplex``: ``switch_off``, ``switch_on``
    * - DR-24
      - A switch conducts only above about Vth + 0.1 V, so at ss each transition leaves the path open
        for the gap plus about 15 ps on each side, 1.3 dB per conversion at 940 MHz.
      - blocks cl_high
-     - CLKDRV_GAP
+     - The divider's gap is re-centred with a shorter hold resistor, to 59.6, 63.3, 66.0 and
+       56.3 ps at tt, ss_hot, ss_cold and ff_hot (upper high-band edge), which puts ss_hot and ff_hot
+       near the 10 ps floor.
      - ``clkdrv``: ``dead_min_ps``, ``dead_max_ps``; ``duplex`` at ss
    * - DR-25
      - The cs_qnet bench loads both sequences with one resistor and omits the image from its range.
      - blocks iso at edges
-     - QNET_BENCH
+     - ``benches/qnet.sp`` loads the forward sequence with R_COM pi^2 / 2 in series with the
+       network's reverse-sequence impedance at f0 + 2fM, and the reverse one with the same resistance
+       in series with that impedance at the image, from f0 - 45 MHz to the top edge at every corner,
+       with the image and f0 + 2fM as spot checks.
      - ``qnet`` rows
    * - DR-26
      - A 1 % divider width spread (10.6 ps) alone spends the 4.5 ps route B budget.
