@@ -746,10 +746,11 @@ xsw.xm3                             -1.23
 Run time
 --------
 
-One duplex run of the whole macro at tt, high-band centre, took 72 s of CPU on one core with the
-machine otherwise idle (``signoff sim``, schematic), inside the 90 s budget. The iip3 run, with its
-200 ns of settling, took 134 and 143 s with two runs side by side, which is over the budget. Starting
-the band-switch bias nodes closer to their final level, for example with smaller coupling MIMs on
-the switched additions, would shorten the settling and bring it back under 90 s. A whole
-``signoff run`` took 28 minutes on 8 cores in a clean-clone CI run, close to the 30 minute aim,
-with the iip3 runs the longest. On a 2-core machine the same run would take about four times as long.
+The duplex run moved to a 10 MHz grid with a 100 ns window after 60 ns of settling, and the iip3
+run to the same grid. On the schematic at tt, high-band centre, with two or three runs side by side,
+a duplex run took 51 s and an iip3 run 47 s, where the iip3 run with 200 ns of settling had taken 134
+to 143 s. With both drawn blocks extracted, the duplex runs of the whole sign-off took 165 to 271 s
+and the iip3 runs 254 to 378 s of wall time, with eight runs side by side on 8 cores. That is over
+the 90 s aim, and the extracted switch bank, whose 128 fingers are separate devices, is the main
+cost. The whole ``signoff run signoff/cadmus_split.toml`` took 47 minutes on 8 cores (347 minutes
+of CPU), against the 30 minute aim. Both are listed in ``signoff/pending``.

@@ -210,5 +210,7 @@ the figure is not yet met and the row stands in ``signoff/pending``.
    * - DR-26
      - A 1 % divider width spread (10.6 ps) alone spends the 4.5 ps route B budget.
      - costs iso
-     - DIV_FIX
+     - The drivers' spread rows are met (4.25 ps of width and 2.52 ps of skew spread over the 12
+       samples), so the divider's share gets a row of its own in ps with the top clock,
+       ``div2_width_top`` at 2 ps. It reads 4.01 ps at ss_cold and stays pending.
      - ``div2``: ``width_spread_pct``; ``duplex``: ``iso_mc``

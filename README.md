@@ -19,36 +19,51 @@ RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz.
 
 ## Results
 
-The figures below are schematic simulations of the whole macro (every block as transistors,
-inductors as the Q = 10 model, estimated wire loads) from the run `signoff run
-signoff/cadmus_split.toml`. That run covers the four corners, both band edges and the 12-sample
+The figures below come from one whole run, `signoff run signoff/cadmus_split.toml`, in which
+cs_swbank and cs_clkdrv are simulated from their extracted layouts (capacitance only) and the other
+three blocks as schematics, with the inductors as the Q = 10 model and the estimated wire loads
+between blocks. The run covers the four corners, both band edges and centres, and the 12-sample
 mismatch run. Rows not yet met stand in `signoff/pending` with their figures.
 
 | Row | Figure | Limit | Typical, low / high band centre | Worst | Worst at | Status |
 |---|---|---|---|---|---|---|
-| main_tt | smallest margin of a duplex run (job_db) | >= 0 dB | 0.59 / 0.66 dB | 0.59 dB | tt, low-band centre | met |
-| main | smallest margin of a duplex run, every corner | >= 0 dB | 0.59 / 0.66 dB | -1.50 dB | ss_hot, high-band centre | pending |
-| cl_low | ANT-to-RX conversion loss, low band | <= 7 dB | 6.41 dB | 8.28 dB | ss_hot, low band upper edge | pending |
-| cl_high | ANT-to-RX conversion loss, high band | <= 8 dB | 7.34 dB | 9.50 dB | ss_hot, high-band centre | pending |
-| il_low | TX-to-ANT insertion loss, low band | <= 7 dB | 5.97 dB | 7.50 dB | ss_hot, low band upper edge | pending |
-| il_high | TX-to-ANT insertion loss, high band | <= 8 dB | 6.86 dB | 9.92 dB | ss_hot, high band upper edge | pending |
-| iso | TX-to-RX isolation | >= 25 dB | 26.5 / 33.0 dB | 21.9 dB | ss_cold, low band upper edge | pending |
-| iso_mc | TX-to-RX isolation, high-band centre, 12 mismatch samples | >= 25 dB | | 28.6 dB | tt, sample 11 | met |
-| rev | ANT-to-TX reverse transmission | <= -10 dB | -14.3 / -16.0 dB | -13.0 dB | ff_hot, low band lower edge | met |
-| iip3_high | ANT-to-RX IIP3, high band, a lower bound (see below) | >= +3 dBm | +6.1 dBm (high) | +2.9 dBm | ss_cold, high band upper edge | pending |
-| startup | bench-clock cycles to the quadrature sequence | <= 20 | 7.3 (tt, worst point) | 10.8 | ss_cold, high band upper edge | met |
-| p_clk | clock-path power, high band, tt | <= 16 mW | 12.7 mW (high) | 13.1 mW | tt, high band upper edge | met |
-| iso_35 | isolation at band centre (stretch) | >= 35 dB | 26.5 / 33.0 dB | 24.7 dB | ss_cold, low-band centre | not met |
-| nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 6.3 / 7.7 dB | 10.3 dB | ss_hot, high-band centre | not met |
+| main_tt | smallest margin of a duplex run (job_db) | >= 0 dB | 0.06 / 0.14 dB | 0.06 dB | tt, low-band centre | met |
+| main | smallest margin of a duplex run, every corner | >= 0 dB | 0.06 / 0.14 dB | -1.12 dB | ff_hot, low-band centre | pending |
+| cl_low | ANT-to-RX conversion loss, low band | <= 7 dB | 6.94 dB | 7.64 dB | ss_hot, low band upper edge | pending |
+| cl_high | ANT-to-RX conversion loss, high band | <= 8 dB | 7.86 dB | 8.36 dB | ss_hot, high band upper edge | pending |
+| il_low | TX-to-ANT insertion loss, low band | <= 7 dB | 6.23 dB | 7.37 dB | ss_hot, low band upper edge | pending |
+| il_high | TX-to-ANT insertion loss, high band | <= 8 dB | 7.02 dB | 7.92 dB | ss_hot, high band upper edge | met |
+| iso | TX-to-RX isolation | >= 25 dB | 26.4 / 33.2 dB | 20.6 dB | ff_hot, low band lower edge | pending |
+| iso_mc | TX-to-RX isolation, high-band centre, 12 mismatch samples | >= 25 dB | | 28.3 dB | tt, sample 9 | met |
+| rev | ANT-to-TX reverse transmission | <= -10 dB | -12.8 / -16.0 dB | -12.7 dB | ss_cold, low band lower edge | met |
+| iip3_high | ANT-to-RX IIP3, high band, a lower bound (see below) | >= +3 dBm | +3.1 dBm (high) | +1.0 dBm | ss_hot, high band upper edge | pending |
+| iip3_slope | slope of the IIP3 product between -25 and -15 dBm per tone | 3 +- 0.3 dB/dB | 1.88 dB/dB (high) | | tt, high-band centre | pending |
+| startup | bench-clock cycles to the quadrature sequence | <= 20 | 7.2 (tt, worst point) | 9.5 | ss_cold, high band lower edge | met |
+| p_clk | clock-path power, high band, tt | <= 16 mW | 15.2 mW (high) | 15.8 mW | tt, high band upper edge | met |
+| switch_off | largest gate-to-channel voltage of an off switch | <= 0.43 V | 0.46 / 0.56 V | 0.60 V | ff_hot, high band lower edge | pending |
+| switch_on | smallest overdrive of an on switch at the TX crest | >= 0.4 V | 0.86 / 0.76 V | 0.55 V | ss_cold, high-band centre | met |
+| iso_35 | isolation at band centre (stretch) | >= 35 dB | 26.4 / 33.2 dB | 23.9 dB | ff_hot, low-band centre | not met |
+| nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 6.2 / 7.1 dB | 8.5 dB | ss_hot, high-band centre | not met |
 | model_cl | model against transistors | <= 0.5 dB | | | | model not built |
 
-All figures come from the schematic. Nothing is extracted yet, and there is no model yet. The
-IIP3 figure is a lower bound, because the 5 MHz bin that it reads still follows the tones 1:1 rather
-than 3:1 (design notes, "The 5 MHz bin does not follow a third-order slope").
+Every figure is from the extracted switch bank and drivers. At tt, high-band centre, the same duplex
+run on the schematic of every block (`signoff sim ... --schematic`) compares with it as follows.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Conversion loss | 7.78 dB | 7.86 dB |
+| Insertion loss | 6.78 dB | 7.02 dB |
+| Isolation | 33.1 dB | 33.2 dB |
+| Clock-path power | 13.4 mW | 15.2 mW |
+
+The IIP3 figure is a lower bound, because the 10 MHz bin that it reads still moves by less than
+3 dB per dB of tone (design notes, "The IIP3 bin held a start-up transient"). There is no model
+yet.
 
 The image at f0 - 40 MHz folds onto the same IF, and the macro does not reject it. TX also leaves
-ANT at 2 fM - f0 (f0 - 40 MHz), 10.2 dB (high band) and 12.1 dB (low band) below the wanted output
-in the same run's duplex runs at tt (`img_dbc`).
+ANT at 2 fM - f0 (f0 - 40 MHz), 9.1 dB (high band) and 10.0 dB (low band) below the wanted output in
+the same run's duplex runs at tt, band centres (`img_dbc`), and 8.1 dB below it at ss_hot, upper
+high-band edge.
 
 ## Ports
 
@@ -56,15 +71,16 @@ in the same run's duplex runs at tt (`img_dbc`).
 |---|---|---|
 | ANT | inout | antenna, 50 ohm, 0 V DC |
 | TX | input | transmit at f0 + fM, 50 ohm, 0 V DC, up to 0 dBm |
-| RX | output | receive at the 20 MHz IF into 50 ohm, 0 V DC |
+| RX | output | receive at the 20 MHz IF into 50 ohm, 14 to 33 mV DC (see below) |
 | CLKP, CLKN | input | bench clock at 2 fM, 0 dBm into each pad's 50 ohm termination, 0 V DC |
 | RANGE | input | CMOS, 0 selects the low band |
 | EN | input | CMOS, 0 powers the clock path down and opens every switch |
 | ENO | output | the internal enable, buffered, drives 50 fF |
 | VDD, VSS | supply | 1.62 to 1.98 V, all of the current drawn by the clock path |
 
-In the duplex runs at tt the RX pin carries 11.5 mV (low band) and 21.9 mV (high band) of DC,
-against the 0 V DC of the port table (design notes, "RX carries a DC level").
+The RX pin carries a DC level from the switches' injected charge: 14.4 mV (low band) and 26.6 mV
+(high band) at tt, band centres, and up to 32.4 mV at ff_hot, as the duplex bench prints it
+(`rx_dc_mv`, design notes, "RX carries a DC level").
 
 ## Running it
 
@@ -93,7 +109,7 @@ configuration in `signoff/`: `cadmus_split.toml` for the whole macro, and `cs_sw
 `cs_clkdrv.toml` for the drawn blocks on their own (DRC, LVS and one row each on the extracted block).
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`, which CI prints. A full run takes about
-30 minutes on 8 cores.
+47 minutes on 8 cores with both drawn blocks extracted.
 
 ## Files
 
