@@ -480,6 +480,59 @@ ngspice's option of that name, which puts a resistor on every node. It was renam
 **The noise run saved nothing.** A ``.save`` line that kept only the transient nodes also dropped
 the noise vectors. The nf bench now sets what it saves from its control block.
 
+Attempts on the binding rows
+----------------------------
+
+Three builds of the RF path have been run over every corner, both bands and all three points. The
+first is the fitted network on the first bench (TX 5 MHz from f0 + fM, a 200 ns window, every block
+as schematic). The second is the first equation-derived network (50 ohm COM level, 45 degree antenna
+section) on the current bench, every block as schematic. The third is the current build: a 40 ohm COM
+level and a 60 degree antenna section, 6 nH in the TX arm, resized drivers and divider output stage,
+with cs_swbank and cs_clkdrv extracted. Each figure is the worst over the corners and points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - First build
+     - Equation network
+     - Current build
+   * - cl_low (7 dB)
+     - 8.28 dB
+     - 7.63 dB
+     - 7.64 dB
+   * - cl_high (8 dB)
+     - 9.50 dB
+     - 9.31 dB
+     - 8.36 dB
+   * - il_low (7 dB)
+     - 7.50 dB
+     - 7.34 dB
+     - 7.37 dB
+   * - il_high (8 dB)
+     - 9.92 dB
+     - 8.93 dB
+     - 7.92 dB, met
+   * - iso (25 dB)
+     - 21.9 dB
+     - 22.4 dB
+     - 20.6 dB
+   * - iip3_high (+3 dBm)
+     - +2.9 dBm
+     - +3.0 dBm (tt and ss_cold, upper edge only)
+     - +1.0 dBm
+   * - main_tt (0 dB)
+     - +0.59 dB, met
+     - -0.35 dB
+     - +0.06 dB, met
+
+The conversion and insertion losses at the slow corners came down by 1 to 2 dB, mostly through the
+drivers' settled nodes and the re-centred gap, and il_high is met. Two figures got worse. The
+low-band isolation at its lower edge (20.6 dB at ff_hot) follows the low band's phase error, which
+the fixed inductors set (the star-to-ANT paragraph above), and the IIP3 lower bound fell with the
+larger TX swing at the switch nodes. cl_low, cl_high, il_low, iso and iip3_high stay in
+``signoff/pending`` with these figures.
+
 Loss audit
 ----------
 
