@@ -183,8 +183,8 @@ as reliably and keeps the spread at 0.4 % or less.
 reference, an 11 ns time constant, which took 16 cycles at ss. Shorter mirrors (L = 0.25) and a
 10 kOhm reference bring it to 8 cycles.
 
-**Current with EN low.** The CML-to-CMOS mirror gates floated to VDD less the pfet threshold and leaked 12 uA into
-the output pull-down. PMOS switches now pull them to VDD.
+**Current with EN low.** The CML-to-CMOS mirror gates floated to VDD less the pfet threshold and
+leaked 12 uA into the output pull-down. PMOS switches now pull them to VDD.
 
 **A dead time made of gate delays moved too far with the corner.** It scaled by 0.79 at ff_hot and
 1.37 at ss_cold, so no typical setting fitted 50 to 90 ps everywhere. Each phase is now held low by
