@@ -385,6 +385,15 @@ ss_cold  19.0 ps           16.5 ps           5.70 mW        6.46 mW
 ff_hot   20.0 ps           20.7 ps           9.62 mW        10.82 mW
 ======== ================= ================= ============== ==============
 
+**The drawn switch bank closes the dead time at ss.** In the whole sign-off, where the clkdrv
+testbench loads the extracted drivers with the extracted switch bank, the dead time at 0.15 V reads
+4.4 ps at ss_hot in the low band (limit 10 ps) and the G rise 54.7 ps at tt (limit 50 ps). With the
+schematic bank as the load, the same point reads 12.3 ps with the drivers extracted and 12.4 ps with
+them as schematic (``signoff sim`` of clkdrv at ss_hot, low band, upper edge). The drawn bank adds 58
+to 60 fF of wiring to each gate and couples each gate to COM and to its own B node, so the last stage
+sees more load than it was sized for. The driver skew and last stage must be re-centred on the
+extracted bank, and these rows stay pending until then.
+
 **The drawn wiring adds 1 mW.** The extracted drivers take 8.41 mW at tt against 7.45 mW on the
 schematic. Most of it is the capacitance of the finger stripes and output buses inside each device
 row, which every chain pays on S2, S3 and G. The G rise at tt stays at 48.4 ps.
@@ -806,4 +815,5 @@ to 143 s. With both drawn blocks extracted, the duplex runs of the whole sign-of
 and the iip3 runs 254 to 378 s of wall time, with eight runs side by side on 8 cores. That is over
 the 90 s aim, and the extracted switch bank, whose 128 fingers are separate devices, is the main
 cost. The whole ``signoff run signoff/cadmus_split.toml`` took 47 minutes on 8 cores (347 minutes
-of CPU), against the 30 minute aim. Both are listed in ``signoff/pending``.
+of CPU), against the 30 minute aim, and ``bash .ci/run`` on a clean clone with an empty HOME took
+46.5 minutes (354 minutes of CPU) and ended SIGNOFF OPEN. Both are listed in ``signoff/pending``.
