@@ -135,10 +135,11 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - iip3 unproven
      - Runs at two tone levels, with TX off, with longer settling and with smaller time steps showed
        that the bin holds a start-up transient of the band-switch bias line (design notes, "The IIP3
-       bin held a start-up transient"). The ``rng`` driver is four times the first RANGE inverter, and the RF benches start
-       the bias nodes at their DC level (``benches/qnet_bias.ic``). The slope rose from 0.05 to 2.34
-       dB/dB, and reads 1.88 dB/dB in the final build with the resized drivers, still under 2.7, so
-       ``iip3_slope`` stays pending and ``iip3_dbm`` stays a lower bound.
+       bin held a start-up transient"). The ``rng`` driver is four times the first RANGE inverter,
+       and the RF benches start the bias nodes at their DC level (``benches/qnet_bias.ic``). The
+       slope rose from 0.05 to 2.34 dB/dB, and reads 1.88 dB/dB in the final build with the resized
+       drivers, still under 2.7, so ``iip3_slope`` stays pending and ``iip3_dbm`` stays a lower
+       bound.
      - ``iip3_slope``: ``im3_slope`` at tt, high-band centre; ``iip3``: ``iip3_high``
    * - DR-18
      - At ss the drivers' inner nodes do not settle within the pulse, and the dead time reaches 49 ps.
