@@ -10,7 +10,7 @@ LAYOUTS := cs_swbank cs_clkdrv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png sim check test clean audit
+.PHONY: all netlist layout layout-png qnet-bias sim check test clean audit
 
 all: netlist
 
@@ -39,6 +39,10 @@ layout-png: $(LAYOUTS:%=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ 560
+
+# the RF benches' initial conditions follow the band-switch bias nodes of cs_qnet
+qnet-bias: build/netlist/cs_qnet.spice
+	python3 benches/qnet_bias.py $< benches/qnet_bias.ic
 
 # main job: one duplex run of the whole macro at tt, high-band centre
 sim: netlist
