@@ -24,8 +24,9 @@ C {devices/code_shown.sym} -400 -800 0 0 {name=sections only_toplevel=false valu
 .param r_com=40 r_ant=50 rh=\{r_com*pi_*pi_/2\} rl=\{rh*fl/fh\}
 .param t45=\{tan(pi_/8)\} t67=\{tan(3*pi_/16)\} s45=\{sin(pi_/4)\} s67=\{sin(3*pi_/8)\}
 
-* band switch from benches/qnet_bank.sp at ss_hot
+* band switch from benches/qnet_bank.sp: Ron at ss_hot, off capacitance between tt (0.46 fF) and ss_hot (0.50 fF)
 .param ron_um=1199 coff_um=0.49e-15 q_sw=30 mim_area=2e-15
+* bias resistor per um and its heads at tt from benches/qnet_bank.sp (1133 and 1069 ohm at ss_hot)
 .param rpoly_um=995 rpoly_end=970
 .param k_off=\{coff_um*ron_um*wl*q_sw\} k_bank=\{k_off/(1 + k_off/2)\}
 

@@ -100,8 +100,8 @@ switch and its branch-side MIM follows the RF node, and its bias resistor loads 
 At 60 times the node level each resistor costs about 1.7 %, which makes 11.8 kOhm at branch level and
 70 to 110 ns with the MIMs that the low band needs. Only the VSS-side node of a shunt bank (2 kOhm) and
 the star and ANT nodes settle fast. The RF benches start these nodes at their DC level
-(``benches/qnet_bias.ic``), because the power-up transient otherwise reaches the IF bins: at tt,
-high-band centre, it lowered the conversion loss reading from 8.15 to 8.00 dB and the clock-path
+(``benches/qnet_bias.ic``, written by ``benches/qnet_bias.py``), because the power-up transient
+otherwise reaches the IF bins: at tt, high-band centre, it lowered the conversion loss reading from 8.15 to 8.00 dB and the clock-path
 power from 14.56 to 12.95 mW, and it raised the IIP3 slope from 1.31 to 2.34 dB/dB.
 
 **A sheet expression with spaces netlists wrongly.** xschem splits an instance attribute at spaces,
