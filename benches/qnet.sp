@@ -13,7 +13,8 @@
 * other sideband that shares COM's current sits in series with it: f0 + 2 fM (reverse pattern)
 * for the TX-made forward sequence, and the image f0 - 40 MHz (reverse sequence) for the
 * ANT-made reverse sequence. Both are the network's own reverse-sequence impedance there.
-.param r_com=50
+* the COM level that the cs_qnet sheet is designed for (its r_com)
+.param r_com=40
 .param r_seq={r_com*3.141592653589793**2/2}
 
 * sweep: 45 MHz below the lower band edge to the upper edge; the image sweep is 40 MHz lower and
