@@ -68,6 +68,17 @@ let rl_com_tx_min_db = vecmin(-db(2*v(com) - 1))
 echo "il_tx_max_db = $&il_tx_max_db"
 echo "rl_com_tx_min_db = $&rl_com_tx_min_db"
 
+* TX arm dissipation: power that enters the high-pass arm at COM over power that reaches TX
+* The arm is matched to the switch network's COM level, not to 50 ohm, so its mismatch to the
+* bench's source says nothing about the arm. Its dissipation does not depend on that source.
+let icell = (v(src) - v(com))/50 - v(com)*j(2*3.141592654*frequency*$wire_com)
+let ilow = l.x1.xl2.l1#branch + (v(com) - v(x1.mid))/$lowpass_shunt
+let ihigh = icell - ilow
+let p_arm = real(v(com))*real(ihigh) + imag(v(com))*imag(ihigh)
+let p_tx = mag(v(tx))^2/50
+let loss_tx_max_db = vecmax(10*log10(p_arm/p_tx))
+echo "loss_tx_max_db = $&loss_tx_max_db"
+
 * fM at this point
 ac lin 1 $&fmod $&fmod
 let rej_fm_db = $gain_if - db(2*v(rx))

@@ -23,12 +23,12 @@ def variant(netlist, r_com, angle):
 
 
 def with_tx_series(netlist, nanohenry):
-    """cs_diplex with an inductor between the TX high-pass capacitor and the TX pin."""
+    """cs_diplex with another value for the inductor between the TX high-pass capacitor and TX."""
     text = netlist.read_text()
-    text, count = re.subn(r"^(XC1 COM) TX ", r"\1 txs ", text, count=1, flags=re.MULTILINE)
+    text, count = re.subn(r"^(XL4 txs TX ind_q10 l=)\S+", rf"\g<1>{nanohenry:g}n", text, count=1, flags=re.MULTILINE)
     if count != 1:
-        raise MeasureError(f"{netlist}: no TX capacitor XC1 COM TX")
-    return text.replace(".ends", f"XLS txs TX ind_q10 l={nanohenry:g}n fa=780e6 fb=1900e6\n.ends", 1)
+        raise MeasureError(f"{netlist}: no TX arm inductor XL4 txs TX")
+    return text
 
 
 def main():
@@ -37,7 +37,7 @@ def main():
     parser.add_argument("--r-com", type=float, nargs="+", default=[50.0])
     parser.add_argument("--angle", type=float, nargs="+", default=[45.0])
     parser.add_argument("--corner", choices=["tt", "ss_hot"], default="tt")
-    parser.add_argument("--tx-series", type=float, nargs="+", default=[0.0], help="nH")
+    parser.add_argument("--tx-series", type=float, nargs="+", default=[0.0], help="nH, 0 keeps the sheet's value")
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args()
     kit = Path(audit.os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"

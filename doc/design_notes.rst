@@ -155,6 +155,27 @@ capacitor and the TX pin (``--tx-series``) showed the TX arm's match at work: 3 
 (low) and 6.82 dB (high) at a cost of 0.04 and 0.10 dB of conversion loss, while 10 nH overshot
 (8.55 dB high-band IL). cs_diplex now has 3 nH there.
 
+**The TX arm's loss was read as a mismatch.** The diplexer testbench judged the TX arm between
+50 ohm ends, where its series inductor, which tunes TX toward the switch network's COM level, shows
+up as mismatch (2.30 dB with 6 nH at tt). The testbench now also prints the arm's own dissipation,
+the power that enters the high-pass arm at COM over the power that reaches TX
+(``loss_tx_max_db``), and ``diplex_tx_loss`` judges that figure. With 6 nH it reads 0.65 dB, most
+of it in the Q = 10 inductor near 1.9 GHz, against 0.46 dB with 4 nH and 0.36 dB with 3 nH (the
+same at every corner). Duplex runs with each value (``signoff sim ... duplex --schematic``) show
+that the larger inductor did not pay at the slow corners either:
+
+=============================  ==================  ==================  ==================
+Point                          3 nH CL / IL dB     4 nH CL / IL dB     6 nH CL / IL dB
+=============================  ==================  ==================  ==================
+tt, low-band centre            7.02 / 6.26         7.03 / 6.23         6.98 / 6.29
+tt, high-band centre           7.65 / 6.59         7.68 / 6.54         7.78 / 6.78
+ss_hot, low band upper edge    7.62 / 7.16         7.63 / 7.19         7.63 / 7.36
+ss_hot, high band upper edge   8.03 / 6.98         8.07 / 7.01         8.12 / 7.52
+=============================  ==================  ==================  ==================
+
+The isolation moved by 0.4 dB or less and the off-switch voltage by under 10 mV. The TX arm now has
+3 nH again, which gives the lowest IL and high-band CL and costs 0.04 dB of low-band CL at tt.
+
 **RX carries a DC level.** The duplex bench prints the mean RX voltage of its window
 (``rx_dc_mv``). In the whole run with both drawn blocks extracted it reads 14.0 to 16.4 mV in the low
 band and 23.0 to 32.4 mV in the high band, highest at ff_hot, about 0.3 and 0.6 mA into the 50 ohm
