@@ -10,7 +10,7 @@ LAYOUTS := cs_swbank cs_clkdrv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png qnet-bias sim check test clean audit
+.PHONY: all netlist layout layout-png qnet-bias sim check test clean audit crossed
 
 all: netlist
 
@@ -63,3 +63,23 @@ clean:
 # loss audit at the worst corner of each band, one factor at a time set back to typical
 audit: netlist
 	cd measure && python3 audit.py ../build/audit --jobs 4
+
+# block benches at the crossed corners of benches/crossed.toml, outside the sign-off. A corner that
+# misses a row or fails to run is written beside the figures, and fails the target after every
+# bench has run.
+CROSSED_CORNERS := ff_cold ff_hot_lowv ss_cold_highv ss_hot_fastrc ff_hot_slowrc sf_cold fs_hot
+CROSSED_BENCHES := vth div2 clkdrv swbank qnet diplex startup
+
+crossed: $(CROSSED_BENCHES:%=build/crossed/%.txt)
+	@! grep -H 'signoff sim exited' $^
+
+build/crossed/%.txt: benches/crossed.toml $(NETLISTS) $(LAYOUTS:%=build/layout/%.gds) | build/crossed
+	rm -f $@.part
+	for corner in $(CROSSED_CORNERS); do \
+		signoff sim benches/crossed.toml $* --corner $$corner --samples 0 >>$@.part 2>&1 \
+			|| echo "signoff sim exited $$? at $$corner" >>$@.part; \
+	done
+	mv $@.part $@
+
+build/crossed:
+	mkdir -p $@
