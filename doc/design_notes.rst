@@ -200,6 +200,18 @@ for half a period. That input moved to the top of the stack.
 ss_hot and 3 % at ss_cold. A 1 % longer load resistor in the master latch starts the divider just
 as reliably and keeps the spread at 0.4 % or less.
 
+**It still set the width spread at the crossed corners.** With RM2 1.6 % longer than RM1
+(1.93 against 1.9 um), the div2 testbench read 19.1 ps of width spread at sf_cold, upper high-band
+edge (``make crossed``), and 4.0 ps at ss_cold, where the budget is 2 ps. The offset shifts the
+crossings of i and ib, so two phases grow and two shrink, and the shift is largest where the latch
+edges are slowest. With RM1 and RM2 equal the spread vanished (0.01 ps at sf_cold) and the divider
+still started, but only from numerical noise. A start-up capacitor on ib instead of the offset
+(cap_mim_m3_1, 1 by 1 um, to VSS) gave 9.3 ps at sf_cold and 6.1 ps at ss_cold, because its load
+is larger than the offset it replaced. RM2 is now one 5 nm grid step longer (1.905 um, 0.26 %).
+The div2 testbench then reads 0.19 to 0.70 ps over the four corners (``signoff sim
+signoff/cadmus_split.toml div2``, schematic, upper high-band edge) and 3.2 ps at sf_cold, and
+the divider starts within 9.3 cycles everywhere.
+
 **Slow start from a slow bias.** The mirror gates (0.57 pF at L = 0.5) charged through a 20 kOhm
 reference, an 11 ns time constant, which took 16 cycles at ss. Shorter mirrors (L = 0.25) and a
 10 kOhm reference bring it to 8 cycles.
