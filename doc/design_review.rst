@@ -215,5 +215,7 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - costs iso
      - The drivers' spread rows are met (4.25 ps of width and 2.52 ps of skew spread over the 12
        samples), so the divider's share gets a row of its own in ps with the top clock,
-       ``div2_width_top`` at 2 ps. It reads 4.01 ps at ss_cold and stays pending.
-     - ``div2``: ``width_spread_pct``; ``duplex``: ``iso_mc``
+       ``div2_width_top`` at 2 ps. It read 4.01 ps at ss_cold, set by the master latch's deliberate
+       start-up offset. With that offset cut to one grid step (0.26 %) it reads 0.19 to 0.70 ps
+       over the four corners and is met.
+     - ``div2``: ``width_spread_pct``, ``width_spread_ps``; ``duplex``: ``iso_mc``
