@@ -321,14 +321,138 @@ voltage on its high plateau, less the threshold of its own corner (``vov_on_min_
 threshold of the corner being run. The off limit is 0.43 V, and the ``switch_vth`` row guards the
 ff_hot threshold that it assumes.
 
-**The off switches see too much of the TX swing.** In the whole run with both drawn blocks
-extracted, the largest off-switch gate-to-channel voltage reads 0.37 to 0.60 V, worst at ff_hot in
-the high band. It meets 0.43 V only in the low band at the slow corners. The network was redesigned
-for a 40 ohm COM level, but the high band still swings more, and the TX arm's series inductor that
-lowers IL raises the TX voltage at COM (390 mV without it and 423 mV with 6 nH in the sweep at tt,
-high-band centre). A channel DC level
-would trade this limit against the on-switch overdrive, which has 0.15 V to spare at ss_cold
-(0.545 V). This row stays pending.
+**What sets the two figures.** Let VGL and VGH be a gate's low and high plateaus, Vcm the DC level
+of the channel (COM and the four switch nodes), a_off the deepest excursion of the lower channel
+terminal below Vcm while the gate is low, and a_on the highest excursion of the upper terminal above
+Vcm while the gate is high. With Vth the threshold of the corner being run::
+
+   vgs_off_max_v = VGL + a_off - Vcm
+   vov_on_min_v  = VGH - a_on - Vcm - Vth
+
+A channel level moves both figures by the same amount, so it can only spend the on-switch margin on
+the off switch. The gates help a little, because the switch capacitances pull them along with the
+channel. VGL sits 0.03 to 0.08 V below VSS at ff_hot and 0.10 to 0.14 V below it at ss_cold, and VGH
+rises up to 0.17 V above VDD at ss_cold. The runs below give the level that each point needs for the
+off limit (vgs_off_max_v less 0.43 V) and the level that it allows for the on limit (vov_on_min_v
+less 0.4 V). They come from ``signoff sim signoff/cadmus_split.toml duplex --corner C --at band=B
+--at fpos=F --samples 0`` with both drawn blocks extracted.
+
+=========================  =============  =============  ==========  ===========
+Point                      vgs_off_max_v  vov_on_min_v   Vcm needed  Vcm allowed
+=========================  =============  =============  ==========  ===========
+ff_hot, high, lower edge   0.596 V        0.954 V        0.166 V     0.554 V
+tt, high, centre           0.563 V        0.764 V        0.133 V     0.364 V
+ss_cold, high, lower edge  0.499 V        0.556 V        0.069 V     0.156 V
+ss_cold, high, centre      0.489 V        0.545 V        0.059 V     0.145 V
+ss_cold, high, upper edge  0.476 V        0.568 V        0.046 V     0.168 V
+ss_cold, low, upper edge   0.375 V        0.681 V        none        0.281 V
+=========================  =============  =============  ==========  ===========
+
+No fixed level serves both ff_hot (at least 0.166 V) and ss_cold (at most 0.145 V). A level in
+proportion to VDD fits only between 0.084 and 0.090 of VDD, and only if the excursions stay as they
+are. A level that rises with VDD and falls with the threshold would have more room, but it still has
+to reach the channel, which the first attempt below shows to be the hard part.
+
+**COM carries the TX tone and a step at every hand-over.** The worst off sample (ff_hot, high band
+lower edge) belongs to switch 1 in the dead time after G0 falls and before G1 rises, where COM
+reaches -0.643 V. Two parts make this up. The first is the TX tone. Its amplitude is sqrt(2P/G),
+where P is the TX power that COM takes and G is the real part of COM's admittance at the TX
+frequency, whatever the match in front of COM. The second is a step at each hand-over. While all
+four switches are open, the TX arm keeps driving COM's few hundred femtofarads, which adds lines at
+4fM, 8fM and 12fM (0.12, 0.07 and 0.04 V) and takes COM 0.15 to 0.2 V past the tone. COM's
+admittance was taken from the TX pin voltage, the TX source and the TX arm's inductor model in the
+same runs:
+
+=========================  ============  ========  =======  =======
+Point                      COM at TX     1/G       P        Tone
+=========================  ============  ========  =======  =======
+ff_hot, high, lower edge   31 - j54 ohm  126 ohm   0.80 mW  0.449 V
+tt, high, centre           27 - j49 ohm  115 ohm   0.74 mW  0.411 V
+ss_cold, high, upper edge  28 - j47 ohm  106 ohm   0.71 mW  0.387 V
+ss_cold, low, upper edge   36 - j23 ohm  51 ohm    0.87 mW  0.298 V
+=========================  ============  ========  =======  =======
+
+A resistive 40 ohm COM would carry 0.25 V at 0.8 mW. The reactance comes from the products of the
+commutation above f0, the upper sideband at f0 + 2fM first. The switch nodes terminate them in a few
+hundred femtofarads, so their reactance adds in series with the forward load, and in the high band
+it is twice what it is in the low band.
+
+**A lower COM level buys little on its own.** With the sheet's r_com at 30 ohm, the tone at ff_hot,
+high band lower edge, fell from 0.451 to 0.397 V, but ``vgs_off_max_v`` only from 0.618 to 0.591 V,
+because the hand-over steps did not shrink (the same command with ``--schematic``). Ron would have
+to fall by the same factor, which needs switches a third wider, and the clock path (15.8 mW against
+16 mW) has no room for them. Taking the TX arm's 6 nH out gave 0.570 V at the same point and cost
+0.77 dB of IL (7.26 to 8.02 dB, schematic).
+
+**Attempt: a channel DC level.** Biasing COM alone cannot work, because every switch node returns to
+VSS through its IF inductor, and an on switch ties COM to it. The attempt therefore moved the VSS
+end of the four IF inductors and of the star inductor to a node held at k VDD by a poly divider
+(180 kOhm in all, 10 uA) and 374 pF of MIM. It also put 374 pF in series between the RX low-pass and
+the RX pin, and 198 pF between the ANT shunt arm and the ANT pin. The two blocks in the IF loop add
+43 ohm of capacitive reactance at 20 MHz, about twice the inductive reactance of the RX low-pass and
+the IF returns. That is 0.47 mm2 of MIM, fifteen times the diplexer's. Once the RX path is blocked
+COM settles on a level of its own, so these runs started every channel node at the divider's level
+and settled for 400 ns. The netlists were changed by hand and the duplex deck ran with
+``t_settle=400n``, on the schematic, at the two worst points for the two rows:
+
+=============================  =========  =========  =========  =========  =========  =========
+Point                          ff_hot, high, lower edge         ss_cold, high, centre
+-----------------------------  -------------------------------  -------------------------------
+Figure                         as built   k = 0.006  k = 0.087  as built   k = 0.006  k = 0.087
+=============================  =========  =========  =========  =========  =========  =========
+switch nodes, DC               -0.001 V   -0.012 V   0.130 V    0.000 V    -0.013 V   0.109 V
+COM, DC                        0.037 V    0.097 V    0.238 V    0.025 V    0.063 V    0.191 V
+``vgs_off_max_v``              0.618 V    0.600 V    0.536 V    0.508 V    0.512 V    0.424 V
+``vov_on_min_v``               0.956 V    0.944 V    0.723 V    0.621 V    0.565 V    0.420 V
+CL                             8.00 dB    8.90 dB    9.13 dB    7.87 dB    8.76 dB    9.15 dB
+IL                             7.26 dB    7.06 dB    6.86 dB    6.94 dB    7.04 dB    7.29 dB
+iso                            28.3 dB    29.4 dB    29.6 dB    37.1 dB    35.5 dB    37.4 dB
+=============================  =========  =========  =========  =========  =========  =========
+
+The "as built" columns are the unchanged macro on the standard deck. The blocks alone cost about
+0.9 dB of CL. Raising the switch nodes by 0.12 to 0.14 V lowered ``vgs_off_max_v`` by only 0.064 V
+at ff_hot but ``vov_on_min_v`` by 0.221 V (0.088 and 0.145 V at ss_cold), because COM rectifies the
+TX swing and sits 0.08 to 0.11 V above the switch nodes once it has no DC path of its own. The trade
+is worse than one for one, so the window above closes further. The attempt is not in the design.
+
+**Attempt: capacitance at the switch nodes and at COM.** The first part lowers the tone. The cs_qnet
+sheet gained ``c_x``, a capacitance that every switch node carries, with the IF inductor made
+smaller to resonate it at f0 (41 to 14 nH) and the low-band banks grown to match. At ff_hot, high
+band lower edge, c_x of 0.5, 1, 2 and 3 pF gave a ``vgs_off_max_v`` of 0.563, 0.514, 0.487 and
+0.484 V, as 1/G fell from 126 to 89, 73, 56 and 47 ohm. CL improved at every value and IL up to 2 pF
+(schematic). The second part removes the steps. A 1 pF MIM at COM holds it through the hand-over,
+and the TX arm's 6 nH came out, because its current drives the steps. With c_x at 1.5 pF, the whole
+runs gave the figures below (commit "Switch-node capacitance in cs_qnet, 1 pF at COM and no TX-arm
+inductor, as an attempt on switch_off", both drawn blocks extracted, each cell as built and with the
+change):
+
+=========================  =============  =============  ===========  ===========  ===========
+Point                      vgs_off_max_v  vov_on_min_v   CL dB        IL dB        iso dB
+=========================  =============  =============  ===========  ===========  ===========
+ff_hot, high, lower edge   0.596, 0.387   0.954, 1.166   7.96, 7.09   7.21, 7.62   29.3, 38.9
+tt, high, centre           0.563, 0.314   0.764, 0.931   7.86, 7.48   7.02, 8.13   33.2, 44.8
+ss_cold, high, centre      0.489, 0.252   0.545, 0.717   8.11, 7.94   7.30, 8.77   37.6, 48.7
+ss_cold, high, upper edge  0.476, 0.234   0.568, 0.720   8.31, 8.37   7.69, 9.34   38.5, 51.7
+ss_cold, low, upper edge   0.375, 0.186   0.681, 0.776   7.36, 9.10   7.05, 8.97   27.3, 32.8
+ss_hot, low, upper edge    0.383, 0.229   0.713, 0.851   7.64, 9.48   7.37, 9.40   27.7, 33.5
+ff_hot, low, lower edge    0.502, 0.353   1.040, 1.231   7.42, 7.44   6.64, 6.95   20.6, 30.0
+=========================  =============  =============  ===========  ===========  ===========
+
+Both switch rows are met with room at every point run, and isolation rises by 5 to 13 dB, which
+lifts the worst low-band point of the isolation row from 20.6 to 30.0 dB. IL is worse at every
+point, by 0.3 to 2.0 dB, because COM now looks like 11 to 18 - j25 to j29 ohm in the high band,
+which the TX arm no longer matches (COM takes 0.49 to 0.62 mW). The low band pays for c_x 4.3 times
+over, since the IF inductor is shared by both bands, and its CL at the slow corners rose by 1.7 to
+1.8 dB. The sum is worse, so the next commit takes the change back.
+
+**Outcome.** The switch_off row stays pending at 0.60 V. A channel DC level cannot close it. No
+fixed level fits both rows, the level costs 0.47 mm2 of MIM and 0.9 dB of CL, and the on switch
+loses more of its margin than the off switch gains. What does close it is a lower impedance at COM
+under TX, from capacitance at the switch nodes, together with a capacitor that holds COM through the
+hand-over. Before that can be merged the network needs two things it does not have. One is a TX arm
+that matches the lower, more capacitive COM in both bands without a series inductor. The other is a
+short for the upper sideband at the high-band switch nodes that the low band does not pay for, which
+the shared IF inductor prevents today.
 
 Layout
 ------
