@@ -2,17 +2,19 @@
 
 .include spice/cadmus_split.spice
 
-* frequency plan: tones at f0 and f0 + 10 MHz reach RX at 20 and 30 MHz, and the lower third-order
-* product at 10 MHz, all on the 10 MHz grid of a 100 ns window. TX sits 70 MHz above f0 + fM
-* (100 MHz below at the upper edge, to stay in the TX band), so that no product of TX up to third
-* order lands on the 10 MHz bin.
+* frequency plan: the tones sit 10 and 20 MHz above f0 and reach RX at 30 and 40 MHz, so that their
+* lower third-order product falls on f0 and on the 20 MHz IF. Their beat (10 MHz) and the other
+* second-order products (60, 70 and 80 MHz) miss that bin, which they would not with tones at f0 and
+* f0 + 10 MHz, where the beat and the product share 10 MHz. TX sits 90 MHz above f0 + fM (below it at
+* the upper edge, to stay in the TX band), so that no product of TX up to third order lands on 20 MHz.
 * band and fpos each get a plain param before use
 .param high={band}
 .param position={fpos}
 .param f0={high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
 .param fm={f0 - 20e6}
 .param spacing=10e6
-.param ftx={position > 0.5 ? f0 + fm - 100e6 : f0 + fm + 70e6}
+.param f_low={f0 + spacing}
+.param ftx={position > 0.5 ? f0 + fm - 90e6 : f0 + fm + 90e6}
 .param fclk={2*fm}
 .param range_v={high > 0.5 ? vdd : 0}
 
@@ -28,8 +30,8 @@ VEN en 0 pwl(0 0 2n {vdd})
 VRANGE range 0 pwl(0 0 2n {range_v})
 
 * two tones in series behind one 50 ohm source resistance
-VLOW ant_mid 0 sin(0 {a_tone} {f0})
-VHIGH ant_src ant_mid sin(0 {a_tone} {f0 + spacing})
+VLOW ant_mid 0 sin(0 {a_tone} {f_low})
+VHIGH ant_src ant_mid sin(0 {a_tone} {f_low + spacing})
 RANT ant_src ant 50
 VTX tx_src 0 sin(0 {a_tx} {ftx})
 RTX tx_src tx 50
@@ -44,7 +46,7 @@ xdut ant tx rx clkp clkn range en eno vdd 0 cadmus_split
 CENO eno 0 50f
 .include benches/qnet_bias.ic
 
-.csparam f0_hz={f0} fm_hz={fm} spacing_hz={spacing} p_tone_dbm={p_tone}
+.csparam f0_hz={f0} tone_hz={f_low} fm_hz={fm} spacing_hz={spacing} p_tone_dbm={p_tone}
 .csparam t_start={t_settle} t_stop={t_settle + t_window}
 
 .save v(rx)
@@ -53,6 +55,7 @@ CENO eno 0 50f
 .control
 run
 echo "f0_hz $&f0_hz" > iip3.plan
+echo "tone_hz $&tone_hz" >> iip3.plan
 echo "fm_hz $&fm_hz" >> iip3.plan
 echo "spacing_hz $&spacing_hz" >> iip3.plan
 echo "p_tone_dbm $&p_tone_dbm" >> iip3.plan
