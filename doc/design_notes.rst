@@ -627,6 +627,72 @@ the MIMs couple into the network. Smaller resistors alone did not help, because 
 limits. The fix is in cs_qnet: a driver for ``rng`` sized for the load, and bias time constants well
 under the 60 ns of settling.
 
+**The IIP3 bin held the beat of the two tones.** With tones at f0 and f0 + 10 MHz the lower tone
+converts to 20 MHz, twice the spacing, so the lower third-order product (2 x 20 - 30 MHz) and the
+beat of the tones (30 - 20 MHz) share the 10 MHz bin. COM is single-ended, so the even-order
+products of the four paths add at RX instead of cancelling. We told the sources apart at tt,
+high-band centre, with the iip3 deck of ``signoff sim ... --schematic`` edited and rerun in plain
+ngspice on the schematic. Six runs at each level advanced the lower tone's phase and retarded the
+upper tone's in 60 degree steps, which turns the beat by -120 degrees a step, the third-order
+product by 180 degrees and leaves a floor that does not depend on the tones where it is, so a DFT
+over the six runs separates them. The bin turned with the beat: -78.7 and -59.0 dBm at -25 and -15
+dBm per tone (1.97 dB/dB), against -99.5 and -100.4 dBm for the third-order part and -90.5 and -86.4
+dBm for the floor. The 1.88 dB/dB of the slope row was the beat plus a little of that floor.
+
+The floor is the simulator's, and TX sets most of it. It stays with the tones off and drops by about
+50 dB with TX off as well, and a tighter tolerance or a shorter step moves it, which no product of
+the circuit would do. The band-switch bias nodes still carry a start-up tail (``rng`` sits 3 mV
+under VDD at 60 ns, with a -49 dBm component at 10 MHz), but with tones and TX off RX reads -138 dBm
+at 10 MHz, so the tail does not reach the bin. More settling changed nothing at -15 dBm per tone
+(-58.4 dBm after 160 ns).
+
+The fix is in the bench. The tones now sit at f0 + 10 and f0 + 20 MHz and reach RX at 30 and 40 MHz,
+so the lower product falls on f0 and on the 20 MHz IF, while the beat stays at 10 MHz and the other
+second-order products at 60 to 80 MHz. TX moved to 90 MHz above f0 + fM (below it at the upper
+edge), where no TX product up to third order lands on 20 MHz. ``measure/iip3.py`` refuses a plan in
+which a second-order product of the tones shares the product bin, and prints the beat as ``im2_dbc``
+(-35.6 dBc at tt and -30.8 dBc at ss_hot, upper edge, extracted). Grid, window and settling are
+unchanged, so an iip3 run costs what it did: 31 to 42 s of CPU on the schematic and 110 to 117 s
+with both drawn blocks extracted (user time of ``signoff sim`` on a shared 8-core machine), still
+over the 90 s aim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt, high-band centre, schematic)
+     - Bin at RX
+   * - f0 and f0 + 10 MHz, -25 / -15 dBm, TX at 0 dBm
+     - -79.8 / -58.6 dBm (10 MHz)
+   * - the same, TX off
+     - -79.1 / -59.5 dBm
+   * - the same, 160 ns of settling
+     - -85.5 / -58.4 dBm
+   * - -15 dBm, lower / upper tone only
+     - -86.9 / -81.1 dBm
+   * - tones off; tones and TX off
+     - -86.9; -138.4 dBm
+   * - tones off, reltol 1e-4; largest step 2.5 ps
+     - -97.1; -108.3 dBm
+   * - f0 + 10 and f0 + 20 MHz, -25 / -15 dBm, TX at 0 dBm
+     - -79.8 / -79.7 dBm (20 MHz)
+   * - the same, tones off; with trtol=1
+     - -79.4; -99.2 dBm
+   * - the same, TX off
+     - -94.0 / -94.3 dBm
+   * - the same, largest step 2.5 ps
+     - -100.9 / -93.2 dBm
+
+On the new plan the 20 MHz bin reads the floor at both levels, so the third-order product of the
+macro lies below it, at least 57 dB under the lower tone at -15 dBm per tone. ``iip3_dbm`` is still
+a lower bound, now +17.0 dBm at tt, high-band centre, and +16.2 dBm at ss_hot, upper high-band edge
+(``signoff sim signoff/cadmus_split.toml iip3``, extracted), and the iip3_high row holds at both
+points. The slope row reads 0.01 dB/dB on the schematic and 0.28 dB/dB extracted (``signoff sim
+signoff/cadmus_split.toml iip3_slope --corner tt``), because both levels read the floor. A 2.5 ps
+largest step took about three times the CPU and still left 0.77 dB/dB. With an intercept of +17 dBm
+the product at -25 dBm per tone would sit near -117 dBm at RX, so reading the slope needs a floor
+about 10 dB under that, some 25 dB below what that run reached. We found no tolerance within the
+run-time aim that gives it, and iip3_slope stays pending.
+
 **The inductor symbol netlisted an empty subcircuit.** ``ind_q10.sym`` is a subcircuit symbol with
 no schematic, so xschem wrote an empty ``.subckt ind_q10`` into every cell that used it. The symbol
 is now a SPICE primitive, and the model comes from ``spice/ind_q10.spice`` alone.

@@ -36,8 +36,8 @@ mismatch run. Rows not yet met stand in `signoff/pending` with their figures.
 | iso | TX-to-RX isolation | >= 25 dB | 26.4 / 33.2 dB | 20.6 dB | ff_hot, low band lower edge | pending |
 | iso_mc | TX-to-RX isolation, high-band centre, 12 mismatch samples | >= 25 dB | | 28.3 dB | tt, sample 9 | met |
 | rev | ANT-to-TX reverse transmission | <= -10 dB | -12.8 / -16.0 dB | -12.7 dB | ss_cold, low band lower edge | met |
-| iip3_high | ANT-to-RX IIP3, high band, a lower bound (see below) | >= +3 dBm | +3.1 dBm (high) | +1.0 dBm | ss_hot, high band upper edge | pending |
-| iip3_slope | slope of the IIP3 product between -25 and -15 dBm per tone | 3 +- 0.3 dB/dB | 1.88 dB/dB (high) | | tt, high-band centre | pending |
+| iip3_high | ANT-to-RX IIP3, high band, a lower bound (see below) | >= +3 dBm | +17.0 dBm (high) | +16.2 dBm | ss_hot, high band upper edge | pending |
+| iip3_slope | slope of the IIP3 product between -25 and -15 dBm per tone | 3 +- 0.3 dB/dB | 0.28 dB/dB (high) | | tt, high-band centre | pending |
 | startup | bench-clock cycles to the quadrature sequence | <= 20 | 7.2 (tt, worst point) | 9.5 | ss_cold, high band lower edge | met |
 | p_clk | clock-path power, high band, tt | <= 16 mW | 15.2 mW (high) | 15.8 mW | tt, high band upper edge | met |
 | switch_off | largest gate-to-channel voltage of an off switch | <= 0.43 V | 0.46 / 0.56 V | 0.60 V | ff_hot, high band lower edge | pending |
@@ -56,9 +56,10 @@ run on the schematic of every block (`signoff sim ... --schematic`) compares wit
 | Isolation | 33.1 dB | 33.2 dB |
 | Clock-path power | 13.4 mW | 15.2 mW |
 
-The IIP3 figure is a lower bound, because the 10 MHz bin that it reads still moves by less than
-3 dB per dB of tone (design notes, "The IIP3 bin held a start-up transient"). There is no model
-yet.
+The IIP3 figures are lower bounds from the two points rerun on the current two-tone plan (tt,
+high-band centre, and ss_hot, upper high-band edge). The third-order product lies below the floor
+that TX at 0 dBm leaves in the simulation, so the slope row cannot be read yet (design notes, "The
+IIP3 bin held the beat of the two tones"). There is no model yet.
 
 The image at f0 - 40 MHz folds onto the same IF, and the macro does not reject it. TX also leaves
 ANT at 2 fM - f0 (f0 - 40 MHz), 9.1 dB (high band) and 10.0 dB (low band) below the wanted output in
