@@ -96,7 +96,10 @@ make netlist layout && make sim
 `make layout` draws the two drawn blocks into `build/layout/` from their Magic scripts, and
 `make layout-png` renders the pictures in `doc/`. `make audit` runs the loss audit (a duplex run at
 the worst point of each band at ss_hot, with each corner factor set back to typical in turn) and
-writes its tables to `build/audit/audit.rst`. There is no synthesised logic in this IP (RANGE and EN
+writes its tables to `build/audit/audit.rst`. `make -j4 crossed` runs the block testbenches and the
+start-up bench at the crossed corners of `benches/crossed.toml` (fast and cold, fast and hot at low
+supply, slow and cold at high supply, passives against transistors, and the skewed sf and fs
+processes), outside the sign-off, and writes each bench's figures to `build/crossed/`. There is no synthesised logic in this IP (RANGE and EN
 are pins), so there is no logic bench and no OpenROAD flow.
 
 Run the tests and the whole sign-off:
@@ -118,7 +121,7 @@ that everything that failed is listed in `signoff/pending`, which CI prints. A f
 |---|---|
 | `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, and the scripts behind the free choices of `cs_qnet` (`cs_qnet_design.py`, `cs_qnet_sweep.py`) |
 | `spice/` | the top cell `cadmus_split` with its wire loads, and the inductor model `ind_q10` |
-| `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, and one for each block |
+| `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, and one for each block, and the crossed corners (`crossed.toml`) |
 | `measure/` | the DFT and sequence code behind the whole-macro benches, the IIP3 slope check and the loss audit, with their tests |
 | `layout/` | Magic Tcl scripts that draw `cs_swbank` and `cs_clkdrv`, and the PNG renderer |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
