@@ -454,6 +454,10 @@ that matches the lower, more capacitive COM in both bands without a series induc
 short for the upper sideband at the high-band switch nodes that the low band does not pay for, which
 the shared IF inductor prevents today.
 
+The runs in this section were made with 6 nH in the TX arm, before it went back to 3 nH (see the
+TX arm's dissipation under Quadrature network). With 3 nH the worst figure moved by under 10 mV in
+the duplex runs at tt and ss_hot.
+
 Layout
 ------
 
