@@ -173,7 +173,7 @@ ss_hot, low band upper edge    7.62 / 7.16         7.63 / 7.19         7.63 / 7.
 ss_hot, high band upper edge   8.03 / 6.98         8.07 / 7.01         8.12 / 7.52
 =============================  ==================  ==================  ==================
 
-The isolation moved by 0.4 dB or less and the off-switch voltage by under 10 mV. The TX arm now has
+The isolation moved by 0.4 dB or less and the off-switch voltage by 17 mV or less. The TX arm now has
 3 nH again, which gives the lowest IL and high-band CL and costs 0.04 dB of low-band CL at tt.
 
 **RX carries a DC level.** The duplex bench prints the mean RX voltage of its window
@@ -455,7 +455,7 @@ short for the upper sideband at the high-band switch nodes that the low band doe
 the shared IF inductor prevents today.
 
 The runs in this section were made with 6 nH in the TX arm, before it went back to 3 nH (see the
-TX arm's dissipation under Quadrature network). With 3 nH the worst figure moved by under 10 mV in
+TX arm's dissipation under Quadrature network). With 3 nH the off-switch figure moved by 17 mV or less in
 the duplex runs at tt and ss_hot.
 
 Layout
