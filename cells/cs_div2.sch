@@ -122,7 +122,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RM1 W=1 L=1.9 model=res_high_po
 C {devices/lab_pin.sym} 0 610 0 0 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l84 lab=i}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l85 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 160 640 0 0 {name=RM2 W=1 L=1.905 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 640 0 0 {name=RM2 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 610 0 0 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 160 670 0 0 {name=l87 lab=ib}
 C {devices/lab_pin.sym} 140 640 0 0 {name=l88 lab=VSS}
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 500 610 0 0 {name=l93 lab=i}
 C {devices/lab_pin.sym} 460 640 0 0 {name=l94 lab=q}
 C {devices/lab_pin.sym} 500 670 0 0 {name=l95 lab=tsM}
 C {devices/lab_pin.sym} 500 640 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 640 0 0 {name=MMH1 W=8 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 640 0 0 {name=MMH1 W=8.04 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 610 0 0 {name=l97 lab=ib}
 C {devices/lab_pin.sym} 620 640 0 0 {name=l98 lab=i}
 C {devices/lab_pin.sym} 660 670 0 0 {name=l99 lab=hsM}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1260 640 0 0 {name=l114 lab=nbias}
 C {devices/lab_pin.sym} 1300 670 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1300 640 0 0 {name=l116 lab=VSS}
 T {580 uA tail and 1 kohm loads: 0.55 V swing, enough to toggle at 1.88 GHz at ss_cold} -40 700 0 0 0.2 0.2 {}
-T {RM2 is one 5 nm grid step longer than RM1 (0.26 %) on purpose: a balanced divider started from equal nodes never leaves them in a noiseless simulation. The offset shifts the I crossings, so keep it this small (1.6 % gave 19 ps of width spread at sf_cold)} -40 720 0 0 0.2 0.2 {}
+T {MMH1 is 0.5 % wider than MMH2 on purpose: a balanced divider started from equal nodes never leaves them in a noiseless simulation. The offset sits in the hold pair, so it does not move the crossings of i and ib (a 1.6 % load offset gave 19 ps of width spread at sf_cold)} -40 720 0 0 0.2 0.2 {}
 T {slave latch (Q)} -40 830 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=RS1 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l117 lab=VDD}

@@ -207,10 +207,14 @@ crossings of i and ib, so two phases grow and two shrink, and the shift is large
 edges are slowest. With RM1 and RM2 equal the spread vanished (0.01 ps at sf_cold) and the divider
 still started, but only from numerical noise. A start-up capacitor on ib instead of the offset
 (cap_mim_m3_1, 1 by 1 um, to VSS) gave 9.3 ps at sf_cold and 6.1 ps at ss_cold, because its load
-is larger than the offset it replaced. RM2 is now one 5 nm grid step longer (1.905 um, 0.26 %).
-The div2 testbench then reads 0.19 to 0.70 ps over the four corners (``signoff sim
-signoff/cadmus_split.toml div2``, schematic, upper high-band edge) and 3.2 ps at sf_cold, and
-the divider starts within 9.3 cycles everywhere.
+is larger than the offset it replaced. With RM2 one 5 nm grid step longer (1.905 um, 0.26 %) the
+spread fell to 0.7 ps at ss_cold but stayed at 3.2 ps at sf_cold, where the fast pfet loads of the
+CML-to-CMOS converters give the least gain. The offset now sits in the master latch's hold pair
+instead, with MMH1 0.5 % wider than MMH2 and both loads equal. The hold pair acts only while the latch
+holds, after the crossing, so it picks the start-up state without moving the crossing. The div2
+testbench reads 0.07 to 0.38 ps of width spread at sf_cold, ss_cold, tt and ff_hot (``signoff sim
+benches/crossed.toml div2 --corner C``, schematic, both bands and edges), and the divider starts
+within 9.1 cycles everywhere.
 
 **Slow start from a slow bias.** The mirror gates (0.57 pF at L = 0.5) charged through a 20 kOhm
 reference, an 11 ns time constant, which took 16 cycles at ss. Shorter mirrors (L = 0.25) and a

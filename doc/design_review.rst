@@ -216,6 +216,6 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - The drivers' spread rows are met (4.25 ps of width and 2.52 ps of skew spread over the 12
        samples), so the divider's share gets a row of its own in ps with the top clock,
        ``div2_width_top`` at 2 ps. It read 4.01 ps at ss_cold, set by the master latch's deliberate
-       start-up offset. With that offset cut to one grid step (0.26 %) it reads 0.19 to 0.70 ps
-       over the four corners and is met.
+       start-up offset in the load resistors. With the offset moved to the hold pair it reads under
+       0.4 ps at every corner and at sf_cold, and is met.
      - ``div2``: ``width_spread_pct``, ``width_spread_ps``; ``duplex``: ``iso_mc``
