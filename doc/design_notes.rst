@@ -449,14 +449,107 @@ which the TX arm no longer matches (COM takes 0.49 to 0.62 mW). The low band pay
 over, since the IF inductor is shared by both bands, and its CL at the slow corners rose by 1.7 to
 1.8 dB. The sum is worse, so the next commit takes the change back.
 
-**Outcome.** The switch_off row stays pending at 0.60 V. A channel DC level cannot close it. No
-fixed level fits both rows, the level costs 0.47 mm2 of MIM and 0.9 dB of CL, and the on switch
-loses more of its margin than the off switch gains. What does close it is a lower impedance at COM
-under TX, from capacitance at the switch nodes, together with a capacitor that holds COM through the
-hand-over. Before that can be merged the network needs two things it does not have. One is a TX arm
-that matches the lower, more capacitive COM in both bands without a series inductor. The other is a
-short for the upper sideband at the high-band switch nodes that the low band does not pay for, which
-the shared IF inductor prevents today.
+**Attempt: switch-node capacitance with an IF inductor per band.** A band bank on c_x alone would
+not have helped the low band, because it pays for the inductor that resonates c_x, not for c_x
+itself. The IF inductor of every switch node is therefore split in two. A tap switch (nfet, gate on
+``rng`` like the bank switches, source on VSS) shorts the lower part in the high band, where the
+upper part ``l_if`` resonates c_x on top of the branch's own susceptance at 910 MHz. In the low band
+the whole inductor returns the IF current. B2 and B3 keep the former 41.2 nH there, and their
+low-band banks shrink by c_x. B0 and B1 keep their high-band capacitance in the low band and lose
+their banks, which sets their whole inductors. With c_x at 1 pF, ``l_if`` is 17.6 nH and the whole
+inductors come to 37.0, 47.6, 41.2 and 41.2 nH for B0 to B3. The tap switch sits in the DC path of
+the IF return, so its terminals cannot be held at VDD like a bank switch's. While it is off its drain
+follows about half of the switch-node swing with the gate at VSS, which stays under threshold. It is
+sized for a Q of 60 against ``l_if`` (716 um, 1.7 ohm at ss_hot), because it carries the whole
+inductor current in the high band, and its 0.35 pF of off capacitance is taken into the lower part.
+COM and the TX arm are as today (3 nH, no capacitor at COM).
+
+In the high band 1/G falls from 103 to 126 ohm to 75 to 79 ohm, and the TX tone at COM from 0.41 to
+0.45 V to 0.35 to 0.37 V. Without a capacitor at COM, COM under TX looks like 27 to 36 - j23 to j38
+ohm at every point run, close to what the 3 nH arm was set for, and it takes 0.83 to 0.91 mW against
+0.80 to 0.92 mW today. The arm therefore needs no new match, and its dissipation stays at 0.36 dB.
+Today's build (3 nH) and this one gave the figures below, from ``signoff sim
+signoff/cadmus_split.toml duplex --corner C --at band=B --at fpos=F --samples 0`` with both drawn
+blocks extracted (commit "cs_qnet: switch-node capacitance c_x = 1 pF with an IF inductor per band,
+..."):
+
+=========================  =============  =============  ===========  ===========  ===========
+Point                      vgs_off_max_v  vov_on_min_v   CL dB        IL dB        iso dB
+=========================  =============  =============  ===========  ===========  ===========
+ff_hot, high, lower edge   0.585, 0.502   0.942, 1.056   7.98, 7.47   7.30, 6.24   29.3, 35.2
+tt, high, centre           0.573, 0.460   0.783, 0.843   7.74, 7.69   6.75, 6.32   33.1, 39.3
+ss_cold, high, centre      0.469, 0.367   0.564, 0.594   8.01, 8.10   6.93, 6.89   37.5, 48.8
+ss_cold, high, upper edge  0.473, 0.361   0.571, 0.594   8.20, 8.47   7.07, 7.31   39.3, 51.5
+ss_hot, high, centre       0.491, 0.402   0.619, 0.665   8.02, 8.19   7.10, 7.06   37.3, 47.2
+ss_hot, high, upper edge   0.493, 0.395   0.613, 0.674   8.21, 8.53   7.26, 7.50   38.9, 49.4
+ss_cold, low, upper edge   0.374, 0.325   0.672, 0.664   7.36, 7.33   6.86, 6.78   27.0, 27.8
+ss_hot, low, upper edge    0.385, 0.368   0.721, 0.733   7.65, 7.60   7.19, 7.09   27.3, 28.2
+ff_hot, low, lower edge    0.513, 0.508   1.048, 1.050   7.40, 7.33   6.82, 6.69   20.9, 21.3
+tt, low, centre            0.442, 0.428   0.858, 0.878   7.01, 6.88   6.22, 6.06   26.4, 27.2
+ff_hot, low, centre        0.512, 0.465   1.087, 1.096   7.11, 6.98   6.33, 6.15   24.1, 24.8
+=========================  =============  =============  ===========  ===========  ===========
+
+Isolation rises at every point, by 0.4 to 12.2 dB, and ``vgs_off_max_v`` falls at every point, by
+0.005 to 0.11 V. The low band no longer pays for c_x, and its CL falls by 0.03 to 0.13 dB and its IL
+by 0.08 to 0.18 dB. The high band gains most at tt and ff_hot, where IL falls by 0.43 and 1.06 dB.
+The cost sits at the slow corners in the high band. Each node tank adds 2 c_x of susceptance slope,
+which at the upper edge (960 MHz) is about 12 % of the 197 ohm port level. CL rises by 0.09 and
+0.17 dB at the centre (ss_cold and ss_hot) and by 0.27 and 0.32 dB at the upper edge, where it reads
+8.53 dB at ss_hot, the worst cl_high point among those run. IL at the upper edge rises by 0.24 dB at
+both corners, to 7.50 dB at ss_hot. The off row still misses at ff_hot in both bands (0.50 and
+0.51 V at the lower edges). The worst sample still falls in a hand-over, with no gate above half of
+VDD and COM at -0.53 V. Away from the hand-overs the figure is 0.44 to 0.45 V.
+
+c_x and the tap width were chosen from duplex runs as above. With c_x at 1.5 pF, ``vgs_off_max_v``
+read 0.497 V at ff_hot, high band lower edge, and 0.431 V at tt, high band centre, but ss_cold, high
+band upper edge, read 8.70 dB of CL and 7.66 dB of IL. Tap switches at half the width (a Q of 30,
+like the banks) cost 0.12 to 0.17 dB of high-band CL against the Q of 60 (tt centre and ff_hot lower
+edge, c_x at 1.5 pF). c_x at B0 and B1 alone, the high-pass branches that pass the upper sideband to
+the star, unbalanced the four nodes, and ff_hot, high band lower edge, read 8.92 dB of CL, 7.73 dB
+of IL and 23.0 dB of isolation.
+
+**A capacitor at COM trades IL for the off row.** The same network with c_x at 1.5 pF, tap switches
+at a Q of 30 and attempt B's 1 pF MIM at COM (3 nH kept) met 0.43 V at every high-band point run
+(0.237 to 0.419 V), but not at ff_hot, low band lower edge (0.455 V). The capacitor halves COM's real
+part in the high band, to 11 to 13 - j24 to j27 ohm at the centre and upper edge, and IL rose to 8.01
+(tt, centre), 8.81 and 9.53 dB (ss_cold, centre and upper edge). A match for that level, with the
+series inductor at 5 nH and 2 pF from TX to VSS, brought tt, high band centre, from 8.01 back to only
+7.41 dB, and the diplex bench (``signoff sim signoff/cadmus_split.toml diplex --corner tt --samples
+0``, schematic) gave 1.06 dB of arm dissipation against the 0.5 dB limit. A Q = 10 inductor that
+cancels 25 ohm of reactance at a 12 ohm real part loses about 0.8 dB on its own. All these figures
+are duplex runs as above, both drawn blocks extracted.
+
+**What the cs_qnet bench sees.** ``signoff sim signoff/cadmus_split.toml qnet --corner tt --samples
+0`` (schematic) loads each sequence with the network's own upper-sideband impedance, not with the
+products that the node tanks short, so it shows their cost without their gain:
+
+=============================  ======================  ======================
+Row, high band                 Today                   c_x = 1 pF
+=============================  ======================  ======================
+qnet_loss                      1.92 to 2.03 dB         2.48 to 2.55 dB
+qnet_loss_spread               2.20 to 3.39 dB         1.05 to 2.76 dB
+qnet_phase                     7.4, 2.7, 11.4 deg      7.0, 7.9, 16.2 deg
+qnet_ports                     15.5 to 19.4 %          10.8 to 12.9 %
+qnet_mode_rl                   34.9 dB                 39.7 dB
+=============================  ======================  ======================
+
+The phase errors are given for the lower edge, centre and upper edge. In the low band the rows move by
+up to 2.1 degrees, 0.21 dB and 0.4 %, and qnet_mode_rl goes from 24.3 to 24.8 dB.
+
+**Outcome.** Switch-node capacitance with an IF inductor per band is now in the design. It lowers
+the TX tone at COM without the low band paying for it, and the 3 nH arm still matches COM. Isolation
+is better at every point run. CL is better at every point but the slow corners in the high band,
+where cl_high's worst point rises from 8.21 to 8.53 dB (ss_hot, upper edge), and IL at every point
+but the high-band upper edge at those corners. Among the points run, the switch_off row stays
+pending at 0.51 V and the isolation row at 21.3 dB (both ff_hot, low band lower edge). A channel DC
+level cannot close switch_off. No fixed level fits both rows, the level costs 0.47 mm2 of MIM and
+0.9 dB of CL, and the on switch loses more of its margin than the off switch gains. What remains is
+the step at each hand-over. A capacitor at COM removes it but halves COM's real part under TX in the
+high band, which a TX arm of Q = 10 inductors cannot match within its 0.5 dB dissipation limit.
+Closing the row needs COM held through the dead time by something that its TX load does not see,
+such as a shorter dead time at ff_hot, or a COM capacitor that a band-switched inductor resonates at
+the high-band TX frequency. The upper-edge loss of the node tanks at the slow corners must be won
+back before the cl_high row can close.
 
 The runs in this section were made with 6 nH in the TX arm, before it went back to 3 nH (see the
 TX arm's dissipation under Quadrature network). With 3 nH the off-switch figure moved by 17 mV or less in
