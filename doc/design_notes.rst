@@ -426,9 +426,8 @@ band lower edge, c_x of 0.5, 1, 2 and 3 pF gave a ``vgs_off_max_v`` of 0.563, 0.
 0.484 V, as 1/G fell from 126 to 89, 73, 56 and 47 ohm. CL improved at every value and IL up to 2 pF
 (schematic). The second part removes the steps. A 1 pF MIM at COM holds it through the hand-over,
 and the TX arm's 6 nH came out, because its current drives the steps. With c_x at 1.5 pF, the whole
-runs gave the figures below (commit "Switch-node capacitance in cs_qnet, 1 pF at COM and no TX-arm
-inductor, as an attempt on switch_off", both drawn blocks extracted, each cell as built and with the
-change):
+runs gave the figures below (both drawn blocks extracted, each cell as built and with the change,
+on a branch of the sheets that was not kept):
 
 =========================  =============  =============  ===========  ===========  ===========
 Point                      vgs_off_max_v  vov_on_min_v   CL dB        IL dB        iso dB
@@ -470,8 +469,7 @@ ohm at every point run, close to what the 3 nH arm was set for, and it takes 0.8
 0.80 to 0.92 mW today. The arm therefore needs no new match, and its dissipation stays at 0.36 dB.
 Today's build (3 nH) and this one gave the figures below, from ``signoff sim
 signoff/cadmus_split.toml duplex --corner C --at band=B --at fpos=F --samples 0`` with both drawn
-blocks extracted (commit "cs_qnet: switch-node capacitance c_x = 1 pF with an IF inductor per band,
-..."):
+blocks extracted, the second figure of each pair on a branch of the cs_qnet sheet that was not kept:
 
 =========================  =============  =============  ===========  ===========  ===========
 Point                      vgs_off_max_v  vov_on_min_v   CL dB        IL dB        iso dB
@@ -536,20 +534,21 @@ qnet_mode_rl                   34.9 dB                 39.7 dB
 The phase errors are given for the lower edge, centre and upper edge. In the low band the rows move by
 up to 2.1 degrees, 0.21 dB and 0.4 %, and qnet_mode_rl goes from 24.3 to 24.8 dB.
 
-**Outcome.** Switch-node capacitance with an IF inductor per band is now in the design. It lowers
-the TX tone at COM without the low band paying for it, and the 3 nH arm still matches COM. Isolation
-is better at every point run. CL is better at every point but the slow corners in the high band,
-where cl_high's worst point rises from 8.21 to 8.53 dB (ss_hot, upper edge), and IL at every point
-but the high-band upper edge at those corners. Among the points run, the switch_off row stays
-pending at 0.51 V and the isolation row at 21.3 dB (both ff_hot, low band lower edge). A channel DC
-level cannot close switch_off. No fixed level fits both rows, the level costs 0.47 mm2 of MIM and
-0.9 dB of CL, and the on switch loses more of its margin than the off switch gains. What remains is
-the step at each hand-over. A capacitor at COM removes it but halves COM's real part under TX in the
-high band, which a TX arm of Q = 10 inductors cannot match within its 0.5 dB dissipation limit.
-Closing the row needs COM held through the dead time by something that its TX load does not see,
-such as a shorter dead time at ff_hot, or a COM capacitor that a band-switched inductor resonates at
-the high-band TX frequency. The upper-edge loss of the node tanks at the slow corners must be won
-back before the cl_high row can close.
+**Outcome.** None of the three attempts is in the design, and switch_off stays pending. A channel DC
+level cannot close it. No fixed level fits both rows, the level costs 0.47 mm2 of MIM and 0.9 dB of
+CL, and the on switch loses more of its margin than the off switch gains. Switch-node capacitance
+with an IF inductor per band lowers the TX tone at COM without the low band paying for it, raises the
+isolation at every point run and lowers IL at most of them, but the off row still reads 0.51 V at
+ff_hot, low band lower edge, the isolation row's worst point moves by only 0.4 dB (21.3 dB), and
+cl_high's worst point moves away from its limit (8.21 to 8.53 dB at ss_hot, upper edge), as does
+qnet_loss in the high band. It also adds four tap switches of 716 um on ``rng``, whose settling was
+not checked, and four inductors. We keep it as the most promising starting point rather than as a
+fix. What remains for the off row is the step at each hand-over. A capacitor at COM removes it but
+halves COM's real part under TX in the high band, which a TX arm of Q = 10 inductors cannot match
+within its 0.5 dB dissipation limit. Closing the row needs COM held through the dead time by
+something that its TX load does not see, such as a shorter dead time at ff_hot, or a COM capacitor
+that a band-switched inductor resonates at the high-band TX frequency, and the upper-edge loss of
+the node tanks at the slow corners must be won back before cl_high can close.
 
 The runs in this section were made with 6 nH in the TX arm, before it went back to 3 nH (see the
 TX arm's dissipation under Quadrature network). With 3 nH the off-switch figure moved by 17 mV or less in
