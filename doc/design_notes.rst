@@ -446,7 +446,7 @@ lifts the worst low-band point of the isolation row from 20.6 to 30.0 dB. IL is 
 point, by 0.3 to 2.0 dB, because COM now looks like 11 to 18 - j25 to j29 ohm in the high band,
 which the TX arm no longer matches (COM takes 0.49 to 0.62 mW). The low band pays for c_x 4.3 times
 over, since the IF inductor is shared by both bands, and its CL at the slow corners rose by 1.7 to
-1.8 dB. The sum is worse, so the next commit takes the change back.
+1.8 dB. The sum is worse, so the change was taken back.
 
 **Attempt: switch-node capacitance with an IF inductor per band.** A band bank on c_x alone would
 not have helped the low band, because it pays for the inductor that resonates c_x, not for c_x
