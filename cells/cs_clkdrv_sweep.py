@@ -5,6 +5,11 @@ The trial chain is written as a netlist with the same devices and junction-area 
 that xschem writes for cells/cs_clkdrv.sch, so the sheet's sizes can be copied from a row.
 
     python3 cells/cs_clkdrv_sweep.py 3/1.5,8/3.5,24/10,70/36 --corners tt,ss_hot,ff_hot
+
+With --bank extracted the load is the drawn switch bank (build/layout/cs_swbank.gds, extracted
+with capacitance as in signoff/cadmus_split.toml) instead of its schematic. The trial chain itself
+is always the schematic one, without the wiring of its own layout (about 0.1 mW and 1 to 4 ps of
+dead time at the 2026-12 sizes, so confirm a choice with the drawn block).
 """
 
 import argparse
@@ -49,6 +54,20 @@ name = "dead_min"
 figure = "clkdrv.dead_min_ps"
 min = 10
 unit = "ps"
+"""
+
+# the drawn bank as the whole sign-off loads the drivers with it
+BANK_CONFIG = """include = "signoff/cadmus_core.limits.toml"
+
+[library]
+cells = ["cs_swbank"]
+layout = "build/layout/{cell}.gds"
+schematic = "build/netlist/{cell}.spice"
+
+[[cell]]
+name = "cs_swbank"
+layout = "build/layout/cs_swbank.gds"
+parasitics = "c"
 """
 
 
@@ -107,6 +126,8 @@ def main():
     parser.add_argument("--points", default="1:1,1:-1,0:1,0:-1", help="band:fpos pairs")
     parser.add_argument("--samples", type=int, default=0)
     parser.add_argument("-j", type=int, default=2)
+    parser.add_argument("--bank", choices=["schematic", "extracted"], default="schematic",
+                        help="load the chain with the switch bank's schematic or its extracted layout")
     args = parser.parse_args()
 
     stages = [parse_stage(text) for text in args.stages.split(",")]
@@ -115,10 +136,18 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
     write_chain(stages, WORK / "cs_clkdrv.spice")
     subprocess.run(["make", "-s", "build/netlist/cs_swbank.spice"], cwd=ROOT, check=True)
-    shutil.copy(ROOT / "build/netlist/cs_swbank.spice", WORK / "cs_swbank.spice")
+    if args.bank == "extracted":
+        subprocess.run(["make", "-s", "build/layout/cs_swbank.gds"], cwd=ROOT, check=True)
+        (WORK / "bank.toml").write_text(BANK_CONFIG)
+        subprocess.run(["signoff", "extract", str(WORK / "bank.toml"), "cs_swbank", "--to", str(WORK / "bank")],
+                       cwd=ROOT, check=True, capture_output=True)
+        shutil.copy(WORK / "bank" / "cs_swbank.spice", WORK / "cs_swbank.spice")
+    else:
+        shutil.copy(ROOT / "build/netlist/cs_swbank.spice", WORK / "cs_swbank.spice")
     (WORK / "sweep.toml").write_text(CONFIG)
 
     points = [tuple(point.split(":")) for point in args.points.split(",")]
+    print(f"load: {args.bank} switch bank")
     print("chain " + ", ".join(f"p{wp:g}:{nfp}/n{wn:g}:{nfn}" for wp, nfp, wn, nfn in stages))
     print(f"{'corner':8} {'band':>4} {'fpos':>4} " + " ".join(f"{name[:12]:>12}" for name in FIGURES))
     for corner, band, fpos, mismatch, values in run(args.corners, points, args.samples, args.j):

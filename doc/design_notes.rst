@@ -629,31 +629,120 @@ VSS      metal3 straps at both ends
 The inner nodes S1_i, S2_i and S3_i are labelled on their metal2 links, so the testbench can
 probe them in the extracted netlist as in the schematic.
 
-``signoff run signoff/cs_clkdrv.toml`` passes DRC and LVS on the 3578 um2 block and simulates the
-clkdrv testbench on the extracted netlist (432 fF of wiring, capacitance only) at the upper
-high-band edge. The switch bank enters that configuration as its schematic netlist.
+``signoff run signoff/cs_clkdrv.toml`` passes DRC and LVS on the 3497 um2 block (3578 um2 at the
+first sizes) and simulates the clkdrv testbench on the extracted netlist (capacitance only) at the
+upper high-band edge. The switch bank enters that configuration as its schematic netlist. The
+figures below are for the sizes re-centred on the drawn bank (p8/n4, p18/n13, p40/n17, p84/n30,
+see below); at the first sizes the same run read 22.5, 14.8, 16.5 and 20.7 ps extracted.
 
 ======== ================= ================= ============== ==============
 Corner   Dead time, sch.   Dead time, ext.   Power, sch.    Power, ext.
 ======== ================= ================= ============== ==============
-tt       22.1 ps           22.5 ps           7.45 mW        8.41 mW
-ss_hot   14.4 ps           14.8 ps           5.96 mW        6.71 mW
-ss_cold  19.0 ps           16.5 ps           5.70 mW        6.46 mW
-ff_hot   20.0 ps           20.7 ps           9.62 mW        10.82 mW
+tt       27.4 ps           28.4 ps           7.50 mW        8.47 mW
+ss_hot   21.4 ps           22.9 ps           5.99 mW        6.74 mW
+ss_cold  23.6 ps           22.1 ps           5.73 mW        6.50 mW
+ff_hot   25.6 ps           26.7 ps           9.69 mW        10.90 mW
 ======== ================= ================= ============== ==============
 
-**The drawn switch bank closes the dead time at ss.** In the whole sign-off, where the clkdrv
-testbench loads the extracted drivers with the extracted switch bank, the dead time at 0.15 V reads
-4.4 ps at ss_hot in the low band (limit 10 ps) and the G rise 54.7 ps at tt (limit 50 ps). With the
-schematic bank as the load, the same point reads 12.3 ps with the drivers extracted and 12.4 ps with
-them as schematic (``signoff sim`` of clkdrv at ss_hot, low band, upper edge). The drawn bank adds 58
-to 60 fF of wiring to each gate and couples each gate to COM and to its own B node, so the last stage
-sees more load than it was sized for. The driver skew and last stage must be re-centred on the
-extracted bank, and these rows stay pending until then.
+**The drawn switch bank closed the dead time at ss.** In the whole sign-off, where the clkdrv
+testbench loads the extracted drivers with the extracted switch bank, the dead time at 0.15 V read
+4.4 ps at ss_hot in the low band (limit 10 ps), the G rise 54.7 ps and fall 50.5 ps at tt (limit
+50 ps each) and the power 9.18 mW at tt. With the schematic bank as the load, the same point read
+12.3 ps. The drawn bank adds 58 to 60 fF of wiring to each gate, couples each gate to COM and its
+own B node, and couples neighbouring gates to each other (15 fF from G0 to G1, 11.8 fF from G0 to
+G3), so the last stage saw more load than it was sized for. The sizes were re-centred on the drawn
+bank in three attempts. Each trial chain was drawn with ``layout/cs_clkdrv.tcl``, extracted with
+``signoff extract`` and run in the clkdrv deck of ``signoff sim signoff/cadmus_split.toml clkdrv``
+with the extracted bank, keeping only the 65 ps pass and a 2 ps step to save time (at the old sizes
+this read 4.32 ps, 54.7, 50.5 ps and 9.19 mW against ``signoff sim``'s 4.36 ps, 54.7, 50.5 ps and
+9.18 mW). Dead time is the smallest of ss_hot, low band, fpos -1; rise, fall and power are at tt,
+upper high-band edge. Stage sizes are pfet/nfet in um, first stage first.
 
-**The drawn wiring adds 1 mW.** The extracted drivers take 8.41 mW at tt against 7.45 mW on the
-schematic. Most of it is the capacitance of the finger stripes and output buses inside each device
-row, which every chain pays on S2, S3 and G. The G rise at tt stays at 48.4 ps.
+=============================== ======== ======= ======= ======== ==================
+Chain                           Dead ss  Rise tt Fall tt Power tt Note
+=============================== ======== ======= ======= ======== ==================
+8/4, 18/11.5, 42/18, 84/28      4.3 ps   54.7 ps 50.5 ps 9.19 mW  before
+8/4, 18/11.5, 42/18, 84/36      18.9 ps  56.0 ps 42.8 ps 9.41 mW  attempt 1
+8/4, 18/11.5, 42/18, 100/28     -2.5 ps  49.4 ps 52.4 ps 9.61 mW  attempt 1
+8/4, 18/11.5, 50/18, 84/28      15.5 ps  55.2 ps 49.4 ps 9.37 mW  attempt 1
+8/4, 18/11.5, 50/18, 104/34     20.6 ps  49.9 ps 45.1 ps 10.07 mW attempt 1
+8/4, 18/11.5, 42/22, 96/30      --       49.4 ps 49.6 ps 9.68 mW  attempt 1, tt only
+8/4, 12/11.5, 36/24, 96/30      13.1 ps  49.9 ps 51.2 ps 9.38 mW  attempt 2
+8/4, 12/9, 36/20, 96/30         5.8 ps   50.7 ps 51.2 ps 9.22 mW  attempt 2
+8/4, 10/9, 38/22, 98/30         --       50.4 ps 50.9 ps 9.25 mW  attempt 2, tt only
+8/4, 18/13, 42/18, 84/30        14.0 ps  55.4 ps 48.3 ps 9.31 mW  attempt 3
+8/4, 18/13, 42/17, 84/29        14.0 ps  55.6 ps 49.4 ps 9.24 mW  attempt 3
+8/4, 18/13, 40/17, 84/30        12.8 ps  55.7 ps 48.7 ps 9.23 mW  attempt 3, kept
+=============================== ======== ======= ======= ======== ==================
+
+Attempt 1 worked on the last stages alone. A wider last nfet is the strongest lever on the dead
+time (1.8 ps per um at ss_hot) because it shortens the G fall to 0.15 V, and it also sets the fall
+time; a wider last pfet sets the rise (0.34 ps per um at tt) and costs dead time. The chains that
+brought both edges under 50 ps took 9.68 mW or more, and the clock path row p_clk (15.8 mW of
+16 mW at tt) leaves the drivers about 0.2 mW.
+
+Attempt 2 tried to pay for the wider last pfet with a smaller stage-2 pfet, which also puts the
+dead-time skew in the front end (4.5 ps per um at ss_hot). Against the frontier of the other trial
+chains, the sum of rise and fall at tt stays near 101 ps at 9.2 to 9.4 mW, so no chain near today's
+power brings both under 50 ps. The small stage-2 pfet also leaves S2 short of its rail at ss in the
+high band again: ``settle_pct`` read 2.1 to 7.6 % at ss_hot and 2.8 to 10.5 % at ss_cold (limit
+1 %, stage-2 pfets of 11 and 12 um), the fault that the p18 stage 2 was chosen to cure.
+
+Attempt 3 keeps the front end and the last pfet and moves the dead time with the cheapest widths:
+the stage-2 nfet (11.5 to 13 um, 3.7 ps per um at ss_hot for 0.03 mW per um) and the last nfet (28
+to 30 um), which also brings the fall under 50 ps. The stage-3 pfet and nfet (42/18 to 40/17) give
+back part of the power. The finger counts follow the 7 um rule of ``cells/cs_clkdrv_sweep.py``: the
+last nfet is 5 fingers of 6 um, and the block shrinks to 3497 um2 because the tallest nfet finger
+is now 6.5 um. Wider fingers did not help: drawing the old sizes with 8 to 10.5 um fingers (p84 as
+eight fingers, n28 as three) read 9.21 mW against 9.19 mW, with the G wiring at 24.0 against
+23.5 fF, because the stripe and bus capacitance scales with the device width rather than with the
+finger count. ``cells/cs_clkdrv_sweep.py --bank extracted`` now loads a trial chain with the drawn
+bank.
+
+The kept chain, p8/n4, p18/n13, p40/n17, p84/n30, in ``signoff sim signoff/cadmus_split.toml clkdrv
+--samples 0`` (extracted drivers into the extracted bank, 65 ps gap, worst over band 0/1 and fpos
+-1/1 at each corner):
+
+======== =============== ======== ======= ======= ========= ==============
+Corner   Dead time       Settle   Rise    Fall    Power     Power, before
+======== =============== ======== ======= ======= ========= ==============
+tt       22.7 to 23.0 ps 0 %      55.7 ps 48.6 ps 9.23 mW   9.18 mW
+ss_hot   12.8 to 16.9 ps 0.77 %   71.2 ps 64.4 ps 7.36 mW   7.35 mW
+ss_cold  17.4 to 18.7 ps 0 %      75.0 ps 55.1 ps 7.12 mW   7.10 mW
+ff_hot   20.6 to 20.9 ps 0 %      50.3 ps 48.7 ps 11.79 mW  11.71 mW
+======== =============== ======== ======= ======= ========= ==============
+
+Dead time is the range of ``dead_min_ps`` and ``dead_max_ps`` over the four points, the others are
+the worst point; power is at the upper high-band edge. The rows judge rise, fall and power at tt
+only. The smallest dead time is at ss_hot in the low band (12.8 ps, 4.4 ps before), the largest
+at tt (23.0 ps), and the fall at tt now meets its row (48.6 ps). The drivers take 0.05 mW more
+at tt than before, inside the 0.2 mW that p_clk leaves.
+
+**The width spread now misses by one sample.** In the mismatch run (``signoff sim
+signoff/cadmus_split.toml clkdrv --corner tt --at band=1 --at fpos=0 --samples 12``, both blocks
+extracted) the width spread reads 0.94 to 4.92 ps (limit 4.5 ps, sample 8 alone is over, mean
+2.46 ps) and the skew spread 0.85 to 3.20 ps. The same run at the old sizes reads 0.94 to 4.25 ps
+(mean 2.33 ps) and 0.83 to 2.52 ps. The last nfet went from four fingers to five, so the extracted
+netlist has four more devices and the fixed seed hands different draws to the same devices; the
+samples cannot be compared one by one, and the means differ by less than the spread of either
+set. Whether the new chain is really worse needs more draws (``--seed``); until then the row is
+listed here as missed.
+
+**The G rise still misses at tt.** The rise stays at 55.7 ps against 50 ps, and it is the only
+clkdrv row besides the power budget that misses. Per chain, the extracted drivers at the old sizes
+take 0.69, 1.36, 2.48 and 4.66 mW in stages 1 to 4 at tt (sources split per stage in the extracted
+netlist). Stage 4 charges G, whose load is now about 204 fF of switch gate, 59 fF of bank wiring,
+20 fF of wire to the bank and 23.5 fF of driver wiring, plus the last stage's own drains; stage 3
+charges the last stage's gates. A 10 % faster rise needs a last pfet of about 100 um, which adds
+about 0.4 mW in stages 3 and 4 together, and the front end cannot give that back: it holds 2 mW, its
+first stage is fixed by the width spread and its stage-2 pfet by the settling at ss. So the rise
+row needs 0.4 to 0.5 mW of headroom in the clock path (the divider, or the p_clk limit), or a
+lighter gate load from the switch bank (its gate wiring and the gate-to-gate coupling), or a change
+of topology such as a separate pre-driver for the last pfet. It stays pending with the power budget.
+
+**The drawn wiring adds 1 mW.** At the first sizes the extracted drivers took 8.41 mW at tt
+against 7.45 mW on the schematic, both into the schematic bank. Most of it is the capacitance of the finger stripes and output buses inside each device
+row, which every chain pays on S2, S3 and G. The G rise at tt stayed at 48.4 ps.
 
 Benches and netlists
 --------------------
