@@ -8,8 +8,9 @@ that xschem writes for cells/cs_clkdrv.sch, so the sheet's sizes can be copied f
 
 With --bank extracted the load is the drawn switch bank (build/layout/cs_swbank.gds, extracted
 with capacitance as in signoff/cadmus_split.toml) instead of its schematic. The trial chain itself
-is always the schematic one, without the wiring of its own layout (about 0.1 mW and 1 to 4 ps of
-dead time at the 2026-12 sizes, so confirm a choice with the drawn block).
+is always the schematic one, without the wiring of its own layout: at p8/n4, p18/n13, p40/n17,
+p84/n30 it reads 8.25 mW, 21.3 ps of dead time and a 56.4 ps rise at tt, upper high-band edge,
+against 9.23 mW, 22.8 ps and 55.7 ps for the drawn block, so confirm a choice with the drawn block.
 """
 
 import argparse
