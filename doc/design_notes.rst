@@ -724,9 +724,12 @@ extracted) the width spread reads 0.94 to 4.92 ps (limit 4.5 ps, sample 8 alone 
 2.46 ps) and the skew spread 0.85 to 3.20 ps. The same run at the old sizes reads 0.94 to 4.25 ps
 (mean 2.33 ps) and 0.83 to 2.52 ps. The last nfet went from four fingers to five, so the extracted
 netlist has four more devices and the fixed seed hands different draws to the same devices; the
-samples cannot be compared one by one, and the means differ by less than the spread of either
-set. Whether the new chain is really worse needs more draws (``--seed``); until then the row is
-listed here as missed.
+samples cannot be compared one by one. A second draw (``--seed 2``) reads 0.64 to 4.22 ps at the
+new sizes (met) and 1.55 to 3.74 ps at the old ones. Over both draws the mean is the same (2.32
+against 2.41 ps), but the samples scatter more at the new sizes (standard deviation 1.16 against
+0.75 ps), so the margin under 4.5 ps is thinner than before and the default draw misses. The
+first stage still sets the spread (see "The first stage set the width spread" above); the stage-2
+nfet and the last nfet that move the dead time have not been sized for it yet.
 
 **The G rise still misses at tt.** The rise stays at 55.7 ps against 50 ps, and it is the only
 clkdrv row besides the power budget that misses. Per chain, the extracted drivers at the old sizes
