@@ -14,8 +14,8 @@ T {68 nH: third pole, for margin at the cap corners} 60 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -320 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -350 0 0 {name=lc1t lab=COM}
 C {devices/lab_pin.sym} 0 -290 0 0 {name=lc1b lab=txs}
-T {3 nH: about +j34 ohm at 1.8 GHz tunes TX toward the COM level. Duplex at tt and ss_hot (schematic) against 4 and 6 nH gave the lowest IL and high-band CL, and benches/diplex.sp gives 0.36 dB of arm dissipation against 0.65 dB with 6 nH} 260 -330 0 0 0.2 0.2 {}
-C {ind_q10.sym} 200 -320 0 0 {name=L4 l=3n fa=780e6 fb=1900e6 spiceprefix=X}
+T {6 nH: about +j68 ohm at 1.8 GHz tunes TX toward the COM level. 3 and 4 nH dissipate less (benches/diplex.sp) and lower IL at ss_hot, but cost 0.07 dB of low-band CL at tt, which main_tt cannot spare (duplex at tt, extracted)} 260 -330 0 0 0.2 0.2 {}
+C {ind_q10.sym} 200 -320 0 0 {name=L4 l=6n fa=780e6 fb=1900e6 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -350 0 0 {name=ll4a lab=txs}
 C {devices/lab_pin.sym} 200 -290 0 0 {name=ll4b lab=TX}
 C {ind_q10.sym} 0 -200 0 0 {name=L1 l=33n fa=780e6 fb=1900e6 spiceprefix=X}

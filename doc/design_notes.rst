@@ -153,7 +153,7 @@ The low band wants a high COM level and the high band a low one, and the fixed i
 The sheet takes 40 ohm and 60 degrees. The same sweep with an inductor between the TX high-pass
 capacitor and the TX pin (``--tx-series``) showed the TX arm's match at work: 3 nH lowered IL to 6.45
 (low) and 6.82 dB (high) at a cost of 0.04 and 0.10 dB of conversion loss, while 10 nH overshot
-(8.55 dB high-band IL). cs_diplex now has 3 nH there.
+(8.55 dB high-band IL). cs_diplex took 3 nH there at first and has 6 nH now (below).
 
 **The TX arm's loss was read as a mismatch.** The diplexer testbench judged the TX arm between
 50 ohm ends, where its series inductor, which tunes TX toward the switch network's COM level, shows
@@ -173,8 +173,12 @@ ss_hot, low band upper edge    7.62 / 7.16         7.63 / 7.19         7.63 / 7.
 ss_hot, high band upper edge   8.03 / 6.98         8.07 / 7.01         8.12 / 7.52
 =============================  ==================  ==================  ==================
 
-The isolation moved by 0.4 dB or less and the off-switch voltage by 17 mV or less. The TX arm now has
-3 nH again, which gives the lowest IL and high-band CL and costs 0.04 dB of low-band CL at tt.
+The isolation moved by 0.4 dB or less and the off-switch voltage by 17 mV or less. 3 nH gives the
+lowest IL and high-band CL, but with both drawn blocks extracted it reads 7.01 dB of CL at tt,
+low-band centre, against 6.93 dB with 6 nH (the table under cs_clkdrv in Layout), and main_tt
+allows 7 dB. The TX arm therefore keeps 6 nH, and ``diplex_tx_loss`` stays pending at 0.65 dB of
+dissipation. A TX arm with less loss needs a better inductor Q than the model's 10, or a match to
+COM that the low band at tt does not pay for.
 
 **RX carries a DC level.** The duplex bench prints the mean RX voltage of its window
 (``rx_dc_mv``). In the whole run with both drawn blocks extracted it reads 14.0 to 16.4 mV in the low
@@ -550,9 +554,9 @@ something that its TX load does not see, such as a shorter dead time at ff_hot, 
 that a band-switched inductor resonates at the high-band TX frequency, and the upper-edge loss of
 the node tanks at the slow corners must be won back before cl_high can close.
 
-The runs in this section were made with 6 nH in the TX arm, before it went back to 3 nH (see the
-TX arm's dissipation under Quadrature network). With 3 nH the off-switch figure moved by 17 mV or less in
-the duplex runs at tt and ss_hot.
+The first two attempts ran with 6 nH in the TX arm, as the design has, and the third with 3 nH
+(see the TX arm's dissipation under Quadrature network), which moves the off-switch figure by 17 mV
+or less in duplex runs at tt and ss_hot.
 
 Layout
 ------
@@ -629,19 +633,20 @@ VSS      metal3 straps at both ends
 The inner nodes S1_i, S2_i and S3_i are labelled on their metal2 links, so the testbench can
 probe them in the extracted netlist as in the schematic.
 
-``signoff run signoff/cs_clkdrv.toml`` passes DRC and LVS on the 3497 um2 block (3578 um2 at the
-first sizes) and simulates the clkdrv testbench on the extracted netlist (capacitance only) at the
-upper high-band edge. The switch bank enters that configuration as its schematic netlist. The
-figures below are for the sizes re-centred on the drawn bank (p8/n4, p18/n13, p40/n17, p84/n30,
-see below); at the first sizes the same run read 22.5, 14.8, 16.5 and 20.7 ps extracted.
+``signoff run signoff/cs_clkdrv.toml`` passes DRC and LVS on the 3578 um2 block and simulates the
+clkdrv testbench on the extracted netlist (capacitance only) at the upper high-band edge. The switch
+bank enters that configuration as its schematic netlist. The block keeps its first sizes (p8/n4,
+p18/n11.5, p42/n18, p84/n28), because the chain re-centred on the drawn bank (below) cost the
+whole macro its typical conversion loss. The re-centred chain (3497 um2) read 28.4, 22.9, 22.1 and
+26.7 ps of dead time extracted in the same run.
 
 ======== ================= ================= ============== ==============
 Corner   Dead time, sch.   Dead time, ext.   Power, sch.    Power, ext.
 ======== ================= ================= ============== ==============
-tt       27.4 ps           28.4 ps           7.50 mW        8.47 mW
-ss_hot   21.4 ps           22.9 ps           5.99 mW        6.74 mW
-ss_cold  23.6 ps           22.1 ps           5.73 mW        6.50 mW
-ff_hot   25.6 ps           26.7 ps           9.69 mW        10.90 mW
+tt       22.1 ps           22.5 ps           7.45 mW        8.41 mW
+ss_hot   14.4 ps           14.8 ps           5.96 mW        6.71 mW
+ss_cold  19.0 ps           16.5 ps           5.70 mW        6.46 mW
+ff_hot   20.0 ps           20.7 ps           9.62 mW        10.82 mW
 ======== ================= ================= ============== ==============
 
 **The drawn switch bank closed the dead time at ss.** In the whole sign-off, where the clkdrv
@@ -672,7 +677,7 @@ Chain                           Dead ss  Rise tt Fall tt Power tt Note
 8/4, 10/9, 38/22, 98/30         --       50.4 ps 50.9 ps 9.25 mW  attempt 2, tt only
 8/4, 18/13, 42/18, 84/30        14.0 ps  55.4 ps 48.3 ps 9.31 mW  attempt 3
 8/4, 18/13, 42/17, 84/29        14.0 ps  55.6 ps 49.4 ps 9.24 mW  attempt 3
-8/4, 18/13, 40/17, 84/30        12.8 ps  55.7 ps 48.7 ps 9.23 mW  attempt 3, kept
+8/4, 18/13, 40/17, 84/30        12.8 ps  55.7 ps 48.7 ps 9.23 mW  attempt 3, best
 =============================== ======== ======= ======= ======== ==================
 
 Attempt 1 worked on the last stages alone. A wider last nfet is the strongest lever on the dead
@@ -699,7 +704,7 @@ eight fingers, n28 as three) read 9.21 mW against 9.19 mW, with the G wiring at 
 finger count. ``cells/cs_clkdrv_sweep.py --bank extracted`` now loads a trial chain with the drawn
 bank.
 
-The kept chain, p8/n4, p18/n13, p40/n17, p84/n30, in ``signoff sim signoff/cadmus_split.toml clkdrv
+The best chain, p8/n4, p18/n13, p40/n17, p84/n30, in ``signoff sim signoff/cadmus_split.toml clkdrv
 --samples 0`` (extracted drivers into the extracted bank, 65 ps gap, worst over band 0/1 and fpos
 -1/1 at each corner):
 
@@ -715,10 +720,31 @@ ff_hot   20.6 to 20.9 ps 0 %      50.3 ps 48.7 ps 11.79 mW  11.71 mW
 Dead time is the range of ``dead_min_ps`` and ``dead_max_ps`` over the four points, the others are
 the worst point; power is at the upper high-band edge. The rows judge rise, fall and power at tt
 only. The smallest dead time is at ss_hot in the low band (12.8 ps, 4.4 ps before), the largest
-at tt (23.0 ps), and the fall at tt now meets its row (48.6 ps). The drivers take 0.05 mW more
+at tt (23.0 ps), and the fall at tt meets its row (48.6 ps). The drivers take 0.05 mW more
 at tt than before, inside the 0.2 mW that p_clk leaves.
 
-**The width spread now misses by one sample.** In the mismatch run (``signoff sim
+**The longer dead time cost the typical conversion loss.** In the whole sign-off with this chain and
+the TX arm at 3 nH, main_tt failed. The duplex runs at tt read 7.05 dB of CL at the low-band centre
+(limit 7 dB) and 7.93 dB at the high-band centre, against 6.94 and 7.86 dB in the last whole run with
+the first sizes and 6 nH. Single duplex runs at tt, band centres, both blocks extracted, separate the
+two changes:
+
+=============================  =================  =================
+Build                          CL, low centre     CL, high centre
+=============================  =================  =================
+first sizes, 6 nH              6.93 dB            7.86 dB
+first sizes, 3 nH              7.01 dB            7.75 dB
+re-centred chain, 6 nH         7.02 dB            7.99 dB
+re-centred chain, 3 nH         7.05 dB            7.93 dB
+=============================  =================  =================
+
+The re-centred chain adds about 6 ps of dead time at tt, which costs 0.09 to 0.13 dB of CL, and main
+at typical has no room for it. The gap rule of the plan (ss near its 10 ps floor, ff_hot keeping
+10 ps) therefore cannot hold together with main_tt on the present network, and the drivers keep
+their first sizes. clkdrv_dead_min (4.4 ps at ss_hot), clkdrv_rise and clkdrv_fall stay pending,
+and the width spread below applies to the re-centred chain only.
+
+**The re-centred chain's width spread missed by one sample.** In the mismatch run (``signoff sim
 signoff/cadmus_split.toml clkdrv --corner tt --at band=1 --at fpos=0 --samples 12``, both blocks
 extracted) the width spread reads 0.94 to 4.92 ps (limit 4.5 ps, sample 8 alone is over, mean
 2.46 ps) and the skew spread 0.85 to 3.20 ps. The same run at the old sizes reads 0.94 to 4.25 ps
@@ -731,8 +757,8 @@ against 2.41 ps), but the samples scatter more at the new sizes (standard deviat
 first stage still sets the spread (see "The first stage set the width spread" above); the stage-2
 nfet and the last nfet that move the dead time have not been sized for it yet.
 
-**The G rise still misses at tt.** The rise stays at 55.7 ps against 50 ps, and it is the only
-clkdrv row besides the power budget that misses. Per chain, the extracted drivers at the old sizes
+**The G rise still misses at tt.** With the re-centred chain the rise read 55.7 ps against 50 ps,
+and it was the only clkdrv row besides the power budget that missed. Per chain, the extracted drivers at the old sizes
 take 0.69, 1.36, 2.48 and 4.66 mW in stages 1 to 4 at tt (sources split per stage in the extracted
 netlist). Stage 4 charges G, whose load is now about 204 fF of switch gate, 59 fF of bank wiring,
 20 fF of wire to the bank and 23.5 fF of driver wiring, plus the last stage's own drains; stage 3
@@ -741,7 +767,8 @@ about 0.4 mW in stages 3 and 4 together, and the front end cannot give that back
 first stage is fixed by the width spread and its stage-2 pfet by the settling at ss. So the rise
 row needs 0.4 to 0.5 mW of headroom in the clock path (the divider, or the p_clk limit), or a
 lighter gate load from the switch bank (its gate wiring and the gate-to-gate coupling), or a change
-of topology such as a separate pre-driver for the last pfet. It stays pending with the power budget.
+of topology such as a separate pre-driver for the last pfet. It stays pending with the power budget
+and the dead time.
 
 **The drawn wiring adds 1 mW.** At the first sizes the extracted drivers took 8.41 mW at tt
 against 7.45 mW on the schematic, both into the schematic bank. Most of it is the capacitance of the finger stripes and output buses inside each device
@@ -903,6 +930,65 @@ ngspice's option of that name, which puts a resistor on every node. It was renam
 
 **The noise run saved nothing.** A ``.save`` line that kept only the transient nodes also dropped
 the noise vectors. The nf bench now sets what it saves from its control block.
+
+Crossed corners
+---------------
+
+The four sign-off corners move process, supply, temperature and the passives together in one
+direction each. ``benches/crossed.toml`` adds seven crossings that the specification's ranges
+allow, and ``make -j4 crossed`` runs the block testbenches (vth, div2, clkdrv, swbank, qnet,
+diplex) and the start-up bench at each of them, outside CI. The configuration includes the sign-off
+configuration, so every row is judged there as in the sign-off, with cs_swbank and cs_clkdrv
+extracted. Rows that the specification sets at tt alone (the power, rise and fall rows) are printed
+at the crossings too, and are read as information.
+
+==============  =======  =====  ============  =====================
+Corner          Process  VDD    Temperature   Resistors, capacitors
+==============  =======  =====  ============  =====================
+ff_cold         ff       1.98   -40 C         low
+ff_hot_lowv     ff       1.62   85 C          low
+ss_cold_highv   ss       1.98   -40 C         high
+ss_hot_fastrc   ss       1.62   85 C          low
+ff_hot_slowrc   ff       1.98   85 C          high
+sf_cold         sf       1.62   -40 C         typical
+fs_hot          fs       1.62   85 C          typical
+==============  =======  =====  ============  =====================
+
+The worst figure of each row over the seven crossings, from ``make -j4 crossed``:
+
+=====================  ==================  =================  ===========  ==========================
+Row                    Worst, crossings    Where              Limit        Worst, sign-off corners
+=====================  ==================  =================  ===========  ==========================
+switch_vth             0.533 V             ff_hot_lowv        >= 0.53 V    0.533 V (ff_hot)
+swbank_ron             6.70 ohm            ss_hot_fastrc      <= 7.5 ohm   6.70 ohm (ss_hot)
+div2_gap_min           51.6 ps             fs_hot             >= 50 ps     56.3 ps (ff_hot)
+div2_gap_max           69.3 ps             ff_hot_slowrc      <= 90 ps     67.7 ps (ss_cold)
+div2_width_top         0.29 ps             sf_cold            <= 2 ps      0.18 ps (ss_cold)
+div2_phase             0.022 %             sf_cold            <= 1 %       0.016 % (ss_cold)
+clkdrv_dead_min        4.36 ps             ss_hot_fastrc      >= 10 ps     4.36 ps (ss_hot), pending
+clkdrv_dead_max        27.8 ps             ff_cold            <= 40 ps     CI2_DEADMAX
+clkdrv_settle          0.54 %              ss_hot_fastrc      <= 1 %       0.54 % (ss_hot)
+diplex_tx_loss         0.65 dB             every crossing     <= 0.5 dB    0.65 dB, pending
+diplex_rx_rejection    36.8 dB             ff_cold            >= 30 dB     36.8 dB (ff_hot)
+qnet_loss              2.19 dB             ff_hot_slowrc      <= 1.5 dB    2.30 dB (ss_hot), pending
+qnet_loss_spread       6.03 dB             ss_cold_highv      <= 0.3 dB    6.02 dB (ss_cold), pending
+qnet_phase             36.6 deg            ff_cold            <= 10 deg    36.0 deg (ff_hot), pending
+qnet_ports             38.2 %              ff_cold            <= 10 %      37.4 % (ff_hot), pending
+qnet_mode_rl           22.3 dB             ff_cold            >= 23 dB     22.4 dB (ff_hot), pending
+startup                8.72 cycles         sf_cold            <= 20        9.5 cycles (ss_cold)
+=====================  ==================  =================  ===========  ==========================
+
+Only the divider failed at a crossing that the sign-off corners do not already show. With the
+start-up offset in its master latch's load resistors, ``div2_width_top`` read 19.1 ps at sf_cold, and it now reads 0.29 ps there (see "It still
+set the width spread at the crossed corners" under Clock path). The cs_qnet rows miss at every
+crossing as they do at the sign-off corners, by the same amounts to within 1 %, because the network
+depends mostly on the capacitor corner. The divider's gap comes closest to its
+floor at fs_hot (51.6 ps), and the drivers' dead time is smallest there after ss_hot (11.4 ps, with the
+testbench's 65 ps gap), so fs_hot is the corner to watch when the gap or the drivers change. The
+drivers' dead time at ss_hot_fastrc equals that at ss_hot, because their load is the extracted bank,
+whose capacitance does not follow the capacitor corner. The tt-only rows print at the crossings as
+information. The divider takes up to 9.07 mW (ff_cold) against its 8 mW
+row at tt, the drivers up to 11.7 mW (ff_hot_slowrc), and the G rise reads up to 75 ps (sf_cold).
 
 Attempts on the binding rows
 ----------------------------

@@ -117,8 +117,8 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - blocks cl, il, iso at corners
      - cs_qnet is now derived from its section equations on a hand-drawn sheet whose element values are
        ``.param`` expressions, and the draw script and its rebuilt check are gone. Its free choices
-       (40 ohm COM level, 60 degree antenna section) and the inductor in the TX arm come from kept
-       sweeps and duplex runs (3 nH, see the design notes on the TX arm's dissipation). In the whole run with both drawn blocks extracted, il_high is met at every corner and
+       (40 ohm COM level, 60 degree antenna section) and the 6 nH inductor in the TX arm come from kept
+       sweeps and duplex runs (see the design notes on the TX arm's dissipation). In the whole run with both drawn blocks extracted, il_high is met at every corner and
        cl_high, cl_low and il_low moved to within 0.4 to 0.7 dB of their limits; iso at the low-band
        lower edge (20.6 dB at ff_hot) and the qnet budgets stay pending.
      - ``qnet`` rows; ``duplex`` rows ``cl_low``, ``cl_high``, ``il_low``, ``il_high``, ``iso`` and
@@ -179,9 +179,9 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - The loss audit prints both. In the first build at ss_hot, f0 + 3fM leaves at TX 15 dB (low
        band) and 13 dB (high band) below the ANT tone, and the switch nodes carry 77 to 79 mV at
        f0 + 2fM + offset against 218 to 232 mV at the wanted f0 + offset. The reactive load went where the
-       audit and the sweep showed it pays: a series inductor in the TX arm tunes TX toward the COM
-       level (6 nH in that build, 3 nH since duplex runs and the arm's dissipation favoured it).
-       With 6 nH, at ss_hot, upper band edges, f0 + 3fM leaves at TX 16 dB (low) and 20 dB (high)
+       audit and the sweep showed it pays: a 6 nH inductor in the TX arm tunes TX toward the COM
+       level. 3 nH dissipates less and lowers IL at ss_hot, but costs the low band 0.07 dB of CL at
+       tt, which main_tt cannot spare. With 6 nH, at ss_hot, upper band edges, f0 + 3fM leaves at TX 16 dB (low) and 20 dB (high)
        below the ANT tone, so no trap is added.
      - ``make audit``
    * - DR-23

@@ -4,9 +4,9 @@
 # guard ring. Sizes are those of cells/cs_clkdrv.sch (W is the total width, w a finger).
 set stages {
     {8    2  4    1}
-    {18   3  13   2}
-    {40   6  17   3}
-    {84  12  30   5}
+    {18   3  11.5 2}
+    {42   6  18   3}
+    {84  12  28   4}
 }
 
 set pitch 0.48
