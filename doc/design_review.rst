@@ -137,9 +137,12 @@ the figure is not yet met and the row stands in ``signoff/pending``.
        that the bin holds a start-up transient of the band-switch bias line (design notes, "The IIP3
        bin held a start-up transient"). The ``rng`` driver is four times the first RANGE inverter,
        and the RF benches start the bias nodes at their DC level (``benches/qnet_bias.ic``). The
-       slope rose from 0.05 to 2.34 dB/dB, and reads 1.88 dB/dB in the final build with the resized
-       drivers, still under 2.7, so ``iip3_slope`` stays pending and ``iip3_dbm`` stays a lower
-       bound.
+       slope rose from 0.05 to 2.34 dB/dB, and read 1.88 dB/dB with the resized drivers. Runs that
+       rotated the tones' phases then showed that the bin held the beat of the two tones, which lands
+       on the same 10 MHz bin as the lower product. The tones now sit at f0 + 10 and f0 + 20 MHz, the
+       beat is printed as ``im2_dbc``, and the product bin reads the floor that TX at 0 dBm leaves in
+       the simulation at both tone levels, so ``iip3_slope`` stays pending and ``iip3_dbm`` (12 dBm
+       or more at every corner) stays a lower bound.
      - ``iip3_slope``: ``im3_slope`` at tt, high-band centre; ``iip3``: ``iip3_high``
    * - DR-18
      - At ss the drivers' inner nodes do not settle within the pulse, and the dead time reaches 49 ps.
@@ -191,8 +194,11 @@ the figure is not yet met and the row stands in ``signoff/pending``.
        tt, 0.533 V at ff_hot, 0.702 V at ss_cold). An off switch stays under 0.43 V of gate-to-channel
        voltage, and an on switch keeps 0.4 V over the threshold of its own corner at the TX crest.
        The network is designed for a 40 ohm COM level, but the switch nodes still reach
-       0.60 V of gate-to-channel voltage at ff_hot, so ``switch_off`` stays pending. ``switch_on``
-       holds with 0.55 V at ss_cold.
+       0.60 V of gate-to-channel voltage at ff_hot, and ``switch_on`` holds with 0.55 V at ss_cold.
+       Three attempts on ``switch_off`` are recorded in the design notes (a channel DC level,
+       capacitance at the switch nodes and COM, and switch-node capacitance with an IF inductor per
+       band). None is kept, because each costs CL or IL at a failing point, and the row stays
+       pending.
      - ``duplex``: ``switch_off``, ``switch_on``
    * - DR-24
      - A switch conducts only above about Vth + 0.1 V, so at ss each transition leaves the path open
@@ -200,7 +206,9 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - blocks cl_high
      - The divider's gap is re-centred with a shorter hold resistor, to 59.6, 63.3, 66.0 and
        56.3 ps at tt, ss_hot, ss_cold and ff_hot (upper high-band edge), which puts ss_hot and ff_hot
-       near the 10 ps floor.
+       near the 10 ps floor. Into the drawn bank the drivers leave 4.4 ps at ss_hot. A chain
+       re-centred on the drawn bank reached 12.8 ps, but its longer dead time at tt cost main_tt
+       0.09 to 0.13 dB of CL, so it is not kept and ``clkdrv_dead_min`` stays pending.
      - ``clkdrv``: ``dead_min_ps``, ``dead_max_ps``; ``duplex`` at ss
    * - DR-25
      - The cs_qnet bench loads both sequences with one resistor and omits the image from its range.
