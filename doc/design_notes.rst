@@ -966,10 +966,10 @@ div2_gap_max           69.3 ps             ff_hot_slowrc      <= 90 ps     67.7 
 div2_width_top         0.29 ps             sf_cold            <= 2 ps      0.18 ps (ss_cold)
 div2_phase             0.022 %             sf_cold            <= 1 %       0.016 % (ss_cold)
 clkdrv_dead_min        4.36 ps             ss_hot_fastrc      >= 10 ps     4.36 ps (ss_hot), pending
-clkdrv_dead_max        27.8 ps             ff_cold            <= 40 ps     CI2_DEADMAX
+clkdrv_dead_max        27.8 ps             ff_cold            <= 40 ps     16.8 ps (tt)
 clkdrv_settle          0.54 %              ss_hot_fastrc      <= 1 %       0.54 % (ss_hot)
 diplex_tx_loss         0.65 dB             every crossing     <= 0.5 dB    0.65 dB, pending
-diplex_rx_rejection    36.8 dB             ff_cold            >= 30 dB     36.8 dB (ff_hot)
+diplex_rx_rejection    37.2 dB             ff_cold            >= 30 dB     37.2 dB (ff_hot)
 qnet_loss              2.19 dB             ff_hot_slowrc      <= 1.5 dB    2.30 dB (ss_hot), pending
 qnet_loss_spread       6.03 dB             ss_cold_highv      <= 0.3 dB    6.02 dB (ss_cold), pending
 qnet_phase             36.6 deg            ff_cold            <= 10 deg    36.0 deg (ff_hot), pending
@@ -1040,8 +1040,28 @@ The conversion and insertion losses at the slow corners came down by 1 to 2 dB, 
 drivers' settled nodes and the re-centred gap, and il_high is met. Two figures got worse. The
 low-band isolation at its lower edge (20.6 dB at ff_hot) follows the low band's phase error, which
 the fixed inductors set (the star-to-ANT paragraph above), and the IIP3 lower bound fell with the
-larger TX swing at the switch nodes. cl_low, cl_high, il_low, iso and iip3_high stay in
-``signoff/pending`` with these figures.
+larger TX swing at the switch nodes. cl_low, cl_high, il_low and iso stay in ``signoff/pending``
+with these figures.
+
+Targeted changes since the third build were each run against the whole sign-off or against duplex
+runs at the failing points, and were kept only where main_tt kept its margin:
+
+- The IIP3 bin held the beat of the two tones, not a third-order product. On the new two-tone plan
+  iip3_high is met at every corner with a lower bound of +15.1 dBm (tt, high band lower edge), and
+  iip3_slope reads the simulation floor (0.02 dB/dB).
+- 3 nH in the TX arm lowered il_low's worst point from 7.37 to 7.29 dB and met the arm's dissipation
+  row, but read 7.01 to 7.05 dB of CL at tt, low-band centre, so main_tt failed. The arm keeps 6 nH.
+- Drivers re-centred on the drawn switch bank met clkdrv_dead_min (12.8 ps at ss_hot), but added
+  0.09 to 0.13 dB of CL at tt and failed main_tt with either TX arm. The drivers keep their first
+  sizes (cs_clkdrv under Layout).
+- Three attempts on switch_off, one of which also raised the isolation at every point run, cost CL
+  or IL at failing points and are not kept (Switch voltages).
+
+The whole run at the final commit (``bash .ci/run`` on a clean clone) reads cl_low 7.65 dB,
+cl_high 8.36 dB, il_low 7.37 dB, il_high 7.92 dB (met), iso 20.6 dB and main_tt +0.07 dB (met), the
+figures of the third build to within 0.01 dB. With the network's fixed inductors, the shared IF
+inductors and Q = 10, no change tried here moves the slow-corner losses and the low-band isolation
+without costing main_tt or another failing row, so these rows stay pending with their best figures.
 
 Loss audit
 ----------
@@ -1317,4 +1337,8 @@ and the iip3 runs 254 to 378 s of wall time, with eight runs side by side on 8 c
 the 90 s aim, and the extracted switch bank, whose 128 fingers are separate devices, is the main
 cost. The whole ``signoff run signoff/cadmus_split.toml`` took 47 minutes on 8 cores (347 minutes
 of CPU), against the 30 minute aim, and ``bash .ci/run`` on a clean clone with an empty HOME took
-46.5 minutes (354 minutes of CPU) and ended SIGNOFF OPEN. Both are listed in ``signoff/pending``.
+46.5 minutes (354 minutes of CPU) and ended SIGNOFF OPEN. At the final commit of the corner work,
+``bash .ci/run`` on a clean clone took 25 minutes (189 minutes of CPU), with duplex runs of 102 to
+165 s and iip3 runs of 97 to 127 s of wall time, eight side by side. The earlier runs shared the
+machine with other simulations, which accounts for part of the difference, but a single run still
+takes over 90 s, so the item stays in ``signoff/pending``.

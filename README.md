@@ -19,7 +19,8 @@ RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz.
 
 ## Results
 
-The figures below come from one whole run, `signoff run signoff/cadmus_split.toml`, in which
+The figures below come from one whole run, `signoff run signoff/cadmus_split.toml` inside
+`bash .ci/run` on a clean clone (commit c6c816d), in which
 cs_swbank and cs_clkdrv are simulated from their extracted layouts (capacitance only) and the other
 three blocks as schematics, with the inductors as the Q = 10 model and the estimated wire loads
 between blocks. The run covers the four corners, both band edges and centres, and the 12-sample
@@ -27,21 +28,21 @@ mismatch run. Rows not yet met stand in `signoff/pending` with their figures.
 
 | Row | Figure | Limit | Typical, low / high band centre | Worst | Worst at | Status |
 |---|---|---|---|---|---|---|
-| main_tt | smallest margin of a duplex run (job_db) | >= 0 dB | 0.06 / 0.14 dB | 0.06 dB | tt, low-band centre | met |
-| main | smallest margin of a duplex run, every corner | >= 0 dB | 0.06 / 0.14 dB | -1.12 dB | ff_hot, low-band centre | pending |
-| cl_low | ANT-to-RX conversion loss, low band | <= 7 dB | 6.94 dB | 7.64 dB | ss_hot, low band upper edge | pending |
+| main_tt | smallest margin of a duplex run (job_db) | >= 0 dB | 0.07 / 0.14 dB | 0.07 dB | tt, low-band centre | met |
+| main | smallest margin of a duplex run, every corner | >= 0 dB | 0.07 / 0.14 dB | -1.12 dB | ff_hot, low-band centre | pending |
+| cl_low | ANT-to-RX conversion loss, low band | <= 7 dB | 6.93 dB | 7.65 dB | ss_hot, low band upper edge | pending |
 | cl_high | ANT-to-RX conversion loss, high band | <= 8 dB | 7.86 dB | 8.36 dB | ss_hot, high band upper edge | pending |
-| il_low | TX-to-ANT insertion loss, low band | <= 7 dB | 6.23 dB | 7.37 dB | ss_hot, low band upper edge | pending |
+| il_low | TX-to-ANT insertion loss, low band | <= 7 dB | 6.22 dB | 7.37 dB | ss_hot, low band upper edge | pending |
 | il_high | TX-to-ANT insertion loss, high band | <= 8 dB | 7.02 dB | 7.92 dB | ss_hot, high band upper edge | met |
-| iso | TX-to-RX isolation | >= 25 dB | 26.4 / 33.2 dB | 20.6 dB | ff_hot, low band lower edge | pending |
+| iso | TX-to-RX isolation | >= 25 dB | 26.4 / 33.1 dB | 20.6 dB | ff_hot, low band lower edge | pending |
 | iso_mc | TX-to-RX isolation, high-band centre, 12 mismatch samples | >= 25 dB | | 28.3 dB | tt, sample 9 | met |
 | rev | ANT-to-TX reverse transmission | <= -10 dB | -12.8 / -16.0 dB | -12.7 dB | ss_cold, low band lower edge | met |
-| iip3_high | ANT-to-RX IIP3, high band, a lower bound (see below) | >= +3 dBm | +17.0 dBm (high) | +16.2 dBm | ss_hot, high band upper edge | pending |
-| iip3_slope | slope of the IIP3 product between -25 and -15 dBm per tone | 3 +- 0.3 dB/dB | 0.28 dB/dB (high) | | tt, high-band centre | pending |
+| iip3_high | ANT-to-RX IIP3, high band, a lower bound (see below) | >= +3 dBm | +19.6 dBm (high) | +15.1 dBm | tt, high band lower edge | met |
+| iip3_slope | slope of the IIP3 product between -25 and -15 dBm per tone | 3 +- 0.3 dB/dB | 0.02 dB/dB (high) | | tt, high-band centre | pending |
 | startup | bench-clock cycles to the quadrature sequence | <= 20 | 7.2 (tt, worst point) | 9.5 | ss_cold, high band lower edge | met |
 | p_clk | clock-path power, high band, tt | <= 16 mW | 15.2 mW (high) | 15.8 mW | tt, high band upper edge | met |
 | switch_off | largest gate-to-channel voltage of an off switch | <= 0.43 V | 0.46 / 0.56 V | 0.60 V | ff_hot, high band lower edge | pending |
-| switch_on | smallest overdrive of an on switch at the TX crest | >= 0.4 V | 0.86 / 0.76 V | 0.55 V | ss_cold, high-band centre | met |
+| switch_on | smallest overdrive of an on switch at the TX crest | >= 0.4 V | 0.86 / 0.77 V | 0.54 V | ss_cold, high-band centre | met |
 | iso_35 | isolation at band centre (stretch) | >= 35 dB | 26.4 / 33.2 dB | 23.9 dB | ff_hot, low-band centre | not met |
 | nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 6.2 / 7.1 dB | 8.5 dB | ss_hot, high-band centre | not met |
 | model_cl | model against transistors | <= 0.5 dB | | | | model not built |
@@ -53,13 +54,12 @@ run on the schematic of every block (`signoff sim ... --schematic`) compares wit
 |---|---|---|
 | Conversion loss | 7.78 dB | 7.86 dB |
 | Insertion loss | 6.78 dB | 7.02 dB |
-| Isolation | 33.1 dB | 33.2 dB |
+| Isolation | 33.1 dB | 33.1 dB |
 | Clock-path power | 13.4 mW | 15.2 mW |
 
-The IIP3 figures are lower bounds from the two points rerun on the current two-tone plan (tt,
-high-band centre, and ss_hot, upper high-band edge). The third-order product lies below the floor
-that TX at 0 dBm leaves in the simulation, so the slope row cannot be read yet (design notes, "The
-IIP3 bin held the beat of the two tones"). There is no model yet.
+The IIP3 figures are lower bounds. The third-order product lies below the floor that TX at 0 dBm
+leaves in the simulation, so the slope row cannot be read yet (design notes, "The IIP3 bin held the
+beat of the two tones"). There is no model yet.
 
 The image at f0 - 40 MHz folds onto the same IF, and the macro does not reject it. TX also leaves
 ANT at 2 fM - f0 (f0 - 40 MHz), 9.1 dB (high band) and 10.0 dB (low band) below the wanted output in
@@ -113,7 +113,7 @@ configuration in `signoff/`: `cadmus_split.toml` for the whole macro, and `cs_sw
 `cs_clkdrv.toml` for the drawn blocks on their own (DRC, LVS and one row each on the extracted block).
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`, which CI prints. A full run takes about
-47 minutes on 8 cores with both drawn blocks extracted.
+25 minutes on 8 cores with both drawn blocks extracted.
 
 ## Files
 
