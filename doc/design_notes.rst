@@ -1340,5 +1340,5 @@ of CPU), against the 30 minute aim, and ``bash .ci/run`` on a clean clone with a
 46.5 minutes (354 minutes of CPU) and ended SIGNOFF OPEN. At the final commit of the corner work,
 ``bash .ci/run`` on a clean clone took 25 minutes (189 minutes of CPU), with duplex runs of 102 to
 165 s and iip3 runs of 97 to 127 s of wall time, eight side by side. The earlier runs shared the
-machine with other simulations, which accounts for part of the difference, but a single run still
+machine with other simulations. A single run still
 takes over 90 s, so the item stays in ``signoff/pending``.
