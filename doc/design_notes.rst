@@ -1057,7 +1057,7 @@ runs at the failing points, and were kept only where main_tt kept its margin:
 - Three attempts on switch_off, one of which also raised the isolation at every point run, cost CL
   or IL at failing points and are not kept (Switch voltages).
 
-The whole run at the final commit (``bash .ci/run`` on a clean clone) reads cl_low 7.65 dB,
+The whole run at commit c6c816d (``bash .ci/run`` on a clean clone) reads cl_low 7.65 dB,
 cl_high 8.36 dB, il_low 7.37 dB, il_high 7.92 dB (met), iso 20.6 dB and main_tt +0.07 dB (met), the
 figures of the third build to within 0.01 dB. With the network's fixed inductors, the shared IF
 inductors and Q = 10, no change tried here moves the slow-corner losses and the low-band isolation
@@ -1337,8 +1337,7 @@ and the iip3 runs 254 to 378 s of wall time, with eight runs side by side on 8 c
 the 90 s aim, and the extracted switch bank, whose 128 fingers are separate devices, is the main
 cost. The whole ``signoff run signoff/cadmus_split.toml`` took 47 minutes on 8 cores (347 minutes
 of CPU), against the 30 minute aim, and ``bash .ci/run`` on a clean clone with an empty HOME took
-46.5 minutes (354 minutes of CPU) and ended SIGNOFF OPEN. At the final commit of the corner work,
-``bash .ci/run`` on a clean clone took 25 minutes (189 minutes of CPU), with duplex runs of 102 to
-165 s and iip3 runs of 97 to 127 s of wall time, eight side by side. The earlier runs shared the
-machine with other simulations. A single run still
-takes over 90 s, so the item stays in ``signoff/pending``.
+46.5 minutes (354 minutes of CPU) and ended SIGNOFF OPEN. At commit c6c816d, ``bash .ci/run`` on a
+clean clone took 25 minutes (189 minutes of CPU), with duplex runs of 102 to 165 s and iip3 runs of
+97 to 127 s of wall time, eight side by side. The earlier runs shared the machine with other
+simulations. A single run still takes over 90 s, so the item stays in ``signoff/pending``.
