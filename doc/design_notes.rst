@@ -465,13 +465,13 @@ the IF return, so its terminals cannot be held at VDD like a bank switch's. Whil
 follows about half of the switch-node swing with the gate at VSS, which stays under threshold. It is
 sized for a Q of 60 against ``l_if`` (716 um, 1.7 ohm at ss_hot), because it carries the whole
 inductor current in the high band, and its 0.35 pF of off capacitance is taken into the lower part.
-COM and the TX arm are as today (3 nH, no capacitor at COM).
+COM and the TX arm are as in the build it started from (3 nH, no capacitor at COM).
 
 In the high band 1/G falls from 103 to 126 ohm to 75 to 79 ohm, and the TX tone at COM from 0.41 to
 0.45 V to 0.35 to 0.37 V. Without a capacitor at COM, COM under TX looks like 27 to 36 - j23 to j38
 ohm at every point run, close to what the 3 nH arm was set for, and it takes 0.83 to 0.91 mW against
-0.80 to 0.92 mW today. The arm therefore needs no new match, and its dissipation stays at 0.36 dB.
-Today's build (3 nH) and this one gave the figures below, from ``signoff sim
+0.80 to 0.92 mW before. The arm therefore needs no new match, and its dissipation stays at 0.36 dB.
+That build (3 nH) and this one gave the figures below, from ``signoff sim
 signoff/cadmus_split.toml duplex --corner C --at band=B --at fpos=F --samples 0`` with both drawn
 blocks extracted, the second figure of each pair on a branch of the cs_qnet sheet that was not kept:
 
@@ -526,7 +526,7 @@ are duplex runs as above, both drawn blocks extracted.
 products that the node tanks short, so it shows their cost without their gain:
 
 =============================  ======================  ======================
-Row, high band                 Today                   c_x = 1 pF
+Row, high band                 Before                  c_x = 1 pF
 =============================  ======================  ======================
 qnet_loss                      1.92 to 2.03 dB         2.48 to 2.55 dB
 qnet_loss_spread               2.20 to 3.39 dB         1.05 to 2.76 dB
@@ -688,8 +688,8 @@ brought both edges under 50 ps took 9.68 mW or more, and the clock path row p_cl
 
 Attempt 2 tried to pay for the wider last pfet with a smaller stage-2 pfet, which also puts the
 dead-time skew in the front end (4.5 ps per um at ss_hot). Against the frontier of the other trial
-chains, the sum of rise and fall at tt stays near 101 ps at 9.2 to 9.4 mW, so no chain near today's
-power brings both under 50 ps. The small stage-2 pfet also leaves S2 short of its rail at ss in the
+chains, the sum of rise and fall at tt stays near 101 ps at 9.2 to 9.4 mW, so no chain near the
+first sizes' power brings both under 50 ps. The small stage-2 pfet also leaves S2 short of its rail at ss in the
 high band again: ``settle_pct`` read 2.1 to 7.6 % at ss_hot and 2.8 to 10.5 % at ss_cold (limit
 1 %, stage-2 pfets of 11 and 12 um), the fault that the p18 stage 2 was chosen to cure.
 
