@@ -43,16 +43,17 @@ mismatch run. Rows not yet met stand in `signoff/pending` with their figures.
 | p_clk | clock-path power, high band, tt | <= 16 mW | 15.2 mW (high) | 15.8 mW | tt, high band upper edge | met |
 | switch_off | largest gate-to-channel voltage of an off switch | <= 0.43 V | 0.46 / 0.56 V | 0.60 V | ff_hot, high band lower edge | pending |
 | switch_on | smallest overdrive of an on switch at the TX crest | >= 0.4 V | 0.86 / 0.77 V | 0.54 V | ss_cold, high-band centre | met |
-| iso_35 | isolation at band centre (stretch) | >= 35 dB | 26.4 / 33.2 dB | 23.9 dB | ff_hot, low-band centre | not met |
+| iso_35 | isolation at band centre (stretch) | >= 35 dB | 26.4 / 33.1 dB | 23.9 dB | ff_hot, low-band centre | not met |
 | nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 6.2 / 7.1 dB | 8.5 dB | ss_hot, high-band centre | not met |
 | model_cl | model against transistors | <= 0.5 dB | | | | model not built |
 
 Every figure is from the extracted switch bank and drivers. At tt, high-band centre, the same duplex
-run on the schematic of every block (`signoff sim ... --schematic`) compares with it as follows.
+run on the schematic of every block (`signoff sim signoff/cadmus_split.toml duplex --corner tt --at
+band=1 --at fpos=0 --schematic` at commit 46857d4) compares with it as follows.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Conversion loss | 7.78 dB | 7.86 dB |
+| Conversion loss | 7.71 dB | 7.86 dB |
 | Insertion loss | 6.78 dB | 7.02 dB |
 | Isolation | 33.1 dB | 33.1 dB |
 | Clock-path power | 13.4 mW | 15.2 mW |
