@@ -161,8 +161,10 @@ up as mismatch (2.30 dB with 6 nH at tt). The testbench now also prints the arm'
 the power that enters the high-pass arm at COM over the power that reaches TX
 (``loss_tx_max_db``), and ``diplex_tx_loss`` judges that figure. With 6 nH it reads 0.65 dB, most
 of it in the Q = 10 inductor near 1.9 GHz, against 0.46 dB with 4 nH and 0.36 dB with 3 nH (the
-same at every corner). Duplex runs with each value (``signoff sim ... duplex --schematic``) show
-that the larger inductor did not pay at the slow corners either:
+same at every corner). Duplex runs with each value (``signoff sim signoff/cadmus_split.toml duplex
+--corner C --at band=B --at fpos=F --schematic``, made while the divider still had its earlier
+start-up offset, see Clock path) show that the larger inductor did not pay at the slow corners
+either:
 
 =============================  ==================  ==================  ==================
 Point                          3 nH CL / IL dB     4 nH CL / IL dB     6 nH CL / IL dB
@@ -724,10 +726,11 @@ at tt (23.0 ps), and the fall at tt meets its row (48.6 ps). The drivers take 0.
 at tt than before, inside the 0.2 mW that p_clk leaves.
 
 **The longer dead time cost the typical conversion loss.** In the whole sign-off with this chain and
-the TX arm at 3 nH, main_tt failed. The duplex runs at tt read 7.05 dB of CL at the low-band centre
+the TX arm at 3 nH (``bash .ci/run`` on a clean clone at commit a60892f), main_tt failed. The duplex runs at tt read 7.05 dB of CL at the low-band centre
 (limit 7 dB) and 7.93 dB at the high-band centre, against 6.94 and 7.86 dB in the last whole run with
-the first sizes and 6 nH. Single duplex runs at tt, band centres, both blocks extracted, separate the
-two changes:
+the first sizes and 6 nH. Single duplex runs at tt, band centres, both blocks extracted (``signoff sim
+signoff/cadmus_split.toml duplex --corner tt --at band=B --at fpos=0`` on copies of the sheets with
+each combination), separate the two changes:
 
 =============================  =================  =================
 Build                          CL, low centre     CL, high centre
@@ -1049,8 +1052,9 @@ runs at the failing points, and were kept only where main_tt kept its margin:
 - The IIP3 bin held the beat of the two tones, not a third-order product. On the new two-tone plan
   iip3_high is met at every corner with a lower bound of +15.1 dBm (tt, high band lower edge), and
   iip3_slope reads the simulation floor (0.02 dB/dB).
-- 3 nH in the TX arm lowered il_low's worst point from 7.37 to 7.29 dB and met the arm's dissipation
-  row, but read 7.01 to 7.05 dB of CL at tt, low-band centre, so main_tt failed. The arm keeps 6 nH.
+- 3 nH in the TX arm met the arm's dissipation row, and together with the re-centred drivers below
+  it lowered il_low's worst point from 7.37 to 7.29 dB (whole run at a60892f), but it read 7.01 to
+  7.05 dB of CL at tt, low-band centre, so main_tt failed. The arm keeps 6 nH.
 - Drivers re-centred on the drawn switch bank met clkdrv_dead_min (12.8 ps at ss_hot), but added
   0.09 to 0.13 dB of CL at tt and failed main_tt with either TX arm. The drivers keep their first
   sizes (cs_clkdrv under Layout).
