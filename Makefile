@@ -73,7 +73,8 @@ CROSSED_BENCHES := vth div2 clkdrv swbank qnet diplex startup
 crossed: $(CROSSED_BENCHES:%=build/crossed/%.txt)
 	@! grep -H 'signoff sim exited' $^
 
-build/crossed/%.txt: benches/crossed.toml $(NETLISTS) $(LAYOUTS:%=build/layout/%.gds) | build/crossed
+build/crossed/%.txt: benches/%.sp benches/crossed.toml signoff/cadmus_split.toml spice/cadmus_split.spice \
+		$(NETLISTS) $(LAYOUTS:%=build/layout/%.gds) | build/crossed
 	rm -f $@.part
 	for corner in $(CROSSED_CORNERS); do \
 		signoff sim benches/crossed.toml $* --corner $$corner --samples 0 >>$@.part 2>&1 \

@@ -100,7 +100,9 @@ the worst point of each band at ss_hot, with each corner factor set back to typi
 writes its tables to `build/audit/audit.rst`. `make -j4 crossed` runs the block testbenches and the
 start-up bench at the crossed corners of `benches/crossed.toml` (fast and cold, fast and hot at low
 supply, slow and cold at high supply, passives against transistors, and the skewed sf and fs
-processes), outside the sign-off, and writes each bench's figures to `build/crossed/`. There is no synthesised logic in this IP (RANGE and EN
+processes), outside the sign-off, and writes each bench's figures to `build/crossed/`. The target
+fails while any row misses at a crossing, the rows set at tt alone included, and the design notes
+("Crossed corners") say which misses those are. There is no synthesised logic in this IP (RANGE and EN
 are pins), so there is no logic bench and no OpenROAD flow.
 
 Run the tests and the whole sign-off:
