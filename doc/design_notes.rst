@@ -957,7 +957,8 @@ sf_cold         sf       1.62   -40 C         typical
 fs_hot          fs       1.62   85 C          typical
 ==============  =======  =====  ============  =====================
 
-The worst figure of each row over the seven crossings, from ``make -j4 crossed``:
+The worst figure of each row over the seven crossings, from ``make -j4 crossed`` at commit 46857d4
+(14 minutes on 8 cores), beside the sign-off corners of the clean-clone run at the same commit:
 
 =====================  ==================  =================  ===========  ==========================
 Row                    Worst, crossings    Where              Limit        Worst, sign-off corners
