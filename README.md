@@ -80,9 +80,10 @@ high-band edge.
 | ENO | output | the internal enable, buffered, drives 50 fF |
 | VDD, VSS | supply | 1.62 to 1.98 V, all of the current drawn by the clock path |
 
-The RX pin carries a DC level from the switches' injected charge: 14.4 mV (low band) and 26.6 mV
-(high band) at tt, band centres, and up to 32.4 mV at ff_hot, as the duplex bench prints it
-(`rx_dc_mv`, design notes, "RX carries a DC level").
+The RX pin carries a DC level: 14.4 mV (low band) and 26.6 mV (high band) at tt, band centres, and
+up to 32.4 mV at ff_hot, as the duplex bench prints it (`rx_dc_mv`, design notes, "RX carries a DC
+level"). Its source, injected channel charge or COM rectifying the TX swing, has not been isolated
+by a run of its own.
 
 ## Running it
 
