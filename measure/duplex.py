@@ -16,6 +16,7 @@ def figures(plan, data):
     p_rx_leak = dbm(tone(time, rx, ftx - 2 * fm))
     p_ant_wanted = dbm(tone(time, ant, f0 + offset))
     p_ant_image = dbm(tone(time, ant, 2 * fm - f0 - offset))
+    p_ant_tx = dbm(tone(time, ant, ftx))
     p_tx_reverse = dbm(tone(time, tx, f0 + fm))
 
     result = {
@@ -28,6 +29,7 @@ def figures(plan, data):
     result["job_db"] = min(limit - result["cl_db"], limit - result["il_db"],
                            result["iso_db"] - 25.0, -10.0 - result["rev_db"])
     result["img_dbc"] = p_ant_image - p_ant_wanted
+    result["txf_dbc"] = p_ant_tx - p_ant_wanted
     inside = (data["time"] >= plan["window_start"]) & (data["time"] < plan["window_stop"])
     result["rx_dc_mv"] = float(np.mean(rx)) * 1e3
     result.update(switch_voltages(plan, data, inside))

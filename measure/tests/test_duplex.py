@@ -26,7 +26,7 @@ def gate(index, time, high=VDD):
 
 
 def record(cl=6.0, il=7.0, iso=30.0, rev=-15.0, supply_ma=7.0, image_dbc=-10.0, offset=OFFSET,
-           com_pk=0.3, rx_dc=0.0):
+           com_pk=0.3, rx_dc=0.0, tx_dbc=-20.0):
     time = grid(0, STOP)
     ftx = F0 + FM + offset
 
@@ -35,6 +35,7 @@ def record(cl=6.0, il=7.0, iso=30.0, rev=-15.0, supply_ma=7.0, image_dbc=-10.0, 
 
     rx = wave(-30 - cl, F0 - FM) + wave(-iso, ftx - 2 * FM) + rx_dc
     ant = wave(-il, F0 + offset) + wave(-il + image_dbc, 2 * FM - F0 - offset) + 0.01 * np.cos(2 * np.pi * F0 * time)
+    ant += wave(-il + tx_dbc, ftx, phase=1.1)
     tx = wave(-30 + rev, F0 + FM) + 0.3 * np.cos(2 * np.pi * ftx * time)
     data = {"time": time, "v(ant)": ant, "v(rx)": rx, "v(tx)": tx,
             "i(vdd)": np.full_like(time, -supply_ma * 1e-3)}
@@ -54,6 +55,7 @@ def test_known_figures():
     assert result["rev_db"] == pytest.approx(-15.0, abs=1e-3)
     assert result["p_clk_mw"] == pytest.approx(7.0 * 1.8, rel=1e-6)
     assert result["img_dbc"] == pytest.approx(-10.0, abs=1e-3)
+    assert result["txf_dbc"] == pytest.approx(-20.0, abs=1e-3)
     assert result["vb_pk_v"] == pytest.approx(0.4, rel=1e-3)
     assert result["job_db"] == pytest.approx(1.0, abs=1e-3)
     assert result["rx_dc_mv"] == pytest.approx(0.0, abs=1e-3)
@@ -122,6 +124,22 @@ def test_job_picks_the_worst_margin_in_either_order():
     assert isolation["job_db"] == pytest.approx(0.4, abs=1e-3)
     reverse = duplex.figures(plan(), record(iso=25.9, rev=-10.4))
     assert reverse["job_db"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_tx_at_its_own_frequency_at_ant():
+    result = duplex.figures(plan(), record(tx_dbc=-13.0))
+    assert result["txf_dbc"] == pytest.approx(-13.0, abs=1e-3)
+
+    # TX 6 dB above the wanted tone must read positive, and twice the amplitude 6.02 dB higher
+    above = duplex.figures(plan(), record(tx_dbc=6.0))
+    assert above["txf_dbc"] == pytest.approx(6.0, abs=1e-3)
+    doubled = duplex.figures(plan(), record(tx_dbc=-13.0 + 6.0206))
+    assert doubled["txf_dbc"] - result["txf_dbc"] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_tx_at_ant_follows_the_offset():
+    result = duplex.figures(plan(offset=-10e6), record(tx_dbc=-16.0, offset=-10e6))
+    assert result["txf_dbc"] == pytest.approx(-16.0, abs=1e-3)
 
 
 def test_reverse_transmission_keeps_its_sign():
