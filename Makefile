@@ -10,7 +10,7 @@ LAYOUTS := cs_swbank cs_clkdrv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png qnet-bias sim check test clean audit crossed
+.PHONY: all netlist layout layout-png startup-png qnet-bias sim check test clean audit crossed
 
 all: netlist
 
@@ -39,6 +39,11 @@ layout-png: $(LAYOUTS:%=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ 560
+
+# power-up at tt, upper high-band edge (the startup row's slowest point at tt)
+startup-png: netlist layout
+	signoff sim signoff/cadmus_split.toml startup --corner tt --at band=1 --at fpos=1 --samples 0 --out build/startup_plot
+	python3 doc/plots/startup.py build/startup_plot/spec/startup/tt_band_1.0_fpos_1.0 doc/startup.png
 
 # the RF benches' initial conditions follow the band-switch bias nodes of cs_qnet
 qnet-bias: build/netlist/cs_qnet.spice
