@@ -1,0 +1,299 @@
+"""Prints the electrical tables of doc/datasheet.rst (RST) from a sign-off report folder."""
+import csv
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# configuration, its report folder name, and the table it goes to
+CONFIGS = [
+    ("signoff/cadmus_split.limits.toml", "cadmus_split"),
+    ("signoff/cadmus_split.toml", "cadmus_split"),
+    ("signoff/cs_clkdrv.toml", "cs_clkdrv"),
+    ("signoff/cs_swbank.toml", "cs_swbank"),
+]
+MACRO_BENCHES = {"duplex", "iip3", "iip3_slope", "startup", "nf", "model", "vth"}
+
+LABELS = {
+    "main_tt": "smallest margin of a duplex run (job_db), tt",
+    "main": "smallest margin of a duplex run (job_db), every corner",
+    "cl_low": "ANT-to-RX conversion loss, low band",
+    "cl_high": "ANT-to-RX conversion loss, high band",
+    "il_low": "TX-to-ANT insertion loss, low band",
+    "il_high": "TX-to-ANT insertion loss, high band",
+    "iso": "TX-to-RX isolation",
+    "iso_mc": "TX-to-RX isolation, high-band centre, mismatch samples",
+    "rev": "ANT-to-TX reverse transmission",
+    "iip3_high": "ANT-to-RX IIP3, high band, a lower bound",
+    "startup": "bench-clock cycles to the quadrature sequence",
+    "p_clk": "clock-path power, high band, tt",
+    "model_cl": "model against transistors, conversion loss",
+    "iso_35": "isolation at band centre (stretch)",
+    "nf": "noise figure, a .noise estimate (stretch)",
+    "iip3_slope": "slope of the IIP3 product, -25 to -15 dBm per tone",
+    "switch_off": "largest gate-to-channel voltage of an off switch",
+    "switch_on": "smallest overdrive of an on switch at the TX crest",
+    "switch_vth": "switch finger threshold at 100 nA W/L",
+    "diplex_tx_loss": "TX high-pass arm dissipation, 780 to 1900 MHz",
+    "diplex_rx_loss": "RX low-pass loss at the IF",
+    "diplex_rx_rejection": "RX rejection of fM, 380 to 940 MHz",
+    "div2_power": "divider power, 1880 MHz clock",
+    "div2_gap_min": "P gap at VDD/2, smallest of four",
+    "div2_gap_max": "P gap at VDD/2, largest of four",
+    "div2_width": "P width spread, % of the fM period",
+    "div2_width_top": "P width spread, 1880 MHz clock",
+    "div2_phase": "P edge spacing error, % of the period",
+    "clkdrv_power": "driver power, fM = 940 MHz",
+    "clkdrv_dead_min": "G dead time at 0.15 V, smallest of four",
+    "clkdrv_dead_max": "G dead time at 0.15 V, largest of four",
+    "clkdrv_settle": "driver node settling, % of VDD",
+    "clkdrv_rise": "G rise time, 10 to 90 %",
+    "clkdrv_fall": "G fall time, 90 to 10 %",
+    "clkdrv_width_spread": "width spread added by the drivers, mismatch samples",
+    "clkdrv_skew_spread": "P-to-G delay spread, mismatch samples",
+    "swbank_ron": "switch on-resistance, worst of four",
+    "swbank_spread": "on-resistance spread, mismatch samples",
+    "qnet_loss": "network loss, forward sequence",
+    "qnet_loss_spread": "spread of the branch shares of ANT",
+    "qnet_phase": "branch phase error",
+    "qnet_ports": "port admittance spread, forward sequence",
+    "qnet_mode_rl": "converted-mode return loss over the band",
+    "qnet_mode_rl_img": "converted-mode return loss at the image",
+    "dead_min": "G dead time at 0.15 V, upper high-band edge, smallest of four",
+    "ron": "switch on-resistance, worst of four",
+}
+
+BAND = {0: "low", 1: "high"}
+EDGE = {-1: "lower edge", 1: "upper edge"}
+
+
+def number(value, unit):
+    if value is None:
+        return ""
+    if value == 0:
+        text = "0"
+    elif abs(value) >= 10:
+        text = f"{value:.1f}"
+    elif abs(value) >= 0.01:
+        text = f"{value:.2f}"
+    else:
+        text = f"{value:.2g}"
+    if unit == "dBm" and value > 0:
+        text = "+" + text
+    return text
+
+
+def place(where):
+    """'ss_hot band=0 fpos=1 sample 3' to 'ss_hot, low band upper edge, sample 3'."""
+    words = dict(re.findall(r"(band|fpos)=(-?\d+)", where))
+    corner = where.split()[0]
+    parts = [corner]
+    if "band" in words:
+        band = BAND[int(words["band"])]
+        if "fpos" in words and int(words["fpos"]) != 0:
+            parts.append(f"{band} band {EDGE[int(words['fpos'])]}")
+        elif "fpos" in words:
+            parts.append(f"{band}-band centre")
+        else:
+            parts.append(f"{band} band")
+    sample = re.search(r"sample (\d+)", where)
+    if sample:
+        parts.append(f"sample {sample.group(1)}")
+    return ", ".join(parts)
+
+
+def point(where):
+    corner = where.split()[0]
+    words = {key: int(value) for key, value in re.findall(r"(band|fpos)=(-?\d+)", where)}
+    return corner, words.get("band"), words.get("fpos"), "sample" in where
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g} {unit}"
+    if "min" in spec:
+        return f">= {spec['min']:g} {unit}"
+    return f"<= {spec['max']:g} {unit}"
+
+
+def worst(spec, values):
+    """The value furthest towards failing, and its place."""
+    if "min" in spec and "max" in spec:
+        middle = (spec["min"] + spec["max"]) / 2
+        return max(values, key=lambda item: abs(item[1] - middle))
+    if "max" in spec:
+        return max(values, key=lambda item: item[1])
+    return min(values, key=lambda item: item[1])
+
+
+def typical(spec, values, unit):
+    """tt at band centre (low / high), else the worst tt point; mismatch rows have none."""
+    nominal = [(where, value) for where, value in values
+               if point(where)[0] == "tt" and not point(where)[3]]
+    if not nominal:
+        return ""
+    centres = sorted((point(where)[1], value) for where, value in nominal if point(where)[2] == 0)
+    if centres:
+        return " / ".join(number(value, unit) for _, value in centres)
+    if len(nominal) == 1:
+        return number(nominal[0][1], unit)
+    return number(worst(spec, nominal)[1], unit) + " (worst edge)"
+
+
+def bench_source(folder, bench):
+    """Which cells a bench ran extracted and which as schematics, read from one run folder."""
+    runs = sorted(path for path in (folder / "spec" / bench).glob("*") if path.is_dir())
+    if not runs:
+        return None
+    extracted, schematic = set(), set()
+    cells = runs[0] / "cells.spice"
+    if cells.is_file():
+        for line in cells.read_text().splitlines():
+            found = re.match(r"\* (cs_\w+)(, extracted)?", line)
+            if found:
+                (extracted if found.group(2) else schematic).add(found.group(1))
+    deck = runs[0] / "run.sp"
+    if deck.is_file():
+        schematic.update(re.findall(r"build/netlist/(cs_\w+)\.spice", deck.read_text()))
+    return ", ".join(sorted(extracted)), ", ".join(sorted(schematic))
+
+
+def names(cells):
+    words = cells.split(", ")
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def as_schematics(cells):
+    return names(cells) + (" as a schematic" if "," not in cells else " as schematics")
+
+
+def source_text(extracted, schematic):
+    if not extracted and not schematic:
+        return "device", "kit devices alone, no cell"
+    if not schematic:
+        return "extracted", f"{names(extracted)} extracted"
+    if not extracted:
+        return "schematic", as_schematics(schematic)
+    return "mixed", f"{names(extracted)} extracted, with {as_schematics(schematic)}"
+
+
+def read_report(folder):
+    report = json.loads((folder / "report.json").read_text())
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    values = {}
+    with open(folder / "spec" / "values.csv", newline="") as handle:
+        for row in csv.DictReader(handle):
+            values.setdefault(row["row"], []).append((row["where"], float(row["value"])))
+    return items, values
+
+
+def status(spec, item, values):
+    if spec.get("stretch"):
+        if not values:
+            return "not measured (stretch)"
+        value = worst(spec, values)[1]
+        held = spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
+        return "met (stretch)" if held else "not met (stretch)"
+    if item is None:
+        return "not run"
+    if item["status"] == "pass":
+        return "met"
+    if "pending" in item:
+        return "pending" if values else "pending, no figure"
+    return "missed"
+
+
+def rows(report_dir):
+    table = {"macro": [], "blocks": [], "drawn": []}
+    sources = {}
+    reports = {}
+    for config, name in CONFIGS:
+        folder = report_dir / name
+        if name not in reports:
+            if not (folder / "report.json").is_file():
+                sys.exit(f"{folder}: no report.json")
+            reports[name] = read_report(folder)
+        items, values = reports[name]
+        specs = tomllib.loads((ROOT / config).read_text()).get("spec", [])
+        for spec in specs:
+            bench = spec["figure"].split(".")[0]
+            group = "drawn" if name != "cadmus_split" else (
+                "macro" if bench in MACRO_BENCHES else "blocks")
+            found = values.get(spec["name"], [])
+            item = items.get(spec["name"])
+            if item and found and item["status"] in ("pass", "fail"):
+                printed = float(item["text"].split()[0])
+                if not math.isclose(printed, worst(spec, found)[1], rel_tol=1e-4, abs_tol=1e-9):
+                    sys.exit(f"{name}:{spec['name']}: report {printed} but values.csv gives "
+                             f"{worst(spec, found)[1]}")
+            key = (name, bench)
+            if key not in sources:
+                sources[key] = bench_source(folder, bench)
+            label = ""
+            if sources[key]:
+                kind, _ = source_text(*sources[key])
+                mixed = sorted({source_text(*found_cells)[1] for found_cells in sources.values()
+                                if found_cells and source_text(*found_cells)[0] == "mixed"})
+                label = kind
+                if kind == "mixed":
+                    label = f"mixed ({'abcdefgh'[mixed.index(source_text(*sources[key])[1])]})"
+            unit = spec.get("unit", "")
+            numbers = [value for _, value in found]
+            worst_at = place(worst(spec, found)[0]) if found else ""
+            if found and len(found) > 1 and all(point(where)[3] for where, _ in found):
+                worst_at += f" ({len(found)} samples)"
+            table[group].append([
+                spec["name"], LABELS.get(spec["name"], spec.get("about", "")), limit_text(spec),
+                number(min(numbers), unit) if numbers else "",
+                typical(spec, found, unit),
+                number(max(numbers), unit) if numbers else "",
+                worst_at, status(spec, item, found), label])
+    return table, sources
+
+
+def list_table(title, body):
+    header = ["Row", "Figure", "Limit", "Min", "Typical", "Max", "Worst at", "Status", "Netlist"]
+    lines = [f".. list-table:: {title}", "   :header-rows: 1",
+             "   :widths: 12 30 10 7 10 7 22 12 6", ""]
+    for row in [header] + body:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" if cell else "     -" for cell in row[1:])
+    return "\n".join(lines)
+
+
+def legend(sources):
+    """The cells behind each Netlist entry, with the testbenches that ran them."""
+    benches = {}
+    for (config, bench), cells in sources.items():
+        if cells:
+            where = bench if config == "cadmus_split" else f"{bench} in the {config} configuration"
+            benches.setdefault(source_text(*cells), set()).add(where)
+    mixed = sorted(text for kind, text in benches if kind == "mixed")
+    lines = []
+    for (kind, text), names_found in sorted(benches.items()):
+        if kind == "mixed":
+            kind = f"mixed ({'abcdefgh'[mixed.index(text)]})"
+        lines.append(f"- {kind}: {text} ({', '.join(sorted(names_found))})")
+    return "Netlist column, the cells of each testbench's runs:\n\n" + "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: datasheet_table.py REPORT_FOLDER (build/signoff of a whole run)")
+    table, sources = rows(Path(sys.argv[1]))
+    print(list_table("Whole macro", table["macro"]))
+    print()
+    print(list_table("Blocks inside the whole-macro configuration", table["blocks"]))
+    print()
+    print(list_table("Drawn blocks, each in its own configuration", table["drawn"]))
+    print()
+    print(legend(sources))
+
+
+if __name__ == "__main__":
+    main()
