@@ -234,14 +234,6 @@ def rows(report_dir):
             key = (name, bench)
             if key not in sources:
                 sources[key] = bench_source(folder, bench)
-            label = ""
-            if sources[key]:
-                kind, _ = source_text(*sources[key])
-                mixed = sorted({source_text(*found_cells)[1] for found_cells in sources.values()
-                                if found_cells and source_text(*found_cells)[0] == "mixed"})
-                label = kind
-                if kind == "mixed":
-                    label = f"mixed ({'abcdefgh'[mixed.index(source_text(*sources[key])[1])]})"
             unit = spec.get("unit", "")
             numbers = [value for _, value in found]
             worst_at = place(worst(spec, found)[0]) if found else ""
@@ -252,8 +244,26 @@ def rows(report_dir):
                 number(min(numbers), unit) if numbers else "",
                 typical(spec, found, unit),
                 number(max(numbers), unit) if numbers else "",
-                worst_at, status(spec, item, found), label])
+                worst_at, status(spec, item, found), key])
+
+    # netlist labels once every testbench is known, so the mixed letters match the legend
+    for body in table.values():
+        for row in body:
+            row[-1] = netlist_label(sources, row[-1])
     return table, sources
+
+
+def mixed_letter(sources, text):
+    mixed = sorted({source_text(*cells)[1] for cells in sources.values()
+                    if cells and source_text(*cells)[0] == "mixed"})
+    return "abcdefgh"[mixed.index(text)]
+
+
+def netlist_label(sources, key):
+    if not sources[key]:
+        return ""
+    kind, text = source_text(*sources[key])
+    return f"mixed ({mixed_letter(sources, text)})" if kind == "mixed" else kind
 
 
 def list_table(title, body):
@@ -273,11 +283,10 @@ def legend(sources):
         if cells:
             where = bench if config == "cadmus_split" else f"{bench} in the {config} configuration"
             benches.setdefault(source_text(*cells), set()).add(where)
-    mixed = sorted(text for kind, text in benches if kind == "mixed")
     lines = []
     for (kind, text), names_found in sorted(benches.items()):
         if kind == "mixed":
-            kind = f"mixed ({'abcdefgh'[mixed.index(text)]})"
+            kind = f"mixed ({mixed_letter(sources, text)})"
         lines.append(f"- {kind}: {text} ({', '.join(sorted(names_found))})")
     return "Netlist column, the cells of each testbench's runs:\n\n" + "\n".join(lines)
 
