@@ -89,3 +89,23 @@ build/crossed/%.txt: benches/%.sp benches/crossed.toml signoff/cadmus_split.toml
 
 build/crossed:
 	mkdir -p $@
+
+# model sweeps over both bands in 1 MHz steps, every corner from its own block runs (about an hour
+# for a low-band run), then the results page and plots in doc/
+SWEEP_CORNERS := tt ss_hot ss_cold ff_hot
+SWEEP_RUNS := $(foreach corner,$(SWEEP_CORNERS),$(corner)_0 $(corner)_1)
+
+sweep: $(SWEEP_RUNS:%=build/sweep/%.txt)
+	$(MAKE) sweep-doc
+
+sweep-doc:
+	python3 doc/plots/sweep.py build/sweep build/signoff/cadmus_split
+
+build/sweep/%.txt: measure/model_bench.py measure/model_params.py model/cadmus_split.sv model/cadmus_split_sweep.sv \
+		benches/model_switch.sp benches/model_net.sp benches/sweep.toml $(NETLISTS) $(LAYOUTS:%=build/layout/%.gds)
+	@mkdir -p build/sweep
+	rm -rf build/sweep/$*
+	name=$*; signoff sim benches/sweep.toml sweep --corner $${name%_*} --at band=$${name##*_} --samples 0 \
+		--out build/sweep/$* >$@.part 2>&1 || echo "signoff sim exited $$?" >>$@.part
+	mv $@.part $@
+

@@ -4,7 +4,7 @@
 // f0 + k fM. The switch currents J follow from (I + T W) J = T Dsrc, solved by GMRES.
 
 module cadmus_split_model #(
-  parameter string PARAMS = "model.params"
+  parameter PARAMS = "model.params"
 );
 
   localparam int MAX_K = 80;
@@ -25,7 +25,7 @@ module cadmus_split_model #(
   localparam int TX = 6;
   localparam int RX = 7;
 
-  // harmonics reach SPAN above and below f0; the edges of the switch conductance need about 25 GHz
+  // harmonics f0 + k fM reach span on either side of f0, from the parameter file
   real span;
   int coefficients [0:1];
   int harmonics;

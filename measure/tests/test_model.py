@@ -1,0 +1,101 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import numpy as np
+import pytest
+
+import model_params
+from model_bench import read_rows
+from records import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+MODEL = ROOT / "model" / "cadmus_split.sv"
+G = 1e-5
+FM = 420e6
+
+
+def mixer(path, coefficient_one=G / 2):
+    """One switch, g(t) = G (1 + cos(wM t)), between ANT (shorted to B0) and RX (shorted to COM).
+
+    ANT's source sees no load, so B0 sits at Vs, and the switch drives G/2 Vs into RX's 50 ohm at
+    f0 - fM: RX = 25 G Vs, a conversion loss of 66.02 dB for G = 10 uS.
+    """
+    coefficients = np.zeros((4, 5), complex)
+    coefficients[0, 0], coefficients[0, 1] = G, coefficient_one
+    frequency = np.array([1e6, 3e9])
+    qnet = np.zeros((2, 5, 5), complex)
+    qnet[:, 0, 0] = qnet[:, 4, 4] = 10
+    qnet[:, 0, 4] = qnet[:, 4, 0] = -10
+    for branch in (1, 2, 3):
+        qnet[:, branch, branch] = 1
+    diplex = np.zeros((2, 3, 3), complex)
+    diplex[:, 0, 0] = diplex[:, 2, 2] = 10
+    diplex[:, 0, 2] = diplex[:, 2, 0] = -10
+    model_params.write(path, "synthetic", 2 * FM, np.zeros((5, 5)),
+                       {0: {"clock": [(FM, coefficients)], "frequency": frequency, "qnet": qnet, "diplex": diplex}})
+
+
+def icarus(folder, sources, *arguments):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    binary = folder / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL)] + [str(s) for s in sources],
+                   check=True, cwd=folder)
+    return subprocess.run(["vvp", "-n", str(binary)] + list(arguments), cwd=folder, capture_output=True, text=True)
+
+
+def sweep(folder, params, start, stop):
+    return icarus(folder, [ROOT / "model" / "cadmus_split_sweep.sv"], f"+params={params}", "+out=out.csv",
+                  "+band=0", f"+f_start={start}", f"+f_stop={stop}", "+f_step=1e6")
+
+
+def test_mixer_conversion_loss(tmp_path):
+    mixer(tmp_path / "p")
+    assert sweep(tmp_path, "p", 440e6, 440e6).returncode == 0
+    row = read_rows(tmp_path / "out.csv", 1)[0]
+    expected = 10 * math.log10((1 / 400) / ((25 * G) ** 2 / 100))
+    assert row["cl_db"] == pytest.approx(expected, abs=0.05)
+    # no path from TX
+    assert row["il_db"] == pytest.approx(300.0)
+
+
+def test_mixer_with_twice_the_modulation_reads_6_db_less(tmp_path):
+    mixer(tmp_path / "p", coefficient_one=G)
+    assert sweep(tmp_path, "p", 440e6, 440e6).returncode == 0
+    expected = 10 * math.log10((1 / 400) / ((50 * G) ** 2 / 100))
+    assert read_rows(tmp_path / "out.csv", 1)[0]["cl_db"] == pytest.approx(expected, abs=0.05)
+
+
+def test_envelope_phase_and_enable(tmp_path):
+    mixer(tmp_path / "model.params")
+    run = icarus(tmp_path, [ROOT / "model" / "cadmus_split_envelope.sv", ROOT / "tests" / "cases" / "envelope_tb.sv"])
+    assert run.returncode == 0
+    lines = {line.split()[0]: [float(word) for word in line.split()[1:]] for line in run.stdout.splitlines()
+             if line.startswith(("on ", "off "))}
+    rx_i, rx_q, ant_i, ant_q = lines["on"]
+    # in phase with the ANT source, 25 G per volt, and ANT unloaded
+    assert rx_i == pytest.approx(25 * G, rel=0.01)
+    assert abs(rx_q) < 1e-3 * rx_i
+    assert ant_i == pytest.approx(1.0, abs=1e-2)
+    assert lines["off"][:2] == [0.0, 0.0]
+
+
+def test_truncated_parameters_fail(tmp_path):
+    mixer(tmp_path / "p")
+    (tmp_path / "bad").write_text((tmp_path / "p").read_text()[:300])
+    assert sweep(tmp_path, "bad", 440e6, 440e6).returncode != 0
+
+
+def test_carrier_outside_the_clock_runs_fails(tmp_path):
+    mixer(tmp_path / "p")
+    assert sweep(tmp_path, "p", 700e6, 700e6).returncode != 0
+
+
+def test_short_sweep_record_fails(tmp_path):
+    (tmp_path / "out.csv").write_text("f0_hz,cl_db,iterations\n4.4e8,6.9,70\n")
+    with pytest.raises(MeasureError):
+        read_rows(tmp_path / "out.csv", 2)
