@@ -941,5 +941,46 @@ at ss_hot, high-band centre, against 6 dB), are not met. They gate nothing.
 Full-band sweeps
 ----------------
 
-The model's full-band sweeps of isolation and conversion loss across both bands, and their plots,
-are given in this section.
+The sweeps below come from the real-number model, ``model/cadmus_split.sv``, run in Icarus
+Verilog. It solves the conversion matrix of the four switched paths, with each switch's conductance
+over the fM period taken from a run of the divider, drivers and switch bank together from the bench
+clock, and cs_qnet, cs_diplex and the off switch bank as admittance tables from .ac runs, all at the
+corner being swept and with the drawn blocks extracted. Every harmonic f0 + k fM within 25 GHz of f0
+is kept (design notes, "Real-number model"). The conductance is taken at the band edges and centre
+and interpolated in fM between them, and the curves show steps of up to 0.02 dB where the number of
+harmonics changes.
+
+``make -j8 sweep`` ran the model over each band in 1 MHz steps at every corner, each corner and band
+from its own block runs, on a clean clone at commit 2153ae2, and ``make sweep-doc`` made the table
+and plots below against the transistor runs of the clean-clone sign-off run of the electrical table.
+Every figure in this section is the model's unless it is marked as from the transistors. TX sits
+exactly at f0 + fM in the model, while the duplex testbench offsets it by 10 MHz, which moves the
+transistors' insertion loss and isolation a little against the model's.
+
+.. include:: model_sweep.rst
+
+.. image:: sweep_low.png
+   :alt: Low band: conversion loss, insertion loss and isolation against f0, model at tt and the
+         worst corner, transistor points of the sign-off run
+
+.. image:: sweep_high.png
+   :alt: High band: conversion loss, insertion loss and isolation against f0, model at tt and the
+         worst corner, transistor points of the sign-off run
+
+Each plot shows the model at tt and at the worst corner for that figure, with the sign-off run's
+transistor points at the band edges and centre as circles. The dashed lines are the limits.
+
+SWEEP_SUMMARY
+
+The model is small-signal about a switch channel at 0 V. The transistor runs carry TX at 0 dBm,
+which swings the switch nodes by about half a volt, and the model reads the insertion loss lower
+than the transistors by up to MODEL_IL_GAP dB. Its conversion loss agrees with the transistors'
+within the figures of the table above, and the model_cl row holds it to 0.5 dB at tt, band
+centres. The model has no mismatch, so its isolation is that of the nominal paths (routes A and
+C), and the 2fM residual of route B is not in it.
+
+The model also has a complex-envelope view, ``model/cadmus_split_envelope.sv``, for the radio
+team's own simulations. At one carrier F0 and band RANGE it maps the source envelopes at ANT and TX
+to the port envelopes at ANT, RX and TX, with EN as a pin. It holds for signals much narrower than
+the networks' bandwidth, and has no delay or tilt across the signal's own band. It reads the same
+parameter file as the sweeps, which ``measure/model_bench.py`` writes into a run folder.

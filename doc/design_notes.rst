@@ -1346,3 +1346,66 @@ of CPU), against the 30 minute aim, and ``bash .ci/run`` on a clean clone with a
 clean clone took 25 minutes (189 minutes of CPU), with duplex runs of 102 to 165 s and iip3 runs of
 97 to 127 s of wall time, eight side by side. The earlier runs shared the machine with other
 simulations. A single run still takes over 90 s, so the item stays in ``signoff/pending``.
+
+Real-number model
+-----------------
+
+``model/cadmus_split.sv`` solves the conversion matrix of the four switched paths in Icarus. Each
+switch is a conductance g_i(t) between COM and B_i with Fourier coefficients G_i,n over the fM
+period, and cs_qnet, cs_diplex and the off switch bank are admittance tables, so a tone at f0 only
+makes tones at f0 + k fM. With Z_k the impedance matrix of the eight nodes at f0 + k fM (50 ohm at
+ANT, TX and RX) and W_k the part of it seen across the four switches, the switch currents satisfy
+(I + T W) J = T Dsrc, where T holds the Toeplitz matrices of G_i and Dsrc is the open-circuit
+voltage that a source puts across each switch. The port voltages follow from V_k = Z_k (Isrc + E J).
+
+The parameters come from two block runs at the model's own corner. ``benches/model_switch.sp``
+runs cs_div2, cs_clkdrv and cs_swbank together from the bench clock, with COM at 0 V and every
+switch node at +5 mV and then -5 mV, and the difference of the two windows is the channel's
+conductance alone, without the gate charge that the edges push into the channel. We take the
+whole clock path rather than the clkdrv bench, whose stand-in divider holds a 65 ps gap where the
+divider gives 56 to 68 ps. ``benches/model_net.sp`` runs .ac on cs_qnet (at the run's RANGE),
+cs_diplex and the off bank with the top cell's wire loads, one port driven at a time. The
+``model`` bench compares the model at band centre with one duplex run of the whole macro, and the
+``model_band`` bench sweeps the low band in 5 MHz steps, with the conductance interpolated in fM
+between runs at the band edges and centre.
+
+**Seven harmonics were not enough.** The plan kept k = -7 to 7. With the parameters of the tt,
+high-band centre run (cells of commit 46857d4), the model read 7.50 dB of conversion loss against
+7.86 dB on the transistors, and the figure moved by up to 0.35 dB as harmonics were added: 6.60,
+7.11, 7.50, 7.00 and 7.65 dB at k up to 3, 5, 7, 9 and 11, 7.79 dB at 20, and 7.84 dB from 33 to
+44. The low band needs more of them, because fM is half as large: 6.71, 6.93, 6.91 and 6.90 dB at
+20, 32, 50 and 60 harmonics, against 6.93 dB on the transistors. The switching edges drive COM and
+the switch nodes at many GHz, and the power lost there reaches the TX port and the channels. A
+Gaussian roll-off of G_n at 6 or 10 GHz made the answer converge early but at 6.61 or 6.69 dB, so
+the edges really carry that loss and cannot be smoothed away. The model now takes every harmonic
+within 25 GHz of f0 (k up to 29 in the high band and 66 in the low band). These figures come from
+a numpy version of the same equations that was used while the model was written and is not kept.
+
+**A dense solve was too slow in Icarus.** At 25 GHz the low band has 484 unknowns. Gaussian
+elimination on 268 complex unknowns took 19 s in Icarus, so 484 would take about 110 s a point.
+The model solves with GMRES instead, which needs 71 to 80 iterations to a residual of 1e-6 of the
+source, about 22 s a point in the low band and 5 s in the high band. The ``model_band`` bench with
+its three clock runs takes about 9 minutes, and ``make sweep`` about an hour for a low-band corner.
+
+**The source term had the wrong sign.** The first version put -(Z[COM] - Z[B_i]) Isrc across the
+switches. Every converted output changed sign with it, so the losses were right, but TX's own tone
+at ANT, where the converted part adds to the direct one, read -13.39 dBc against -13.17 dBc from
+the numpy version. The term is now +(Z[COM] - Z[B_i]) Isrc, and ``measure/tests/test_model.py``
+checks the phase of RX against ANT on a single-switch mixer with a known answer.
+
+**Icarus crashed on an array element as a task output.** Reading the parameter file with
+``read_real(fd, bank_c[i])`` in an automatic task crashed vvp without a message once the arrays
+were large. The readers are now functions that return the value.
+
+The model is small-signal about a channel at 0 V, while the duplex runs put TX at 0 dBm on COM,
+0.47 to 0.62 V peak on the switch nodes at tt. At tt, high-band centre, the model's insertion loss
+is 6.49 dB against 7.02 dB on the transistors, while its conversion loss, isolation and TX image
+agree within 0.1 dB, 0.5 dB and 0.4 dB. No run has separated the share of the large TX swing from
+that of the 10 MHz TX offset that the duplex bench uses.
+
+The planted fault ``bank_open`` labels the far plate of the low-band shunt bank on B2 as y2p, so
+the bank floats at RF. ``signoff sim signoff/cadmus_split.toml model_band --corner tt --at band=0``
+on a clone with the patch applied read a worst low-band conversion loss of 8.18 dB at 480 MHz,
+against 7.02 dB at 400 MHz without it (commit 2153ae2). The row itself misses without the fault,
+because the macro misses the 7 dB limit at the tt band edges (7.06 and 7.05 dB on the transistors),
+so the fault check cannot show the catch until cl_low is met.

@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
 by hand. DR-1 to DR-9 are that review's findings. DR-10 to DR-14 come from a second review of the
 plan, also by hand, whose cases were then checked here by simulation. DR-15 to DR-26 come from the
-review of the first whole build and of the plan revised after it. Each row says what was done and
+review of the first whole build and of the plan revised after it. DR-27 and DR-28 were found in the
+plan's model section while the model was built, and were checked by runs of the model. Each row says what was done and
 which bench or row covers it. "Pending" means the covering row runs in CI and prints its figure, but
 the figure is not yet met and the row stands in ``signoff/pending``.
 
@@ -31,7 +32,8 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - blocks the design
      - Every switch node starts with the same shunt inductor to VSS, and the low-pass branches add
        a shunt MIM there. No series inductor touches a switch node.
-     - ``duplex``: ``switch_swing`` (pending: 0.54 V at tt against the 0.2 V budget)
+     - ``duplex``: ``vb_pk_v`` (switch-node swing, printed), rows ``switch_off`` (pending) and
+       ``switch_on``
    * - DR-3
      - The four branches differ in input admittance and loss at f0, so reflected TX-made f0 leaks to
        RX.
@@ -227,3 +229,19 @@ the figure is not yet met and the row stands in ``signoff/pending``.
        start-up offset in the load resistors. With the offset moved to the hold pair it reads under
        0.4 ps at every corner and at sf_cold, and is met.
      - ``div2``: ``width_spread_pct``, ``width_spread_ps``; ``duplex``: ``iso_mc``
+   * - DR-27
+     - The plan's model keeps harmonics k = -7 to 7. At tt, high-band centre it reads 7.50 dB of
+       conversion loss against 7.86 dB on the transistors, and moves by up to 0.35 dB with each
+       harmonic added; the low band needs harmonics to k = 60 to settle.
+     - breaks model_cl
+     - The model takes every harmonic within 25 GHz of f0 and solves by GMRES, because a dense
+       solve of the low band's 484 unknowns takes about 110 s a point in Icarus. Design notes,
+       "Real-number model".
+     - ``model``: ``cl_err_db`` (row ``model_cl``); ``model_band``: ``cl_max_db``
+   * - DR-28
+     - The plan takes the switch conductance from the driver bench, whose stand-in divider holds a
+       65 ps gap where the divider gives 56 to 68 ps, so the model would not see the macro's gates.
+     - costs model_cl
+     - The conductance comes from a run of cs_div2, cs_clkdrv and cs_swbank together from the bench
+       clock (``benches/model_switch.sp``), at the model's own corner.
+     - ``model``: ``cl_err_db`` (row ``model_cl``)

@@ -99,3 +99,24 @@ def test_short_sweep_record_fails(tmp_path):
     (tmp_path / "out.csv").write_text("f0_hz,cl_db,iterations\n4.4e8,6.9,70\n")
     with pytest.raises(MeasureError):
         read_rows(tmp_path / "out.csv", 2)
+
+
+def test_header_takes_the_run_band_and_position():
+    import model_bench
+    text = "* tt band=1\n.param vdd=1.8\n.param band=1\n.param fpos = 0\n"
+    header = model_bench.header_for(text, 0, -1)
+    assert ".param band=1" not in header and ".param fpos = 0" not in header
+    assert header.splitlines()[-2:] == [".param band=0", ".param fpos=-1"]
+    assert ".param vdd=1.8" in header
+
+
+def test_deck_on_the_signoff_netlists(tmp_path):
+    import model_bench
+    bench = tmp_path / "b.sp"
+    bench.write_text("* t\n.include spice/cadmus_split.spice\n.include benches/qnet_bias.ic\n.end\n")
+    text = model_bench.deck(bench, "/h.spice", "/n.spice")
+    assert ".include /h.spice\n.include /n.spice\n" in text
+    assert f".include {ROOT}/benches/qnet_bias.ic" in text
+    bench.write_text("* t\n.end\n")
+    with pytest.raises(MeasureError):
+        model_bench.deck(bench, "/h.spice", "/n.spice")

@@ -6,7 +6,8 @@ phases at fM = f0 - 20 MHz, join a common node COM to an LC quadrature network a
 network lags each path by a further 90 degrees, so the conversion keeps only the lower sideband in
 either direction of flow: TX at f0 + fM leaves ANT at f0, and a signal at ANT at f0 reaches RX at
 the 20 MHz IF. TX and RX never share a frequency on the chip, and a diplexer at COM separates them.
-RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz.
+RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  CLKP/CLKN (2 fM) --> cs_div2 --P0..P3--> cs_clkdrv --G0..G3--+
@@ -45,7 +46,8 @@ mismatch run. Rows not yet met stand in `signoff/pending` with their figures.
 | switch_on | smallest overdrive of an on switch at the TX crest | >= 0.4 V | 0.86 / 0.77 V | 0.54 V | ss_cold, high-band centre | met |
 | iso_35 | isolation at band centre (stretch) | >= 35 dB | 26.4 / 33.1 dB | 23.9 dB | ff_hot, low-band centre | not met |
 | nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 6.2 / 7.1 dB | 8.5 dB | ss_hot, high-band centre | not met |
-| model_cl | model against transistors | <= 0.5 dB | | | | model not built |
+| model_cl | model against transistors, conversion loss at band centre, tt | <= 0.5 dB | MODEL_CL | | | met |
+| model_cl_low | worst model conversion loss over the low band, 5 MHz steps, tt | <= 7 dB | MODEL_LOW | | tt, 400 MHz | pending |
 
 Every figure is from the extracted switch bank and drivers. At tt, high-band centre, the same duplex
 run on the schematic of every block (`signoff sim signoff/cadmus_split.toml duplex --corner tt --at
@@ -60,7 +62,12 @@ band=1 --at fpos=0 --schematic` at commit 46857d4) compares with it as follows.
 
 The IIP3 figures are lower bounds. The third-order product lies below the floor that TX at 0 dBm
 leaves in the simulation, so the slope row cannot be read yet (design notes, "The IIP3 bin held the
-beat of the two tones"). There is no model yet.
+beat of the two tones").
+
+The model rows come from the real-number model in `model/` (see below), with its parameters from
+block runs at tt in the same sign-off run; their transistor figures are the model benches' own
+duplex runs. The model misses its low-band row because the macro itself misses 7 dB at the tt band
+edges. Its full-band sweeps at every corner are in the datasheet.
 
 The image at f0 - 40 MHz folds onto the same IF, and the macro does not reject it. TX also leaves
 ANT at 2 fM - f0 (f0 - 40 MHz), 9.1 dB (high band) and 10.0 dB (low band) below the wanted output in
@@ -87,8 +94,9 @@ by a run of its own.
 
 ## Running it
 
-The macro needs ngspice 45, xschem, Magic, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy
-and pytest, make, and `signoff`, the project's sign-off command. Set up and run the main job (one
+The macro needs ngspice 45, xschem, Magic, Icarus Verilog, the sky130A PDK under `PDK_ROOT`,
+Python 3 with NumPy and pytest (matplotlib for the plots), make, and `signoff`, the project's
+sign-off command. Set up and run the main job (one
 duplex run of the whole macro at tt, high-band centre):
 
 ```
@@ -103,8 +111,19 @@ start-up bench at the crossed corners of `benches/crossed.toml` (fast and cold, 
 supply, slow and cold at high supply, passives against transistors, and the skewed sf and fs
 processes), outside the sign-off, and writes each bench's figures to `build/crossed/`. The target
 fails while any row misses at a crossing, the rows set at tt alone included, and the design notes
-("Crossed corners") say which misses those are. There is no synthesised logic in this IP (RANGE and EN
-are pins), so there is no logic bench and no OpenROAD flow.
+("Crossed corners") say which misses those are.
+
+The model is `model/cadmus_split.sv`, a conversion-matrix solution of the four switched paths in
+Icarus Verilog, with `model/cadmus_split_sweep.sv` to sweep a band and
+`model/cadmus_split_envelope.sv`, a complex-envelope view at one carrier for the radio team's own
+simulations. `measure/model_bench.py` makes its parameter file from two block runs
+(`benches/model_switch.sp` for the switch conductance, `benches/model_net.sp` for the networks)
+and runs it. `make -j8 sweep` runs the model over both bands in 1 MHz steps at every corner, each
+from its own block runs (about an hour), and `make sweep-doc` writes `doc/model_sweep.rst` and the
+sweep plots from it.
+
+There is no synthesised logic in this IP (RANGE and EN are pins), so there is no logic bench and no
+OpenROAD flow.
 
 Run the tests and the whole sign-off:
 
@@ -125,9 +144,11 @@ that everything that failed is listed in `signoff/pending`, which CI prints. A f
 |---|---|
 | `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, and the scripts behind the free choices of `cs_qnet` (`cs_qnet_design.py`, `cs_qnet_sweep.py`) |
 | `spice/` | the top cell `cadmus_split` with its wire loads, and the inductor model `ind_q10` |
-| `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, and one for each block, and the crossed corners (`crossed.toml`) |
-| `measure/` | the DFT and sequence code behind the whole-macro benches, the IIP3 slope check and the loss audit, with their tests |
+| `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, one for each block, the model's two parameter benches, the crossed corners (`crossed.toml`) and the model sweeps (`sweep.toml`) |
+| `measure/` | the DFT and sequence code behind the whole-macro benches, the IIP3 slope check, the loss audit and the model bench with its parameter code, with their tests |
+| `model/` | the real-number SystemVerilog model, its band sweep and its complex-envelope view |
 | `layout/` | Magic Tcl scripts that draw `cs_swbank` and `cs_clkdrv`, and the PNG renderer |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy of the project |
-| `doc/` | design notes, the design review table and the layout pictures |
+| `tests/cases/` | test inputs written for the project (the envelope view's testbench) |
+| `doc/` | the datasheet, design notes, the design review table, the model sweeps and the plots with their generators in `doc/plots/` |
