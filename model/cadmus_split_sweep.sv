@@ -1,9 +1,10 @@
-// Band sweep of the cadmus_split model: one CSV row a point, from +f_start to +f_stop in +f_step.
+// Band sweep of the cadmus_split model: one CSV row a point, from +f_start to +f_stop in +f_step,
+// with RANGE as +band and EN as +en (1 unless given).
 
 module cadmus_split_sweep;
 
   string params, out, mode;
-  int band, points, index, fd;
+  int band, enable, points, index, fd;
   real f_start, f_stop, f_step, f0;
   real cl, il, iso, rev, img, txf;
 
@@ -17,7 +18,9 @@ module cadmus_split_sweep;
         !$value$plusargs("f_step=%f", f_step))
       $fatal(1, "+f_start, +f_stop and +f_step (Hz) are needed");
     if (!$value$plusargs("mode=%s", mode)) mode = "all";
+    if (!$value$plusargs("en=%d", enable)) enable = 1;
     if (mode != "all" && mode != "cl") $fatal(1, "+mode is all or cl, not %s", mode);
+    if (mode == "cl" && enable != 1) $fatal(1, "+mode=cl runs with EN high only");
     if (f_step <= 0.0 || f_stop < f_start) $fatal(1, "empty sweep");
 
     model.load_file(params);
@@ -33,7 +36,7 @@ module cadmus_split_sweep;
         model.conversion_loss(band, f0, cl);
         $fdisplay(fd, "%.6e,%.4f,%0d", f0, cl, model.iterations[0]);
       end else begin
-        model.evaluate(band, f0, 1'b1, cl, il, iso, rev, img, txf);
+        model.evaluate(band, f0, enable[0], cl, il, iso, rev, img, txf);
         $fdisplay(fd, "%.6e,%.4f,%.4f,%.4f,%.4f,%.4f,%.4f,%0d", f0, cl, il, iso, rev, img, txf,
                   model.iterations[0] + model.iterations[1]);
       end

@@ -16,7 +16,7 @@ CONFIGS = [
     ("signoff/cs_clkdrv.toml", "cs_clkdrv"),
     ("signoff/cs_swbank.toml", "cs_swbank"),
 ]
-MACRO_BENCHES = {"duplex", "iip3", "iip3_slope", "startup", "nf", "model", "vth"}
+MACRO_BENCHES = {"duplex", "iip3", "iip3_slope", "startup", "nf", "model", "model_band", "vth"}
 
 LABELS = {
     "main_tt": "smallest margin of a duplex run (job_db), tt",
@@ -32,6 +32,7 @@ LABELS = {
     "startup": "bench-clock cycles to the quadrature sequence",
     "p_clk": "clock-path power, high band, tt",
     "model_cl": "model against transistors, conversion loss",
+    "model_cl_low": "model conversion loss over the low band, worst of 5 MHz steps",
     "iso_35": "isolation at band centre (stretch)",
     "nf": "noise figure, a .noise estimate (stretch)",
     "iip3_slope": "slope of the IIP3 product, -25 to -15 dBm per tone",

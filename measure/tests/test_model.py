@@ -120,3 +120,11 @@ def test_deck_on_the_signoff_netlists(tmp_path):
     bench.write_text("* t\n.end\n")
     with pytest.raises(MeasureError):
         model_bench.deck(bench, "/h.spice", "/n.spice")
+
+
+def test_enable_low_converts_nothing(tmp_path):
+    mixer(tmp_path / "p")
+    run = icarus(tmp_path, [ROOT / "model" / "cadmus_split_sweep.sv"], "+params=p", "+out=out.csv", "+band=0",
+                 "+f_start=440e6", "+f_stop=440e6", "+f_step=1e6", "+en=0")
+    assert run.returncode == 0
+    assert read_rows(tmp_path / "out.csv", 1)[0]["cl_db"] == pytest.approx(300.0)
