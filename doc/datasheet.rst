@@ -877,9 +877,15 @@ cut while one does. The attempts on the binding rows are in the design notes.
      - Met only in the low band at ss_hot and ss_cold. A channel DC level, switch-node and COM
        capacitance, and switch-node capacitance with an IF inductor per band were tried (0.51 V at
        best, not kept), see the design notes, "Switch voltages".
-   * - model_cl
-     - no figure
-     - The model is not built yet.
+   * - model_cl_low
+     - 7.02 dB at tt, 400 MHz (model)
+     - The model's worst over the low band in 5 MHz steps. The transistors read 7.06 and 7.05 dB at
+       the tt band edges (cl_low), so the model follows the macro, which misses there.
+   * - bank_open (fault)
+     - 8.18 dB at tt, 480 MHz (model, with the fault)
+     - The planted fault moves the model's worst low-band conversion loss from 7.02 to 8.18 dB, but
+       the row it targets already misses without it, so the fault check cannot show the catch
+       until cl_low is met at the tt band edges.
    * - diplex_tx_loss
      - 0.65 dB at every corner
      - Mostly in the 6 nH Q = 10 series inductor. 3 nH reads 0.36 dB but costs main_tt 0.07 dB of
@@ -927,13 +933,9 @@ The project's own items that stand in the same list:
      - State
    * - run_time
      - A duplex run with both drawn blocks extracted takes 102 to 165 s of wall time (iip3 97 to
-       127 s) with eight runs side by side on 8 cores, against an aim of 90 s on one core. The whole
-       sign-off took 25 minutes in the clean-clone run.
-   * - model
-     - The real-number SystemVerilog model and its testbench are not built.
-   * - fault_bank_open
-     - The planted fault of a cs_qnet low-band bank left unconnected needs the model, and is not
-       built.
+       127 s) with eight runs side by side on 8 cores, against an aim of 90 s on one core. The
+       model_band bench takes about 9 minutes (three clock runs and 17 model points of about 22 s in
+       Icarus), and the model bench about 2.5 minutes with its duplex run.
 
 The two stretch rows, iso_35 (23.9 dB at ff_hot, low-band centre, against 35 dB) and nf (8.50 dB
 at ss_hot, high-band centre, against 6 dB), are not met. They gate nothing.
