@@ -45,7 +45,7 @@ foreach port b0 b1 b2 b3 ant
   alter vqnet_$port acmag = 1
   ac lin 800 5e6 4e9
   wrdata qnet_$port i(vqnet_b0) i(vqnet_b1) i(vqnet_b2) i(vqnet_b3) i(vqnet_ant)
-  ac lin 520 4.05e9 30e9
+  ac lin 720 4.05e9 40e9
   wrdata qnet_coarse_$port i(vqnet_b0) i(vqnet_b1) i(vqnet_b2) i(vqnet_b3) i(vqnet_ant)
   alter vqnet_$port acmag = 0
 end
@@ -53,7 +53,7 @@ foreach port com tx rx
   alter vdiplex_$port acmag = 1
   ac lin 800 5e6 4e9
   wrdata diplex_$port i(vdiplex_com) i(vdiplex_tx) i(vdiplex_rx)
-  ac lin 520 4.05e9 30e9
+  ac lin 720 4.05e9 40e9
   wrdata diplex_coarse_$port i(vdiplex_com) i(vdiplex_tx) i(vdiplex_rx)
   alter vdiplex_$port acmag = 0
 end

@@ -20,8 +20,9 @@ from records import MeasureError, print_figures, read_plan, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = {0: (400e6, 440e6, 480e6), 1: (860e6, 910e6, 960e6)}
 F_IF = 20e6
-# the switch edges keep the answer moving until the harmonics reach about 25 GHz either side of f0
-SPAN = 25e9
+# Harmonics kept either side of f0. The switch edges keep the answer moving until k reaches about 50
+# in the low band and 31 in the high band (design notes, "Real-number model").
+SPAN = {0: 25e9, 1: 32e9}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -65,7 +66,7 @@ def parameters(work, header_text, netlist, band, positions, corner):
         period, samples = model_params.conductance(plan, read_wrdata(folder / "switch.dat"))
         model_params.check_order(period, samples)
         clock.append((plan["fm_hz"], samples))
-        top = max(top, 2 * math.ceil(SPAN / plan["fm_hz"]) + 1)
+        top = max(top, 2 * math.ceil(SPAN[band] / plan["fm_hz"]) + 1)
     clock = [(fm, model_params.harmonics(samples, top)) for fm, samples in clock]
 
     folder = work / "network"
@@ -77,7 +78,7 @@ def parameters(work, header_text, netlist, band, positions, corner):
     bank = model_params.capacitance(*model_params.admittance(folder, "bank", model_params.BANK_PORTS))
 
     path = work / "model.params"
-    model_params.write(path, corner, SPAN, bank,
+    model_params.write(path, corner, SPAN[band], bank,
                        {band: {"clock": clock, "frequency": frequency, "qnet": qnet, "diplex": diplex}})
     return path
 
