@@ -948,9 +948,9 @@ Verilog. It solves the conversion matrix of the four switched paths, with each s
 over the fM period taken from a run of the divider, drivers and switch bank together from the bench
 clock, and cs_qnet, cs_diplex and the off switch bank as admittance tables from .ac runs, all at the
 corner being swept and with the drawn blocks extracted. Every harmonic f0 + k fM within 25 GHz of f0
-is kept (design notes, "Real-number model"). The conductance is taken at the band edges and centre
-and interpolated in fM between them, and the curves show steps of up to 0.02 dB where the number of
-harmonics changes.
+is kept in the low band and within 32 GHz in the high band (design notes, "Real-number model").
+The conductance is taken at the band edges and centre and interpolated in fM between them, and the
+curves show small steps where the number of harmonics changes.
 
 ``make -j8 sweep`` ran the model over each band in 1 MHz steps at every corner, each corner and band
 from its own block runs, on a clean clone at commit 2153ae2, and ``make sweep-doc`` made the table

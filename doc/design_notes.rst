@@ -1377,14 +1377,17 @@ high-band centre run (cells of commit 46857d4), the model read 7.50 dB of conver
 20, 32, 50 and 60 harmonics, against 6.93 dB on the transistors. The switching edges drive COM and
 the switch nodes at many GHz, and the power lost there reaches the TX port and the channels. A
 Gaussian roll-off of G_n at 6 or 10 GHz made the answer converge early but at 6.61 or 6.69 dB, so
-the edges really carry that loss and cannot be smoothed away. The model now takes every harmonic
-within 25 GHz of f0 (k up to 29 in the high band and 66 in the low band). These figures come from
-a numpy version of the same equations that was used while the model was written and is not kept.
+the edges really carry that loss and cannot be smoothed away. In the high band the figure still
+stepped between 7.75 dB (k up to 29 and 30) and 7.83 to 7.84 dB (31 to 44), and a first full-band
+sweep with a 25 GHz span showed those steps as 0.08 dB jumps where the harmonic count changes. The
+model now takes every harmonic within 25 GHz of f0 in the low band (k up to 55 to 66) and within
+32 GHz in the high band (k up to 35 to 39). These figures come from a numpy version of the same
+equations that was used while the model was written and is not kept.
 
 **A dense solve was too slow in Icarus.** At 25 GHz the low band has 484 unknowns. Gaussian
 elimination on 268 complex unknowns took 19 s in Icarus, so 484 would take about 110 s a point.
 The model solves with GMRES instead, which needs 71 to 80 iterations to a residual of 1e-6 of the
-source, about 22 s a point in the low band and 5 s in the high band. The ``model_band`` bench with
+source in the low band, about 22 s a point there. The ``model_band`` bench with
 its three clock runs takes about 9 minutes, and ``make sweep`` about an hour for a low-band corner.
 
 **The source term had the wrong sign.** The first version put -(Z[COM] - Z[B_i]) Isrc across the

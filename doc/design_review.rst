@@ -232,11 +232,11 @@ the figure is not yet met and the row stands in ``signoff/pending``.
    * - DR-27
      - The plan's model keeps harmonics k = -7 to 7. At tt, high-band centre it reads 7.50 dB of
        conversion loss against 7.86 dB on the transistors, and moves by up to 0.35 dB with each
-       harmonic added; the low band needs harmonics to k = 60 to settle.
+       harmonic added; the low band needs harmonics to k = 50 and the high band to k = 31 to settle.
      - breaks model_cl
-     - The model takes every harmonic within 25 GHz of f0 and solves by GMRES, because a dense
-       solve of the low band's 484 unknowns takes about 110 s a point in Icarus. Design notes,
-       "Real-number model".
+     - The model takes every harmonic within 25 GHz of f0 in the low band and 32 GHz in the high
+       band, and solves by GMRES, because a dense solve of the low band's 484 unknowns takes about
+       110 s a point in Icarus. Design notes, "Real-number model".
      - ``model``: ``cl_err_db`` (row ``model_cl``); ``model_band``: ``cl_max_db``
    * - DR-28
      - The plan takes the switch conductance from the driver bench, whose stand-in divider holds a

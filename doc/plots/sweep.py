@@ -112,12 +112,11 @@ def main():
                 if corner == worst:
                     break
             axis.axhline(limit if name != "iso_db" else 25.0, color="0.5", linestyle="--", linewidth=0.8)
+            axis.legend(fontsize=6)
             axis.set_title(title, fontsize=9)
             axis.set_xlabel("f0 (MHz)", fontsize=8)
             axis.tick_params(labelsize=7)
             axis.grid(alpha=0.3)
-        if axes[0].get_legend_handles_labels()[0]:
-            axes[0].legend(fontsize=6)
         figure.suptitle(f"{label.capitalize()} band, model sweep in 1 MHz steps", fontsize=9)
         figure.tight_layout()
         figure.savefig(DOC / f"sweep_{label}.png")
