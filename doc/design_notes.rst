@@ -1347,6 +1347,13 @@ clean clone took 25 minutes (189 minutes of CPU), with duplex runs of 102 to 165
 97 to 127 s of wall time, eight side by side. The earlier runs shared the machine with other
 simulations. A single run still takes over 90 s, so the item stays in ``signoff/pending``.
 
+The model added two benches. At commit eb4f4c4, ``bash .ci/run`` on a clean clone took 37.8 minutes
+(218 minutes of CPU) with nothing else on the machine: 27.2 minutes of spec runs and 9.7 minutes of
+planted faults. The model_band bench alone takes about 9 minutes on one core (three clock runs, then
+17 model points of about 22 s in Icarus), it was among the last runs to start, and the bank_open
+fault runs it again, which accounts for the faults' 9.7 minutes against 2.4 minutes before. The
+model bench takes about 2.5 minutes with its duplex run.
+
 Real-number model
 -----------------
 

@@ -138,7 +138,9 @@ def typical(spec, values, unit):
                if point(where)[0] == "tt" and not point(where)[3]]
     if not nominal:
         return ""
-    centres = sorted((point(where)[1], value) for where, value in nominal if point(where)[2] == 0)
+    # a row run per band with no fpos (the model's) is taken at band centre
+    centres = sorted((point(where)[1], value) for where, value in nominal
+                     if point(where)[2] == 0 or (point(where)[2] is None and point(where)[1] is not None))
     if centres:
         return " / ".join(number(value, unit) for _, value in centres)
     if len(nominal) == 1:

@@ -13,15 +13,16 @@ RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz. The da
  CLKP/CLKN (2 fM) --> cs_div2 --P0..P3--> cs_clkdrv --G0..G3--+
  EN --------------->  (ENO)                                   |
                                                      +--------v--------+        +----------+
- TX (f0 + fM) <--+                                   |    cs_swbank    |--B0..3-| cs_qnet  |--> ANT (f0)
-                 +--[ cs_diplex: TX high-pass ]--COM-|  4 x nfet_01v8  |        | RANGE    |
- RX (20 MHz) <---+--[ cs_diplex: RX low-pass  ]      +-----------------+        +----------+
+ TX (f0 + fM) --->--[ cs_diplex: TX high-pass ]--+   |    cs_swbank    |--B0..3-| cs_qnet  |<--> ANT (f0)
+                                                 COM-|  4 x nfet_01v8  |        | RANGE    |
+ RX (20 MHz) <------[ cs_diplex: RX low-pass  ]--+   +-----------------+        +----------+
 ```
 
 ## Results
 
 The figures below come from one whole run, `signoff run signoff/cadmus_split.toml` inside
-`bash .ci/run` on a clean clone (commit c6c816d), in which
+`bash .ci/run` on a clean clone (commit eb4f4c4; every transistor figure equals that of the
+earlier run at c6c816d), in which
 cs_swbank and cs_clkdrv are simulated from their extracted layouts (capacitance only) and the other
 three blocks as schematics, with the inductors as the Q = 10 model and the estimated wire loads
 between blocks. The run covers the four corners, both band edges and centres, and the 12-sample
@@ -46,8 +47,8 @@ mismatch run. Rows not yet met stand in `signoff/pending` with their figures.
 | switch_on | smallest overdrive of an on switch at the TX crest | >= 0.4 V | 0.86 / 0.77 V | 0.54 V | ss_cold, high-band centre | met |
 | iso_35 | isolation at band centre (stretch) | >= 35 dB | 26.4 / 33.1 dB | 23.9 dB | ff_hot, low-band centre | not met |
 | nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 6.2 / 7.1 dB | 8.5 dB | ss_hot, high-band centre | not met |
-| model_cl | model against transistors, conversion loss at band centre, tt | <= 0.5 dB | MODEL_CL | | | met |
-| model_cl_low | worst model conversion loss over the low band, 5 MHz steps, tt | <= 7 dB | MODEL_LOW | | tt, 400 MHz | pending |
+| model_cl | model against transistors, conversion loss at band centre, tt | <= 0.5 dB | 0.03 / 0.02 dB | 0.03 dB | tt, low-band centre | met |
+| model_cl_low | worst model conversion loss over the low band, 5 MHz steps, tt | <= 7 dB | 7.02 dB | 7.02 dB | tt, 400 MHz | pending |
 
 Every figure is from the extracted switch bank and drivers. At tt, high-band centre, the same duplex
 run on the schematic of every block (`signoff sim signoff/cadmus_split.toml duplex --corner tt --at
@@ -71,8 +72,10 @@ edges. Its full-band sweeps at every corner are in the datasheet.
 
 The image at f0 - 40 MHz folds onto the same IF, and the macro does not reject it. TX also leaves
 ANT at 2 fM - f0 (f0 - 40 MHz), 9.1 dB (high band) and 10.0 dB (low band) below the wanted output in
-the same run's duplex runs at tt, band centres (`img_dbc`), and 8.1 dB below it at ss_hot, upper
-high-band edge.
+the same run's duplex runs at tt, band centres (`img_dbc`), and 7.9 dB below it at worst, at ss_cold,
+upper high-band edge. TX at its own frequency f0 + fM reaches ANT 10.9 dB (low band) and 13.8 dB
+(high band) below the wanted output at tt, band centres (`txf_dbc`), and 8.4 dB below it at worst,
+at ss_cold, upper low-band edge.
 
 ## Ports
 
@@ -136,7 +139,8 @@ configuration in `signoff/`: `cadmus_split.toml` for the whole macro, and `cs_sw
 `cs_clkdrv.toml` for the drawn blocks on their own (DRC, LVS and one row each on the extracted block).
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`, which CI prints. A full run takes about
-25 minutes on 8 cores with both drawn blocks extracted.
+38 minutes on 8 cores with both drawn blocks extracted, against an aim of 30 (see `signoff/pending`,
+run_time).
 
 ## Files
 
