@@ -1408,10 +1408,13 @@ checks the phase of RX against ANT on a single-switch mixer with a known answer.
 were large. The readers are now functions that return the value.
 
 The model is small-signal about a channel at 0 V, while the duplex runs put TX at 0 dBm on COM,
-0.47 to 0.62 V peak on the switch nodes at tt. At tt, high-band centre, the model's insertion loss
-is 6.49 dB against 7.02 dB on the transistors, while its conversion loss, isolation and TX image
-agree within 0.1 dB, 0.5 dB and 0.4 dB. No run has separated the share of the large TX swing from
-that of the 10 MHz TX offset that the duplex bench uses.
+0.47 to 0.62 V peak on the switch nodes at tt. At tt, high-band centre, the model (``make sweep``
+at e8a4bea) reads 7.84 dB of conversion loss, 6.54 dB of insertion loss, 33.6 dB of isolation and
+the TX image at -9.2 dBc, against 7.86 dB, 7.02 dB, 33.1 dB and -9.1 dBc on the transistors (the
+clean-clone run at eb4f4c4). In the low band at tt, centre, the two read 6.90 and 6.93 dB, 6.19
+and 6.22 dB, and 25.8 and 26.4 dB. Only the high band's insertion loss is far apart, and no run
+has separated the share of the large TX swing from that of the 10 MHz TX offset that the duplex
+bench uses.
 
 The planted fault ``bank_open`` labels the far plate of the low-band shunt bank on B2 as y2p, so
 the bank floats at RF. ``signoff sim signoff/cadmus_split.toml model_band --corner tt --at band=0``
