@@ -123,7 +123,8 @@ simulations. `measure/model_bench.py` makes its parameter file from two block ru
 (`benches/model_switch.sp` for the switch conductance, `benches/model_net.sp` for the networks)
 and runs it. `make -j8 sweep` runs the model over both bands in 1 MHz steps at every corner, each
 from its own block runs (about an hour), and `make sweep-doc` writes `doc/model_sweep.rst` and the
-sweep plots from it.
+sweep plots from it, marking the transistor points of the whole sign-off run in
+`build/signoff/cadmus_split` (from `make check`), without which it stops.
 
 There is no synthesised logic in this IP (RANGE and EN are pins), so there is no logic bench and no
 OpenROAD flow.
