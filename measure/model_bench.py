@@ -24,6 +24,9 @@ F_IF = 20e6
 # in the low band and 31 in the high band (design notes, "Real-number model").
 SPAN = {0: 25e9, 1: 32e9}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# Block runs and model points are independent, so a run takes up to this many processes, each of
+# one thread. It sits at the end of the sign-off, when most workers are idle.
+PROCESSES = max(1, min(4, os.cpu_count() or 1))
 
 
 def header_for(text, band, fpos):
@@ -42,26 +45,53 @@ def deck(bench, header, netlist):
     return text.replace(".include benches/", f".include {ROOT}/benches/")
 
 
-def ngspice(folder, name, bench, header_text, netlist, band, fpos):
-    """Run one bench deck in its own folder, one thread."""
+def start_ngspice(folder, name, bench, header_text, netlist, band, fpos):
+    """Start one bench deck in its own folder, one thread."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_for(header_text, band, fpos))
     (folder / f"{name}.sp").write_text(deck(ROOT / "benches" / bench, folder / "header.spice", netlist))
     (folder / ".spiceinit").write_text(SPICEINIT)
-    with open(folder / "run.log", "w") as log:
-        if subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode:
-            raise MeasureError(f"{folder}: ngspice failed, see run.log")
+    log = open(folder / "run.log", "w")
+    return folder, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                         stderr=subprocess.STDOUT)
+
+
+def finish_ngspice(folder, log, process):
+    code = process.wait()
+    log.close()
+    if code:
+        raise MeasureError(f"{folder}: ngspice failed, see run.log")
     if re.search(r"^Error", (folder / "run.log").read_text(), flags=re.MULTILINE):
         raise MeasureError(f"{folder}: ngspice reported an error, see run.log")
 
 
-def parameters(work, header_text, netlist, band, positions, corner):
-    """Clock runs at the given band positions and the network tables, into work/model.params."""
+def ngspice(jobs, header_text, netlist, band):
+    """Run (folder, name, bench, fpos) jobs, at most PROCESSES at once."""
+    waiting = list(jobs)
+    running = []
+    try:
+        while waiting or running:
+            while waiting and len(running) < PROCESSES:
+                folder, name, bench, fpos = waiting.pop(0)
+                running.append(start_ngspice(folder, name, bench, header_text, netlist, band, fpos))
+            finish_ngspice(*running.pop(0))
+    finally:
+        for _, log, process in running:
+            process.kill()
+            log.close()
+
+
+def parameters(work, header_text, netlist, band, positions, corner, extra=()):
+    """Clock runs at the given band positions and the network tables, into work/model.params.
+
+    Extra ngspice jobs run alongside them.
+    """
+    jobs = [(work / f"switch_{fpos:+d}", "switch", "model_switch.sp", fpos) for fpos in positions]
+    ngspice(jobs + [(work / "network", "network", "model_net.sp", 0)] + list(extra), header_text, netlist, band)
+
     clock = []
     top = 0.0
-    for fpos in positions:
-        folder = work / f"switch_{fpos:+d}"
-        ngspice(folder, "switch", "model_switch.sp", header_text, netlist, band, fpos)
+    for folder, _, _, _ in jobs:
         plan = read_plan(folder / "switch.plan")
         period, samples = model_params.conductance(plan, read_wrdata(folder / "switch.dat"))
         model_params.check_order(period, samples)
@@ -70,7 +100,6 @@ def parameters(work, header_text, netlist, band, positions, corner):
     clock = [(fm, model_params.harmonics(samples, top)) for fm, samples in clock]
 
     folder = work / "network"
-    ngspice(folder, "network", "model_net.sp", header_text, netlist, band, 0)
     frequency, qnet = model_params.admittance(folder, "qnet", model_params.QNET_PORTS, ("", "coarse_"))
     diplex_frequency, diplex = model_params.admittance(folder, "diplex", model_params.DIPLEX_PORTS, ("", "coarse_"))
     if len(diplex_frequency) != len(frequency) or max(abs(diplex_frequency - frequency)) > 1.0:
@@ -83,20 +112,43 @@ def parameters(work, header_text, netlist, band, positions, corner):
     return path
 
 
+def chunks(count, parts):
+    """Split point indices 0 .. count - 1 into at most `parts` runs of neighbours."""
+    parts = max(1, min(parts, count))
+    edges = [round(index * count / parts) for index in range(parts + 1)]
+    return [(edges[index], edges[index + 1] - 1) for index in range(parts)]
+
+
 def icarus(work, params, band, start, stop, step, mode):
-    """Run the model's band sweep, and read back its rows."""
+    """Run the model's band sweep in up to PROCESSES pieces, and read back its rows in order."""
     binary = work / "model.vvp"
     sources = [str(ROOT / "model/cadmus_split.sv"), str(ROOT / "model/cadmus_split_sweep.sv")]
+    count = round((stop - start) / step) + 1
     with open(work / "icarus.log", "w") as log:
         if subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, stdout=log,
                           stderr=subprocess.STDOUT).returncode:
             raise MeasureError("iverilog failed, see icarus.log")
-        out = work / f"{mode}.csv"
+    runs = []
+    for part, (first, last) in enumerate(chunks(count, PROCESSES)):
+        out = work / f"{mode}_{part}.csv"
         command = ["vvp", "-n", str(binary), f"+params={params}", f"+out={out}", f"+band={band}",
-                   f"+f_start={start:.6e}", f"+f_stop={stop:.6e}", f"+f_step={step:.6e}", f"+mode={mode}"]
-        if subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode:
-            raise MeasureError("the model failed, see icarus.log")
-    return read_rows(out, round((stop - start) / step) + 1)
+                   f"+f_start={start + first * step:.6e}", f"+f_stop={start + last * step:.6e}",
+                   f"+f_step={step:.6e}", f"+mode={mode}"]
+        log = open(work / f"icarus_{part}.log", "w")
+        runs.append((out, last - first + 1, log, subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)))
+    failed = []
+    for out, _, log, process in runs:
+        if process.wait():
+            failed.append(out)
+        log.close()
+    if failed:
+        raise MeasureError(f"the model failed, see icarus_*.log beside {failed[0].name}")
+    rows = [row for out, expected, _, _ in runs for row in read_rows(out, expected)]
+    with open(work / f"{mode}.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    return rows
 
 
 def read_rows(path, expected):
@@ -110,10 +162,8 @@ def read_rows(path, expected):
     return rows
 
 
-def transistor_cl(work, header_text, netlist, band):
-    """Conversion loss of one duplex run of the whole macro at band centre."""
-    folder = work / "duplex"
-    ngspice(folder, "duplex", "duplex.sp", header_text, netlist, band, 0)
+def transistor_cl(folder):
+    """Conversion loss of the duplex run of the whole macro at band centre."""
     return duplex_figures(read_plan(folder / "duplex.plan"), read_wrdata(folder / "duplex.dat"))["cl_db"]
 
 
@@ -141,9 +191,10 @@ def main():
         band = int(band)
         low, centre, high = BANDS[band]
         if mode == "cl":
-            params = parameters(work, header_text, netlist, band, [0], corner)
+            duplex = (work / "duplex", "duplex", "duplex.sp", 0)
+            params = parameters(work, header_text, netlist, band, [0], corner, [duplex])
             model = icarus(work, params, band, centre, centre, 1e6, "cl")[0]["cl_db"]
-            transistors = transistor_cl(work, header_text, netlist, band)
+            transistors = transistor_cl(duplex[0])
             print_figures({"cl_model_db": model, "cl_transistor_db": transistors,
                            "cl_err_db": abs(model - transistors)})
         else:

@@ -128,3 +128,12 @@ def test_enable_low_converts_nothing(tmp_path):
                  "+f_start=440e6", "+f_stop=440e6", "+f_step=1e6", "+en=0")
     assert run.returncode == 0
     assert read_rows(tmp_path / "out.csv", 1)[0]["cl_db"] == pytest.approx(300.0)
+
+
+def test_sweep_pieces_cover_every_point_once():
+    import model_bench
+    for count, parts in ((17, 4), (101, 4), (81, 3), (1, 4), (3, 8)):
+        pieces = model_bench.chunks(count, parts)
+        covered = [index for first, last in pieces for index in range(first, last + 1)]
+        assert covered == list(range(count))
+        assert len(pieces) == min(parts, count)
