@@ -1394,8 +1394,10 @@ equations that was used while the model was written and is not kept.
 **A dense solve was too slow in Icarus.** At 25 GHz the low band has 484 unknowns. Gaussian
 elimination on 268 complex unknowns took 19 s in Icarus, so 484 would take about 110 s a point.
 The model solves with GMRES instead, which needs 71 to 80 iterations to a residual of 1e-6 of the
-source in the low band, about 22 s a point there. The ``model_band`` bench with
-its three clock runs takes about 9 minutes, and ``make sweep`` about an hour for a low-band corner.
+source in the low band, about 22 s a point there. Run one after another, the ``model_band`` bench
+took about 9 minutes with its three clock runs, and ``make sweep`` an hour for a low-band corner.
+The bench now runs its block runs side by side and splits the model points over up to four
+processes of one thread each, which takes it to 2.7 minutes at tt with the machine otherwise idle.
 
 **The source term had the wrong sign.** The first version put -(Z[COM] - Z[B_i]) Isrc across the
 switches. Every converted output changed sign with it, so the losses were right, but TX's own tone

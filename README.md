@@ -121,8 +121,9 @@ Icarus Verilog, with `model/cadmus_split_sweep.sv` to sweep a band and
 `model/cadmus_split_envelope.sv`, a complex-envelope view at one carrier for the radio team's own
 simulations. `measure/model_bench.py` makes its parameter file from two block runs
 (`benches/model_switch.sp` for the switch conductance, `benches/model_net.sp` for the networks)
-and runs it. `make -j8 sweep` runs the model over both bands in 1 MHz steps at every corner, each
-from its own block runs (about an hour), and `make sweep-doc` writes `doc/model_sweep.rst` and the
+and runs it. `make -j2 sweep` runs the model over both bands in 1 MHz steps at every corner, each
+from its own block runs (the sweeps in `doc/` were made one process a run, an hour for a low-band
+corner, before a run could split its points), and `make sweep-doc` writes `doc/model_sweep.rst` and the
 sweep plots from it, marking the transistor points of the whole sign-off run in
 `build/signoff/cadmus_split` (from `make check`), without which it stops.
 
