@@ -148,7 +148,7 @@ run_time).
 
 | Folder | Contents |
 |---|---|
-| `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, and the scripts behind the free choices of `cs_qnet` (`cs_qnet_design.py`, `cs_qnet_sweep.py`) |
+| `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, the scripts behind the free choices of `cs_qnet` (`cs_qnet_design.py`, `cs_qnet_sweep.py`), and the driver sizing sweep `cs_clkdrv_sweep.py` |
 | `spice/` | the top cell `cadmus_split` with its wire loads, and the inductor model `ind_q10` |
 | `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, one for each block, the model's two parameter benches, the crossed corners (`crossed.toml`) and the model sweeps (`sweep.toml`) |
 | `measure/` | the DFT and sequence code behind the whole-macro benches, the IIP3 slope check, the loss audit and the model bench with its parameter code, with their tests |
