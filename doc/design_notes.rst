@@ -1349,10 +1349,12 @@ simulations. A single run still takes over 90 s, so the item stays in ``signoff/
 
 The model added two benches. At commit eb4f4c4, ``bash .ci/run`` on a clean clone took 37.8 minutes
 (218 minutes of CPU) with nothing else on the machine: 27.2 minutes of spec runs and 9.7 minutes of
-planted faults. The model_band bench alone takes about 9 minutes on one core (three clock runs, then
-17 model points of about 22 s in Icarus), it was among the last runs to start, and the bank_open
-fault runs it again, which accounts for the faults' 9.7 minutes against 2.4 minutes before. The
-model bench takes about 2.5 minutes with its duplex run.
+planted faults. The model_band bench took about 9 minutes on one core (three clock runs, then 17
+model points of about 22 s in Icarus), it was among the last runs to start, while most workers
+were idle, and the bank_open fault ran it again. With the bench's block runs side by side and its
+model points split over four processes, the clean-clone ``bash .ci/run`` at b0401d3 took 25.2
+minutes (190 minutes of CPU): 21.5 minutes of spec runs and 2.9 minutes of planted faults, with
+every figure equal to the run at eb4f4c4.
 
 Real-number model
 -----------------

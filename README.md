@@ -21,7 +21,7 @@ RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz. The da
 ## Results
 
 The figures below come from one whole run, `signoff run signoff/cadmus_split.toml` inside
-`bash .ci/run` on a clean clone (commit eb4f4c4; every transistor figure equals that of the
+`bash .ci/run` on a clean clone (commit b0401d3; every transistor figure equals that of the
 earlier run at c6c816d), in which
 cs_swbank and cs_clkdrv are simulated from their extracted layouts (capacitance only) and the other
 three blocks as schematics, with the inductors as the Q = 10 model and the estimated wire loads
@@ -141,8 +141,7 @@ configuration in `signoff/`: `cadmus_split.toml` for the whole macro, and `cs_sw
 `cs_clkdrv.toml` for the drawn blocks on their own (DRC, LVS and one row each on the extracted block).
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`, which CI prints. A full run takes about
-38 minutes on 8 cores with both drawn blocks extracted, against an aim of 30 (see `signoff/pending`,
-run_time).
+25 minutes on 8 cores with both drawn blocks extracted.
 
 ## Files
 
