@@ -960,9 +960,10 @@ is kept in the low band and within 32 GHz in the high band (design notes, "Real-
 The conductance is taken at the band edges and centre and interpolated in fM between them, and the
 curves show small steps where the number of harmonics changes.
 
-``make -j8 sweep`` ran the model over each band in 1 MHz steps at every corner, each corner and band
-from its own block runs, on clean clones: the low band at commit 2153ae2 and the high band at
-commit e8a4bea, which widened the high band's harmonic span (the low band's model and parameters
+The runs of ``make sweep`` put the model over each band in 1 MHz steps at every corner, each
+corner and band from its own block runs, on clean clones: the four low-band runs at commit 2153ae2
+(``make -j8 sweep``) and the four high-band runs at commit e8a4bea (their four targets of the same
+rule), which widened the high band's harmonic span (the low band's model and parameters
 are the same at both). ``make sweep-doc`` then made the table and plots below against the
 transistor runs of the clean-clone sign-off run of the electrical table.
 Every figure in this section is the model's unless it is marked as from the transistors. TX sits
