@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from records import MeasureError, dbm, read_plan, read_wrdata, tone, window
+from records import SPICEINIT, MeasureError, dbm, read_plan, read_wrdata, tone, window
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["cs_div2", "cs_clkdrv", "cs_swbank", "cs_qnet", "cs_diplex"]
@@ -197,7 +197,7 @@ def simulate(folder, text):
         (folder / stale).unlink(missing_ok=True)
     (folder / "audit.sp").write_text(text)
     # the kit's ngspice settings: BSIM's reading of nf against W, and one thread a run
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "audit.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if status.returncode != 0:

@@ -6,21 +6,15 @@ import sys
 from pathlib import Path
 
 from iip3 import figures
-from records import MeasureError, print_figures, read_plan, read_wrdata
+from records import ROOT, SPICEINIT, MeasureError, command_deck, print_figures, read_plan, read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
 LEVELS = (-25.0, -15.0)
 
 
 def deck(bench, header, netlist, level):
     """The iip3 bench at one tone level, on the netlists that signoff hands to a command."""
-    text = Path(bench).read_text()
-    include = ".include spice/cadmus_split.spice"
-    if include not in text:
-        raise MeasureError(f"{bench}: no '{include}' line")
-    text = text.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT}/spice/cadmus_split.spice")
-    text = text.replace(".include benches/", f".include {ROOT}/benches/")
-    text, count = re.subn(r"^\.param p_tone=\S+", f".param p_tone={level:g}", text, flags=re.MULTILINE)
+    text, count = re.subn(r"^\.param p_tone=\S+", f".param p_tone={level:g}", command_deck(bench, header, netlist),
+                          flags=re.MULTILINE)
     if count != 1:
         raise MeasureError(f"{bench}: expected one '.param p_tone=' line")
     return text
@@ -49,8 +43,7 @@ def main():
             work = folder / f"tone{level:+.0f}"
             work.mkdir(exist_ok=True)
             (work / "iip3.sp").write_text(deck(ROOT / "benches/iip3.sp", header, netlist, level))
-            # the kit's ngspice settings: BSIM's reading of nf against W, and one thread a run
-            (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+            (work / ".spiceinit").write_text(SPICEINIT)
             log = open(work / "run.log", "w")
             runs[level] = (work, subprocess.Popen(["ngspice", "-b", "iip3.sp"], cwd=work, stdout=log,
                                                   stderr=subprocess.STDOUT))

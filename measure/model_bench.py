@@ -15,15 +15,13 @@ from pathlib import Path
 
 import model_params
 from duplex import figures as duplex_figures
-from records import MeasureError, print_figures, read_plan, read_wrdata
+from records import ROOT, SPICEINIT, MeasureError, command_deck, print_figures, read_plan, read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
 BANDS = {0: (400e6, 440e6, 480e6), 1: (860e6, 910e6, 960e6)}
 F_IF = 20e6
 # Harmonics kept either side of f0. The switch edges keep the answer moving until k reaches about 50
 # in the low band and 31 in the high band (design notes, "Real-number model").
 SPAN = {0: 25e9, 1: 32e9}
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # Block runs and model points are independent, so a run takes up to this many processes, each of
 # one thread. It sits at the end of the sign-off, when most workers are idle.
 PROCESSES = max(1, min(4, os.cpu_count() or 1))
@@ -35,21 +33,11 @@ def header_for(text, band, fpos):
     return "\n".join(lines + [f".param band={band}", f".param fpos={fpos}"]) + "\n"
 
 
-def deck(bench, header, netlist):
-    """A bench deck on the netlists that signoff hands to a command."""
-    text = Path(bench).read_text()
-    include = ".include spice/cadmus_split.spice"
-    if include not in text:
-        raise MeasureError(f"{bench}: no '{include}' line")
-    text = text.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT}/spice/cadmus_split.spice")
-    return text.replace(".include benches/", f".include {ROOT}/benches/")
-
-
 def start_ngspice(folder, name, bench, header_text, netlist, band, fpos):
     """Start one bench deck in its own folder, one thread."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_for(header_text, band, fpos))
-    (folder / f"{name}.sp").write_text(deck(ROOT / "benches" / bench, folder / "header.spice", netlist))
+    (folder / f"{name}.sp").write_text(command_deck(ROOT / "benches" / bench, folder / "header.spice", netlist))
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = open(folder / "run.log", "w")
     return folder, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,

@@ -7,8 +7,24 @@ from pathlib import Path
 import numpy as np
 
 
+ROOT = Path(__file__).resolve().parent.parent
+
+# the kit's ngspice settings: BSIM's reading of nf against W, and one thread a run
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
 class MeasureError(Exception):
     pass
+
+
+def command_deck(bench, header, netlist):
+    """A bench deck on the header and netlist that signoff hands to a command."""
+    text = Path(bench).read_text()
+    include = ".include spice/cadmus_split.spice"
+    if include not in text:
+        raise MeasureError(f"{bench}: no '{include}' line")
+    text = text.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT}/spice/cadmus_split.spice")
+    return text.replace(".include benches/", f".include {ROOT}/benches/")
 
 
 def run_dir():

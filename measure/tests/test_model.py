@@ -111,15 +111,15 @@ def test_header_takes_the_run_band_and_position():
 
 
 def test_deck_on_the_signoff_netlists(tmp_path):
-    import model_bench
+    from records import command_deck
     bench = tmp_path / "b.sp"
     bench.write_text("* t\n.include spice/cadmus_split.spice\n.include benches/qnet_bias.ic\n.end\n")
-    text = model_bench.deck(bench, "/h.spice", "/n.spice")
+    text = command_deck(bench, "/h.spice", "/n.spice")
     assert ".include /h.spice\n.include /n.spice\n" in text
     assert f".include {ROOT}/benches/qnet_bias.ic" in text
     bench.write_text("* t\n.end\n")
     with pytest.raises(MeasureError):
-        model_bench.deck(bench, "/h.spice", "/n.spice")
+        command_deck(bench, "/h.spice", "/n.spice")
 
 
 def test_enable_low_converts_nothing(tmp_path):
