@@ -85,10 +85,10 @@ module cadmus_split_model #(
   endfunction
 
   function automatic int count(input int fd);
-    int value;
-    if ($fscanf(fd, "%d", value) != 1)
-      $fatal(1, "%s: a count is missing or unreadable", path);
-    return value;
+    real value;
+    value = number(fd);
+    if (value != $floor(value) || value < 0.0) $fatal(1, "%s: %g is not a count", path, value);
+    return $rtoi(value);
   endfunction
 
   task automatic load();
