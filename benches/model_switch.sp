@@ -11,8 +11,8 @@
 .param a_clk={sqrt(8*50*1e-3)}
 
 * The bank sees +dv across every switch for two periods, then -dv for two more. The difference of
-* the two windows, one period apart from the step, is the channel's conductance alone, because the
-* gates' charge into the channel is the same in both.
+* the two windows, one period apart from the step, drops the charge that the gate edges push into
+* the channel, which is the same in both.
 .param dv=5m
 .param per={1/fm}
 .param t_a={30n}

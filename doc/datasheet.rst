@@ -84,7 +84,7 @@ The ports are listed in the order of the subcircuit ``cadmus_split`` in
      - transmit at f0 + fM, 50 ohm, 0 V DC, up to 0 dBm
    * - RX
      - output
-     - receive at the 20 MHz IF into 50 ohm, with a DC level of 14 to 33 mV (see "RX DC level")
+     - receive at the 20 MHz IF into 50 ohm, with a DC level of 14 to 32 mV (see "RX DC level")
    * - CLKP, CLKN
      - input
      - bench clock at 2fM, a 0 dBm sine into each side's 50 ohm pad termination to VSS (0.32 V

@@ -1369,8 +1369,11 @@ voltage that a source puts across each switch. The port voltages follow from V_k
 
 The parameters come from two block runs at the model's own corner. ``benches/model_switch.sp``
 runs cs_div2, cs_clkdrv and cs_swbank together from the bench clock, with COM at 0 V and every
-switch node at +5 mV and then -5 mV, and the difference of the two windows is the channel's
-conductance alone, without the gate charge that the edges push into the channel. We take the
+switch node at +5 mV and then -5 mV. The difference of the two windows drops the charge that the
+gate edges push into the channel, but it keeps the part of the channel charge that changes with the
+channel voltage, which shows as dips of -4 to -5 mS at the edges against a 217 mS peak (clock runs
+of the clean-clone run at b0401d3, tt). The model takes that as conductance, and it has no
+capacitance of the channel while a switch is on. We take the
 whole clock path rather than the clkdrv bench, whose stand-in divider holds a 65 ps gap where the
 divider gives 56 to 68 ps. ``benches/model_net.sp`` runs .ac on cs_qnet (at the run's RANGE),
 cs_diplex and the off bank with the top cell's wire loads, one port driven at a time. The
@@ -1394,7 +1397,8 @@ model now takes every harmonic within 25 GHz of f0 in the low band (k up to 55 t
 equations that was used while the model was written and is not kept.
 
 **A dense solve was too slow in Icarus.** At 25 GHz the low band has 484 unknowns. Gaussian
-elimination on 268 complex unknowns took 19 s in Icarus, so 484 would take about 110 s a point.
+elimination on 268 complex unknowns took 19 s in Icarus (a scratch test on a made-up matrix, not
+kept), so 484 would take about 110 s a point.
 The model solves with GMRES instead, which needs 71 to 80 iterations to a residual of 1e-6 of the
 source in the low band, about 22 s a point there. Run one after another, the ``model_band`` bench
 took about 9 minutes with its three clock runs, and ``make sweep`` an hour for a low-band corner.

@@ -83,7 +83,7 @@ at ss_cold, upper low-band edge.
 |---|---|---|
 | ANT | inout | antenna, 50 ohm, 0 V DC |
 | TX | input | transmit at f0 + fM, 50 ohm, 0 V DC, up to 0 dBm |
-| RX | output | receive at the 20 MHz IF into 50 ohm, 14 to 33 mV DC (see below) |
+| RX | output | receive at the 20 MHz IF into 50 ohm, 14 to 32 mV DC (see below) |
 | CLKP, CLKN | input | bench clock at 2 fM, 0 dBm into each pad's 50 ohm termination, 0 V DC |
 | RANGE | input | CMOS, 0 selects the low band |
 | EN | input | CMOS, 0 powers the clock path down and opens every switch |
