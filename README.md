@@ -21,7 +21,7 @@ RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz. The da
 ## Results
 
 The figures below come from one whole run, `signoff run signoff/cadmus_split.toml` inside
-`bash .ci/run` on a clean clone (commit b0401d3; every transistor figure equals that of the
+`bash .ci/run` on a clean clone (commit cc59680; every transistor figure equals that of the
 earlier run at c6c816d), in which
 cs_swbank and cs_clkdrv are simulated from their extracted layouts (capacitance only) and the other
 three blocks as schematics, with the inductors as the Q = 10 model and the estimated wire loads
