@@ -30,8 +30,15 @@ RCLKN clkn_src clkn 50
 
 xdiv clkp clkn en eno p0 p1 p2 p3 vdd 0 cs_div2
 xdrv p0 p1 p2 p3 g0 g1 g2 g3 vdd 0 cs_clkdrv
-xsw g0 g1 g2 g3 com b0 b1 b2 b3 0 cs_swbank
+xsw g0 g1 g2 g3 sw_com sw_b0 sw_b1 sw_b2 sw_b3 0 cs_swbank
 CENO eno 0 50f
+
+* switch path resistance, as in the top cell
+rw_com com sw_com {rw_com_ohm}
+rw_b0 sw_b0 b0 {rw_b0_ohm}
+rw_b1 sw_b1 b1 {rw_b1_ohm}
+rw_b2 sw_b2 b2 {rw_b2_ohm}
+rw_b3 sw_b3 b3 {rw_b3_ohm}
 
 * wire loads of the clock path, as in the top cell
 cw_p0 p0 0 6f
