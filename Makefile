@@ -10,7 +10,7 @@ LAYOUTS := cs_swbank cs_clkdrv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png startup-png qnet-bias sim check test clean audit crossed
+.PHONY: all netlist layout layout-png startup-png qnet-bias qnet-probe sim check test clean audit crossed
 
 all: netlist
 
@@ -48,6 +48,10 @@ startup-png: netlist layout
 # the RF benches' initial conditions follow the band-switch bias nodes of cs_qnet
 qnet-bias: build/netlist/cs_qnet.spice
 	python3 benches/qnet_bias.py $< benches/qnet_bias.ic
+
+# the duplex deck saves every band-switch terminal of cs_qnet, which measure/duplex.py reads back
+qnet-probe: build/netlist/cs_qnet.spice spice/cadmus_split.spice benches/duplex.sp
+	python3 benches/qnet_probe.py $< benches/qnet_probe.inc
 
 # main job: one duplex run of the whole macro at tt, high-band centre
 sim: netlist

@@ -53,6 +53,15 @@ def read_plan(path):
     return plan
 
 
+def vector_name(name):
+    """The name a deck would use for a vector that 'wrdata FILE all' writes bare."""
+    if name in ("time", "frequency") or "(" in name or name.startswith("@"):
+        return name
+    if name.endswith("#branch"):
+        return f"i({name[:-len('#branch')]})"
+    return f"v({name})"
+
+
 def read_wrdata(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -68,7 +77,17 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: unreadable number ({error})") from None
     if data.ndim != 2 or data.shape[1] != len(names):
         raise MeasureError(f"{path}: {len(names)} names but rows of another width")
-    return {name: data[:, column] for column, name in enumerate(names)}
+
+    # 'wrdata FILE all' repeats the time scale as a vector of its own
+    vectors = {}
+    for column, name in enumerate(names):
+        name = vector_name(name)
+        if name in vectors:
+            if not np.array_equal(vectors[name], data[:, column]):
+                raise MeasureError(f"{path}: two different columns named {name}")
+            continue
+        vectors[name] = data[:, column]
+    return vectors
 
 
 def window(time, *signals, start, stop):

@@ -103,3 +103,27 @@ def test_post_refuses_a_figure_that_is_not_finite(tmp_path, monkeypatch):
     write_wrdata(tmp_path / "nf.dat", {"time": grid(0, 1e-9), "v(rx)": grid(0, 1e-9)})
     with pytest.raises(SystemExit):
         run_post("nf", lambda plan, data: {"nf_db": float("nan")})
+
+
+def test_bare_names_of_wrdata_all(tmp_path):
+    # 'wrdata FILE all' drops v( ), names a source current NAME#branch and repeats the time scale
+    rows = "".join(f"{k * 1e-12:e} {0.1 * k:e} {k * 1e-12:e} {-0.01 * k:e} {0.2 * k:e}\n" for k in range(4))
+    (tmp_path / "all.dat").write_text("time ant time vdd#branch xdut.xq.x0p\n" + rows)
+    data = read_wrdata(tmp_path / "all.dat")
+    assert list(data) == ["time", "v(ant)", "i(vdd)", "v(xdut.xq.x0p)"]
+    assert data["i(vdd)"][3] == pytest.approx(-0.03)
+    assert data["v(xdut.xq.x0p)"][2] == pytest.approx(0.4)
+
+
+def test_named_columns_keep_their_names(tmp_path):
+    rows = "".join(f"{k * 1e-12:e} {k:e} {2 * k:e} {3 * k:e}\n" for k in range(4))
+    (tmp_path / "named.dat").write_text("time v(xdut.com) i(vb0) @m.xdut.xsw.xm0.msky130_fd_pr__nfet_01v8[id]\n" + rows)
+    assert list(read_wrdata(tmp_path / "named.dat")) == [
+        "time", "v(xdut.com)", "i(vb0)", "@m.xdut.xsw.xm0.msky130_fd_pr__nfet_01v8[id]"]
+
+
+def test_two_different_columns_of_one_name_fail(tmp_path):
+    rows = "".join(f"{k * 1e-12:e} {k:e} {2 * k:e}\n" for k in range(4))
+    (tmp_path / "twice.dat").write_text("time ant v(ant)\n" + rows)
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "twice.dat")
