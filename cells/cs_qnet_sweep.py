@@ -34,8 +34,8 @@ def with_tx_series(netlist, nanohenry):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path)
-    parser.add_argument("--r-com", type=float, nargs="+", default=[50.0])
-    parser.add_argument("--angle", type=float, nargs="+", default=[45.0])
+    parser.add_argument("--r-com", type=float, nargs="+", default=[40.0])
+    parser.add_argument("--angle", type=float, nargs="+", default=[12.0])
     parser.add_argument("--corner", choices=["tt", "ss_hot"], default="tt")
     parser.add_argument("--tx-series", type=float, nargs="+", default=[0.0], help="nH, 0 keeps the sheet's value")
     parser.add_argument("--jobs", type=int, default=4)
