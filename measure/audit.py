@@ -159,6 +159,9 @@ def analyse(folder):
         "com_tx_mv": abs(tone(time, cut["v(xdut.com)"], f0 + fm + offset)) * 1e3,
         "ports": {}, "inductors": {}, "switches": {},
     }
+    wanted = dbm(tone(time, cut["v(ant)"], f0 + offset))
+    result["img_dbc"] = dbm(tone(time, cut["v(ant)"], 2 * fm - f0 - offset)) - wanted
+    result["txf_dbc"] = dbm(tone(time, cut["v(ant)"], f0 + fm + offset)) - wanted
     for port, column in (("ant", "v(ant)"), ("tx", "v(tx)"), ("rx", "v(rx)")):
         result["ports"][port] = [(label, dbm(tone(time, cut[column], frequency)))
                                  for label, frequency in frequencies(plan)[port]]
@@ -218,9 +221,9 @@ def report(results):
     for (band, fpos), by_factor in results.items():
         name = "High" if band else "Low"
         out += [f"{name} band, fpos = {fpos:+d}, ss_hot", "", "CL and IL with one factor set back to typical", ""]
-        rows = [(factor, f"{r['cl_db']:.2f}", f"{r['il_db']:.2f}", f"{r['iso_db']:.1f}")
-                for factor, r in by_factor.items()]
-        out += [table(rows, ["back to typical", "CL dB", "IL dB", "iso dB"]), ""]
+        rows = [(factor, f"{r['cl_db']:.2f}", f"{r['il_db']:.2f}", f"{r['iso_db']:.1f}",
+                 f"{r['txf_dbc']:.1f}", f"{r['img_dbc']:.1f}") for factor, r in by_factor.items()]
+        out += [table(rows, ["back to typical", "CL dB", "IL dB", "iso dB", "txf dBc", "img dBc"]), ""]
         worst = by_factor["ss_hot"]
         rows = [(port.upper(), label, f"{value:.1f}") for port in ("ant", "tx", "rx")
                 for label, value in worst["ports"][port]]
@@ -236,10 +239,23 @@ def report(results):
     return "\n".join(out)
 
 
+def point(text):
+    """BAND:FPOS, for example 0:1 for the low band's upper edge."""
+    try:
+        band, fpos = (int(word) for word in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not BAND:FPOS") from None
+    if band not in (0, 1) or fpos not in (-1, 0, 1):
+        raise argparse.ArgumentTypeError(f"{text!r}: band is 0 or 1, fpos -1, 0 or 1")
+    return band, fpos
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--points", nargs="+", metavar="BAND:FPOS", type=point, default=POINTS,
+                        help="band and band position of each audited point (default: both upper edges)")
     arguments = parser.parse_args()
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     netlists = ROOT / "build/netlist"
@@ -248,7 +264,7 @@ def main():
         inductors, switches = probes(netlists, top)
         work = {}
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            for band, fpos in POINTS:
+            for band, fpos in arguments.points:
                 for factor, changes in FACTORS:
                     text = deck(band, fpos, settings(changes), kit, netlists, inductors, switches)
                     folder = arguments.folder.resolve() / f"band{band}_fpos{fpos:+d}" / factor

@@ -1,3 +1,5 @@
+import argparse
+
 import numpy as np
 import pytest
 
@@ -73,3 +75,11 @@ def test_mean_on_uneven_steps():
     assert audit.mean_on_steps(time, time) == pytest.approx(2e-9)
     with pytest.raises(MeasureError):
         audit.mean_on_steps(time[::-1], time)
+
+
+def test_points_read_band_and_position():
+    assert audit.point("0:1") == (0, 1)
+    assert audit.point("1:-1") == (1, -1)
+    for garbled in ("1", "2:0", "0:2", "low:1", "0:1:1"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            audit.point(garbled)
