@@ -14,8 +14,8 @@ T {68 nH: third pole, for margin at the cap corners} 60 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -320 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -350 0 0 {name=lc1t lab=COM}
 C {devices/lab_pin.sym} 0 -290 0 0 {name=lc1b lab=txs}
-T {6 nH: about +j68 ohm at 1.8 GHz tunes TX toward the COM level. 3 and 4 nH dissipate less (benches/diplex.sp) and lower IL at ss_hot, but cost 0.07 dB of low-band CL at tt, which main_tt cannot spare (duplex at tt, extracted)} 260 -330 0 0 0.2 0.2 {}
-C {ind_q10.sym} 200 -320 0 0 {name=L4 l=6n fa=780e6 fb=1900e6 spiceprefix=X}
+T {3 nH: about +j34 ohm at 1.8 GHz. Against 4 to 6 nH it lowers IL at ss_hot by up to 0.2 dB (low) and 0.7 dB (high) and dissipates least (benches/diplex.sp), for 0.04 dB of low-band CL at tt (duplex runs with network B, the rw_* estimate and the extracted core, design notes)} 260 -330 0 0 0.2 0.2 {}
+C {ind_q10.sym} 200 -320 0 0 {name=L4 l=3n fa=780e6 fb=1900e6 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -350 0 0 {name=ll4a lab=txs}
 C {devices/lab_pin.sym} 200 -290 0 0 {name=ll4b lab=TX}
 C {ind_q10.sym} 0 -200 0 0 {name=L1 l=33n fa=780e6 fb=1900e6 spiceprefix=X}

@@ -38,6 +38,8 @@ LABELS = {
     "iip3_slope": "slope of the IIP3 product, -25 to -15 dBm per tone",
     "switch_off": "largest gate-to-channel voltage of an off switch",
     "switch_on": "smallest overdrive of an on switch at the TX crest",
+    "switch_stress": "largest voltage between two terminals of an RF-path nfet_01v8",
+    "rf_node_min": "lowest RF-path node voltage",
     "switch_vth": "switch finger threshold at 100 nA W/L",
     "diplex_tx_loss": "TX high-pass arm dissipation, 780 to 1900 MHz",
     "diplex_rx_loss": "RX low-pass loss at the IF",
@@ -56,7 +58,7 @@ LABELS = {
     "clkdrv_fall": "G fall time, 90 to 10 %",
     "clkdrv_width_spread": "width spread added by the drivers, mismatch samples",
     "clkdrv_skew_spread": "P-to-G delay spread, mismatch samples",
-    "swbank_ron": "switch on-resistance, worst of four",
+    "swbank_ron": "switch on-resistance with the layout resistance, worst of four",
     "swbank_spread": "on-resistance spread, mismatch samples",
     "qnet_loss": "network loss, forward sequence",
     "qnet_loss_spread": "spread of the branch shares of ANT",
@@ -65,7 +67,7 @@ LABELS = {
     "qnet_mode_rl": "converted-mode return loss over the band",
     "qnet_mode_rl_img": "converted-mode return loss at the image",
     "dead_min": "G dead time at 0.15 V, upper high-band edge, smallest of four",
-    "ron": "switch on-resistance, worst of four",
+    "ron": "switch on-resistance with the layout resistance, worst of four",
 }
 
 BAND = {0: "low", 1: "high"}
