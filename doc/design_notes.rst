@@ -8,13 +8,13 @@ Quadrature network
 ------------------
 
 The network is drawn by hand in ``cells/cs_qnet.sch``, and every element value is a ``.param``
-expression on that sheet: image-level pi sections at the branch level, the star-side arms as one
-tank at the star, and a pi section from the star to ANT whose series inductor is shared by both
-bands. ``cells/cs_qnet_design.py`` prints the free choices (the branch levels, the antenna section
-angle and the branch losses that Q = 10 allows), and ``benches/qnet_bank.sp`` measures the band
-switch and bias resistor constants that the sheet uses. The paragraphs below up to "The phase
-order" describe the earlier network, which was fitted by a random search over duplex runs with
-ideal gate pulses; that deck was not kept, and figures from it say "with ideal gate pulses".
+expression on that sheet. Since the fourth build it is network B: image-level pi sections at the
+branch level meeting at a star, and a high-pass L section from the star to ANT (section "Network B"
+below). ``cells/cs_qnet_design.py`` prints the free choices, and ``benches/qnet_bank.sp`` measures
+the band switch and bias resistor constants that the sheet uses. The paragraphs of this section
+describe the networks before it. Those up to "The phase order" describe the first network, which
+was fitted by a random search over duplex runs with ideal gate pulses; that deck was not kept, and
+figures from it say "with ideal gate pulses".
 
 **The branch level was a factor of five off.** The plan sized the branches for four times the COM
 level, expecting COM to see a quarter of the branch impedance. A duplex run with ideal gate pulses,
@@ -994,15 +994,166 @@ whose capacitance does not follow the capacitor corner. The tt-only rows print a
 information. The divider takes up to 9.07 mW (ff_cold) against its 8 mW
 row at tt, the drivers up to 11.7 mW (ff_hot_slowrc), and the G rise reads up to 75 ps (sf_cold).
 
+Network B (fourth build)
+------------------------
+
+The fourth build replaces the star-to-ANT pi section, whose series inductor dissipated 10 % (low
+band) and 16 % (high band) of the ANT power at ss_hot, with a high-pass L section. One series MIM
+(16.9 pF) serves both bands, and a shunt inductor at ANT (16.6 nH) carries a bank that is closed in
+the high band. With the series arm fixed, the low-band angle follows from it: 12 degrees in the high
+band give 40.6 degrees in the low band. The four branches are those of the third build (two
+high-pass 67.5 degree sections, one high-pass 45, one low-pass 45 and two low-pass 67.5 degree
+sections) and meet at the star, which keeps a shunt inductor and a bank of its own. The switch nodes
+share one IF-return inductor value (32.7 nH), and the middle node of branch 0 takes half of it.
+
+Every value is a ``.param`` expression on ``cells/cs_qnet.sch``. A bank is an always-on MIM plus an
+addition behind a band switch, and the switch's own capacitance is counted through four factors per
+unit of addition (open, closed, and for a series bank the series and shunt parts), from the switch
+constants that ``benches/qnet_bank.sp`` measures at the bias lines' levels (1717 ohm um at ss_hot,
+1.19 and 0.53 fF/um closed and open at tt). So an open series bank loads its two nodes to ground
+rather than coupling them, as the third build had assumed. Each shunt inductor is 1.03 times the
+larger of what its node's arms need and what its open banks allow in the high band. The free
+choices are printed by ``cells/cs_qnet_design.py``:
+
+================  ==========  ===================================================================
+Choice            Value       Reason
+================  ==========  ===================================================================
+r_com             40 ohm      COM level, kept from the third build
+fl                425 MHz     the cap corners move LC by -6.1 and +6.9 %, and the low band's lower
+                              edge at the low cap corner is where its isolation failed
+th_h              12 deg      best low-band match at the ss upper edge while the ff lower edge
+                              keeps 16 dB of antenna return loss
+m_if              1.03        margin of each shunt inductor over its node's need
+q_sw              30          band-switch width, from the duplex runs below
+bias_on, off      0.2, 0.5    bias-line levels (VDD) of a closed and an open bank
+================  ==========  ===================================================================
+
+Against the study netlist from which network B came, run side by side through the audit's deck on
+the same tree, the sheet reads within 0.01 dB of its CL and IL and 0.1 dB of its isolation at tt,
+low-band centre.
+
+**The off band switches saw 2.3 V.** Both terminals of every open band switch were held at VDD while
+its MIMs carried the node's swing, so gate to drain reached VDD plus the swing. The banks now hang
+through 98.7 kOhm (500 times the branch level) from two bias lines, one for the ten low-band banks
+and one for the ANT bank. Each line is three poly resistors, from its RANGE decode output, from VDD
+and to VSS, whose ratios put it at 0.5 VDD while its banks are open and 0.2 VDD while they are
+closed, for 5 uA from VDD in all. An open switch then sees at most 0.5 VDD plus the swing from gate
+to channel, and its channel's trough stays 0.2 V or more above its gate at 1.62 V. The closed
+switches' channels pulled the RANGE lines by about 60 mV, so rangeb carries 18.2 pF of MIM and rng
+4.0 pF, which leave about 10 mV. The largest band-switch voltage in the duplex runs is now 1.99 V
+(gate to body, ff_hot), VDD plus that ripple, against 2.3 V before. The lines settle with a time
+constant of about 22 us, so a band change takes about 100 us. The RF benches start from
+``benches/qnet_bias.ic``.
+
+**Wider band switches cost more than they save.** The closed switch adds loss in the low band and
+the open one capacitance in the high band, which the shunt inductors must tune out, so they shrink
+and lose more. Duplex runs at tt, band centres (CL / IL / iso in dB):
+
+=====  ======================  ======================
+q_sw   Low band                High band
+=====  ======================  ======================
+20     6.95 / 6.35 / 28.6      7.19 / 6.39 / 31.1
+30     6.86 / 6.07 / 31.5      7.21 / 6.35 / 32.2
+45     6.99 / 6.11 / 36.4      7.43 / 6.55 / 33.0
+60     7.37 / 6.53 / 44.2      7.89 / 7.15 / 32.8
+=====  ======================  ======================
+
+Isolation rises steeply with the width, so a later build that finds loss elsewhere can buy
+isolation here. The sheet keeps 30.
+
+**The extracted switch had no contact or bus resistance.** The capacitance-only extraction keeps
+no resistance, and its devices carry the model's default nrd and nrs (0.14 square per finger)
+rather than the symbol's 0.29. ``layout/cs_swbank_rw.py`` estimates what the drawn bank holds from
+``layout/cs_swbank.tcl``'s own dimensions and the sheet and cut resistances of the kit's Magic tech
+file (typical variant), takes off the part that the extracted devices already carry, and prints
+each term. The top cell carries the result as rw_com (0.62 ohm, the COM share of one path, in series
+with the whole bank because one switch conducts at a time) and rw_b0 to rw_b3 (1.51 to 1.72 ohm).
+The licon contacts are the largest term (0.41 ohm on the COM side, 0.83 ohm on the B side, whose
+strips each serve two fingers), followed by the metal3 buses. The B ports sit at the left end of
+their buses, so the paths differ by 0.2 ohm; at the middle of each bus they would take 0.4 ohm less
+and differ by 0.1 ohm. With the estimate in place the swbank bench reads 7.11 ohm at tt and 9.04 ohm
+at ss_hot against 4.77 and 6.70 ohm, and a duplex run at tt, low-band centre loses 0.16 dB of CL and
+0.21 dB of IL. The resistors are plain, so they do not follow temperature, and the wires between
+the blocks carry none.
+
+**TX arm.** With network B and the rw_* estimate in place, duplex runs at the points where each row
+is tightest chose the TX arm (CL / IL / iso in dB):
+
+=====  ================  ================  ================  ================
+Arm    tt, low centre    ff_hot, low       ss_hot, low       ss_hot, high
+                         lower edge        upper edge        upper edge
+=====  ================  ================  ================  ================
+3 nH   6.90 / 6.02 / 31  7.46 / 6.55 / 28  7.73 / 6.99 / 32  7.80 / 6.73 / 36
+4 nH   6.88 / 6.00 / 31  7.44 / 6.47 / 28  7.73 / 7.02 / 32  7.85 / 6.81 / 36
+5 nH   6.88 / 6.01 / 31  7.42 / 6.43 / 28  7.74 / 7.09 / 32  7.91 / 7.06 / 36
+6 nH   6.86 / 6.07 / 32  7.43 / 6.41 / 28  7.76 / 7.21 / 32  7.96 / 7.46 / 36
+=====  ================  ================  ================  ================
+
+3 nH keeps main_tt at +0.10 dB (against +0.14 dB with 6 nH), takes 0.22 dB off il_low's worst point
+and 0.73 dB off il_high's, and gives cl_high 0.16 dB of margin. It is kept.
+
+**The switch limits were read on the gate's coupling peaks.** The duplex measure took a gate as on
+wherever it was within 0.02 VDD of its own maximum, and the channel's coupling lifts that maximum up
+to 0.18 V above VDD, so only 57 to 121 of about 4000 on-samples were read and the figure came out
+kind. Each gate's samples are now classed by its VDD/2 crossings, and a sample counts only if it
+lies at least one edge time (the median 10 to 90 % time of that gate's own edges) from the nearest
+crossing. A fixed 50 ps guard would have let in samples at 93 % of VDD, because the extracted
+drivers' edges take about 68 ps at ss_cold. The on switch's overdrive takes the threshold at its
+channel's level: the duplex deck holds six reference fingers at 100 nA W/L, bodies at VSS and
+sources at -0.6 to +0.9 V, and the measure interpolates between them at each sample's channel level
+(the higher of COM and B). With the channel at +0.5 V the threshold is 0.08 V higher than at 0 V.
+On the same waveforms, ss_cold, upper high band lower edge, the old reading gave 0.60 V of overdrive
+and the plateau reading gives 0.31 V, against the 0.4 V row.
+
+**No RF-path transistor stays within 1.98 V.** Every duplex run now prints the largest voltage
+between any two terminals of a path or band switch (vterm_max_v) and the lowest voltage of any
+RF-path node (vnode_min_v), and writes ``stress.txt`` in its run folder with the device, the
+terminal pair and the node that set them. The band switches are read from the cs_qnet netlist by
+``measure/rfpath.py``, and ``benches/qnet_probe.py`` writes the deck's ``.save`` lines from the same
+parse (``make qnet-probe``), so a netlist that has moved on fails the run on a missing column. In
+the whole run at 3 nH every point misses both rows, by the path switches and by COM:
+
+==========================  ============  ================================  ==================
+Point                       vterm_max_v   set by                            vnode_min_v (COM)
+==========================  ============  ================================  ==================
+tt, low-band centre         2.21 V        path switch gate to COM           -0.52 V
+ff_hot, high band lower     2.46 V        path switch gate to COM           -0.61 V
+ss_cold, high band lower    2.09 V        path switch gate to COM           -0.58 V
+ss_hot, low band upper      2.01 V        path switch gate to COM           -0.49 V
+==========================  ============  ================================  ==================
+
+The on switch's gate sits at VDD plus its coupling overshoot (2.08 V at ff_hot with a 1.98 V
+supply, 1.80 V at ss_cold with 1.62 V) while its channel follows COM to the trough of its TX tone
+(-0.5 to -0.6 V), so the pair reads VDD + 0.1 to 0.2 V + 0.5 to 0.6 V. The cheaper responses and
+what they did:
+
+- Band-switch bias lines (above): the band switches went from 2.3 V to 1.99 V, gate to body at
+  ff_hot, which is VDD plus 10 mV of ripple on the RANGE lines. No cost in loss.
+- The COM level at the TX frequency through the TX arm: 3 nH against 6 nH moved COM's trough by
+  10 to 20 mV and vterm_max_v by under 0.01 V at the four points of the TX arm table.
+- The gates' overshoot: removing all of it would still leave VDD plus the COM trough, 2.5 V at
+  ff_hot, so it was not changed in the drawn drivers.
+
+With the gates swinging rail to rail from a 1.98 V supply, the channel would have to stay at or
+above 0 V through the TX trough, which takes a channel DC level of about 0.6 V. At ss_cold the on
+switch's overdrive at the TX crest would then be about 1.62 - 1.2 - 0.6 V, below zero, so that
+path is closed to this architecture at TX = 0 dBm. COM's trough alone forward-biases the switches'
+drain junctions by 0.5 to 0.6 V, which needs COM under about 45 ohm at the TX frequency to stay within
+0.3 V. switch_stress, rf_node_min, switch_off (0.48 to 0.64 V against 0.43 V) and switch_on (0.35 V
+at ss_cold, high band lower edge) stay in ``signoff/pending`` with these figures, and the datasheet
+states the stress as a reliability limit at TX = 0 dBm.
+
 Attempts on the binding rows
 ----------------------------
 
-Three builds of the RF path have been run over every corner, both bands and all three points. The
+Four builds of the RF path have been run over every corner, both bands and all three points. The
 first is the fitted network on the first bench (TX 5 MHz from f0 + fM, a 200 ns window, every block
 as schematic). The second is the first equation-derived network (50 ohm COM level, 45 degree antenna
-section) on the current bench, every block as schematic. The third is the current build: a 40 ohm COM
-level and a 60 degree antenna section, 6 nH in the TX arm, resized drivers and divider output stage,
-with cs_swbank and cs_clkdrv extracted. Each figure is the worst over the corners and points.
+section) on the current bench, every block as schematic. The third has a 40 ohm COM level and a
+60 degree antenna section, 6 nH in the TX arm, resized drivers and divider output stage, with
+cs_swbank and cs_clkdrv extracted. The fourth is network B (section "Network B") with 3 nH in the
+TX arm, the band switches on bias lines and the rw_* estimate in the top cell, with the same two
+blocks extracted (whole run FOURTH_RUN). Each figure is the worst over the corners and points.
 
 .. list-table::
    :header-rows: 1
@@ -1010,37 +1161,60 @@ with cs_swbank and cs_clkdrv extracted. Each figure is the worst over the corner
    * - Row (limit)
      - First build
      - Equation network
-     - Current build
+     - Third build
+     - Network B
    * - cl_low (7 dB)
      - 8.28 dB
      - 7.63 dB
      - 7.64 dB
+     - 7.73 dB
    * - cl_high (8 dB)
      - 9.50 dB
      - 9.31 dB
      - 8.36 dB
+     - 7.80 dB, met
    * - il_low (7 dB)
      - 7.50 dB
      - 7.34 dB
      - 7.37 dB
+     - 6.99 dB, met
    * - il_high (8 dB)
      - 9.92 dB
      - 8.93 dB
      - 7.92 dB, met
+     - 6.73 dB, met
    * - iso (25 dB)
      - 21.9 dB
      - 22.4 dB
      - 20.6 dB
+     - 28.5 dB, met
    * - iip3_high (+3 dBm)
      - +2.9 dBm
      - +3.0 dBm (tt and ss_cold, upper edge only)
      - +1.0 dBm
+     - +14.3 dBm, met (a lower bound)
    * - main_tt (0 dB)
      - +0.59 dB, met
      - -0.35 dB
      - +0.06 dB, met
+     - +0.10 dB, met
 
-The conversion and insertion losses at the slow corners came down by 1 to 2 dB, mostly through the
+The fourth build meets cl_high, il_low, il_high and isolation at every corner and point, and
+iso_mc over the 12 mismatch samples (27.8 dB at worst), with main_tt at +0.10 dB and the rw_*
+estimate in place. The high-pass antenna section took the largest single loss of the third build
+out of the path, and moving the low band's design centre to 425 MHz put the ff_hot lower edge, where
+isolation had failed, inside the network's match (28.5 dB there against 20.6 dB). cl_low misses by
+0.73 dB at ss_hot, upper edge, and by 0.20 and 0.01 dB at the tt band edges, so main stays open with
+it (its low-band centres at ss_hot, ss_cold and ff_hot). This is the fourth recorded attempt on
+cl_low. The calibrated study model of network B bounds it: with every cs_qnet inductor lossless the
+worst low-band CL is 6.1 dB, while twice the switch conductance, which the 16 mW clock row does not
+allow, still leaves 7.06 to 7.25 dB. Three things set that floor at Q = 10: the +-135 degree spread
+of the four branches (a section dissipates about 2 tan(theta/2) / Q), the IF return that every
+switch node needs, and the 2.2:1 transformation from the low-band star to ANT. cl_low (and main
+with it) therefore stands in ``signoff/pending`` with its best figure, as a row that this
+architecture does not reach with Q = 10 inductors.
+
+In the third build, the conversion and insertion losses at the slow corners came down by 1 to 2 dB, mostly through the
 drivers' settled nodes and the re-centred gap, and il_high is met. Two figures got worse. The
 low-band isolation at its lower edge (20.6 dB at ff_hot) follows the low band's phase error, which
 the fixed inductors set (the star-to-ANT paragraph above), and the IIP3 lower bound fell with the
@@ -1055,7 +1229,7 @@ runs at the failing points, and were kept only where main_tt kept its margin:
   iip3_slope reads the simulation floor (0.02 dB/dB).
 - 3 nH in the TX arm met the arm's dissipation row, and together with the re-centred drivers below
   it lowered il_low's worst point from 7.37 to 7.29 dB (whole run at a60892f), but it read 7.01 to
-  7.05 dB of CL at tt, low-band centre, so main_tt failed. The arm keeps 6 nH.
+  7.05 dB of CL at tt, low-band centre, so main_tt failed, and the third build kept 6 nH. Network B takes 3 nH (TX arm, under "Network B").
 - Drivers re-centred on the drawn switch bank met clkdrv_dead_min (12.8 ps at ss_hot), but added
   0.09 to 0.13 dB of CL at tt and failed main_tt with either TX arm. The drivers keep their first
   sizes (cs_clkdrv under Layout).
@@ -1329,6 +1503,139 @@ xsw.xm0                             0.20
 xsw.xm1                             -1.86
 xsw.xm2                             0.32
 xsw.xm3                             -1.23
+=======  ==========  =============  ==========
+
+**Network B.** ``make audit`` at the fourth build's worst CL points (both upper band edges at
+ss_hot, the defaults of ``measure/audit.py --points``), with network B, the 3 nH TX arm and the rw_*
+estimate, is below. The audit runs cs_swbank as schematic, whose devices carry the symbol's nrd and
+nrs, on top of the rw_* resistors, so each path counts about 0.87 ohm of diffusion and contact
+resistance twice, and its CL and IL read up to 0.05 dB higher than the sign-off's extracted runs
+(7.72 against 7.73 dB, low band, where the schematic's other differences make up the rest). The
+capacitor corner costs most in the low band (0.41 dB of CL), because the high cap corner moves the
+low band's LC down by 6 % and the upper edge sits 20 % above the design centre. The cs_qnet
+inductors take 38 % of the ANT power at f0 in the low band and 36 % in the high band, against 39
+and 42 % in the third build, and the antenna section's share fell from 10 and 16 % to 7 and 3 %.
+TX leaves ANT at its own frequency 12 to 14 dB below the wanted output and its image 8.5 to 9.2 dB
+below it, which costs about 0.7 dB of IL together.
+
+**Low band, fpos = +1, ss_hot**
+
+CL and IL with one factor set back to typical
+
+===============  =====  =====  ======  =======  =======
+back to typical  CL dB  IL dB  iso dB  txf dBc  img dBc
+===============  =====  =====  ======  =======  =======
+ss_hot           7.72   6.97   31.4    -12.2    -9.2
+caps             7.31   6.57   32.1    -12.0    -10.1
+process          7.60   6.83   30.8    -12.0    -9.1
+supply           7.59   6.75   30.8    -12.2    -9.4
+temperature      7.55   6.80   30.9    -12.2    -9.2
+tt               6.92   6.09   30.7    -11.7    -10.3
+===============  =====  =====  ======  =======  =======
+
+Tones at the ports at ss_hot (dBm into 50 ohm, switch nodes in mV peak)
+
+===========  ========================  ======
+port         tone                      level
+===========  ========================  ======
+ANT          f0 + o (TX out)           -7.0
+ANT          2fM - f0 - o (TX image)   -16.2
+ANT          f0 + fM + o (TX through)  -19.2
+ANT          f0 + 2fM + o              -27.9
+TX           f0 + fM (ANT upper)       -45.4
+TX           f0 + 3fM (ANT)            -44.2
+TX           5fM - f0 (ANT)            -50.9
+RX           IF (ANT)                  -37.7
+RX           IF + o (TX leak)          -31.4
+RX           fM                        -89.8
+B (largest)  f0 + 2fM + o              44 mV
+B (largest)  f0 + o                    134 mV
+B (largest)  f0                        11 mV
+===========  ========================  ======
+
+Dissipation at ss_hot: at f0 in % of the available ANT power, at f0 + o and in all in % of the available TX power
+
+=======  ==========  =============  ==========
+element  f0 (ANT) %  f0 + o (TX) %  all (TX) %
+=======  ==========  =============  ==========
+xdx.xl1  0.05        0.01           2.07
+xdx.xl2  0.00        0.00           0.57
+xdx.xl3  0.00        0.00           0.01
+xdx.xl4  0.02        0.01           5.74
+xq.xl0   5.43        0.54           1.36
+xq.xl0m  6.82        0.57           0.96
+xq.xl1   1.34        0.84           1.35
+xq.xl2   5.91        0.43           0.78
+xq.xl2s  6.38        0.82           1.19
+xq.xl3   0.85        0.71           1.01
+xq.xl3a  1.84        2.00           2.31
+xq.xl3b  0.92        0.46           0.69
+xq.xlan  6.99        1.84           2.19
+xq.xlst  1.82        0.80           0.95
+xsw.xm0                             1.10
+xsw.xm1                             0.10
+xsw.xm2                             1.23
+xsw.xm3                             0.47
+=======  ==========  =============  ==========
+
+**High band, fpos = +1, ss_hot**
+
+CL and IL with one factor set back to typical
+
+===============  =====  =====  ======  =======  =======
+back to typical  CL dB  IL dB  iso dB  txf dBc  img dBc
+===============  =====  =====  ======  =======  =======
+ss_hot           7.59   6.40   36.2    -13.9    -8.5
+caps             7.40   6.22   34.3    -14.2    -9.2
+process          7.51   6.31   35.6    -13.3    -8.3
+supply           7.50   6.25   35.6    -13.6    -8.7
+temperature      7.49   6.27   36.2    -13.9    -8.4
+tt               7.14   5.84   33.6    -13.3    -9.5
+===============  =====  =====  ======  =======  =======
+
+Tones at the ports at ss_hot (dBm into 50 ohm, switch nodes in mV peak)
+
+===========  ========================  ======
+port         tone                      level
+===========  ========================  ======
+ANT          f0 + o (TX out)           -6.4
+ANT          2fM - f0 - o (TX image)   -14.9
+ANT          f0 + fM + o (TX through)  -20.3
+ANT          f0 + 2fM + o              -27.7
+TX           f0 + fM (ANT upper)       -47.2
+TX           f0 + 3fM (ANT)            -44.8
+TX           5fM - f0 (ANT)            -53.2
+RX           IF (ANT)                  -37.6
+RX           IF + o (TX leak)          -36.2
+RX           fM                        -101.3
+B (largest)  f0 + 2fM + o              60 mV
+B (largest)  f0 + o                    182 mV
+B (largest)  f0                        16 mV
+===========  ========================  ======
+
+Dissipation at ss_hot: at f0 in % of the available ANT power, at f0 + o and in all in % of the available TX power
+
+=======  ==========  =============  ==========
+element  f0 (ANT) %  f0 + o (TX) %  all (TX) %
+=======  ==========  =============  ==========
+xdx.xl1  0.01        0.00           1.18
+xdx.xl2  0.00        0.00           0.97
+xdx.xl3  0.00        0.00           0.02
+xdx.xl4  0.02        0.00           10.40
+xq.xl0   4.66        0.67           1.77
+xq.xl0m  7.67        0.71           1.68
+xq.xl1   1.50        0.84           1.45
+xq.xl2   6.12        0.60           1.26
+xq.xl2s  6.56        1.05           1.94
+xq.xl3   0.98        0.67           1.13
+xq.xl3a  2.02        1.46           2.03
+xq.xl3b  1.21        0.73           1.19
+xq.xlan  3.37        1.14           1.38
+xq.xlst  2.21        0.84           1.02
+xsw.xm0                             1.00
+xsw.xm1                             -1.80
+xsw.xm2                             1.40
+xsw.xm3                             -1.15
 =======  ==========  =============  ==========
 
 Run time

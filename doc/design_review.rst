@@ -5,7 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 by hand. DR-1 to DR-9 are that review's findings. DR-10 to DR-14 come from a second review of the
 plan, also by hand, whose cases were then checked here by simulation. DR-15 to DR-26 come from the
 review of the first whole build and of the plan revised after it. DR-27 and DR-28 were found in the
-plan's model section while the model was built, and were checked by runs of the model. Each row says what was done and
+plan's model section while the model was built, and were checked by runs of the model. DR-29 to
+DR-38 come from the review of the third build's results and of the plan revised for the fourth build
+(network B). The rows below cover those acted on in the fourth build; DR-32 (the model's isolation)
+and DR-38 (every switch open with TX at 0 dBm) are left to the model and clock-loss work that
+follows it. Each row says what was done and
 which bench or row covers it. "Pending" means the covering row runs in CI and prints its figure, but
 the figure is not yet met and the row stands in ``signoff/pending``.
 
@@ -25,7 +29,8 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - Isolation is judged at both edges and every corner, with all three routes present in the
        transient. The network was tuned on the whole duplex run rather than on a star return-loss
        budget, and the duplex bench prints the TX image level (``img_dbc``).
-     - ``duplex``: rows ``iso``, ``iso_mc`` (corners and edges pending); ``qnet``: ``mode_rl_db``
+     - ``duplex``: rows ``iso``, ``iso_mc`` (met at every corner and edge since network B); ``qnet``:
+       ``mode_rl_db``
    * - DR-2
      - A series inductor at a switch node has no path for the branch's f0 current while the switch is
        open, so the node rings by volts.
@@ -90,7 +95,7 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - One-inductor 135 degree sections pass their cutoff inside the required range.
      - costs edges and corners
      - Held. Both 135 degree branches are two cascaded 67.5 degree sections.
-     - ``duplex`` at the band edges and cap corners (pending); ``qnet``: ``phase_err_deg``
+     - ``duplex`` at the band edges and cap corners; ``qnet``: ``phase_err_deg`` (pending)
    * - DR-12
      - The conversion-loss budget omits the 3 dB that goes to the image.
      - costs cl margin
@@ -122,7 +127,9 @@ the figure is not yet met and the row stands in ``signoff/pending``.
        (40 ohm COM level, 60 degree antenna section) and the 6 nH inductor in the TX arm come from kept
        sweeps and duplex runs (see the design notes on the TX arm's dissipation). In the whole run with both drawn blocks extracted, il_high is met at every corner and
        cl_high, cl_low and il_low moved to within 0.4 to 0.7 dB of their limits; iso at the low-band
-       lower edge (20.6 dB at ff_hot) and the qnet budgets stay pending.
+       lower edge (20.6 dB at ff_hot) and the qnet budgets stayed pending. Network B (DR-34, DR-35)
+       meets cl_high, il_low, il_high and iso at every corner and point, and leaves cl_low 0.73 dB
+       over its limit at ss_hot.
      - ``qnet`` rows; ``duplex`` rows ``cl_low``, ``cl_high``, ``il_low``, ``il_high``, ``iso`` and
        ``img_dbc`` at every corner
    * - DR-16
@@ -245,3 +252,75 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - The conductance comes from a run of cs_div2, cs_clkdrv and cs_swbank together from the bench
        clock (``benches/model_switch.sp``), at the model's own corner.
      - ``model``: ``cl_err_db`` (row ``model_cl``)
+   * - DR-29
+     - The capacitance-only extraction of cs_swbank keeps no contact, via or bus resistance (4.77 ohm
+       extracted against 5.64 ohm on the schematic at tt), and swbank_ron was held to 7.5 ohm, 15 %
+       of a 50 ohm COM level, while the sheet's COM level is 40 ohm.
+     - blocks main_tt on silicon
+     - ``layout/cs_swbank_rw.py`` estimates the left-out resistance from the layout script's
+       dimensions and the kit's tech file: 0.62 ohm on the COM side and 1.51 to 1.72 ohm on the B
+       side of each path. The top cell carries it as rw_com and rw_b0 to rw_b3, and the swbank and
+       model switch benches carry the same values. swbank_ron (and the bank's own ron row) is 6 ohm.
+       Ron reads 7.11 ohm at tt and 9.04 ohm at ss_hot, so both rows are pending; main_tt holds at
+       +0.10 dB with the estimate in place.
+     - ``swbank``: ``ron_ohm``; ``duplex``: ``main_tt``
+   * - DR-30
+     - switch_on and switch_off read the gate's coupling peaks, not its plateau, and the threshold
+       without body effect.
+     - a met row is false
+     - The measure classes each gate's samples by its VDD/2 crossings with a guard of one edge time,
+       and the on switch's threshold is interpolated at its channel's level from six reference
+       fingers in the deck. Tests in ``measure/tests/test_duplex.py`` cover an overshooting gate and
+       a channel at +0.5 V. switch_on now reads 0.35 V at ss_cold, high band lower edge, and is
+       pending.
+     - ``duplex``: ``switch_on``, ``switch_off``
+   * - DR-31
+     - RF-path nfet_01v8 see 2.3 to 2.6 V between terminals, and COM and the switch nodes go 0.64 V
+       below VSS.
+     - reliability
+     - Rows ``switch_stress`` (1.98 V) and ``rf_node_min`` (-0.3 V) on every duplex run, with
+       ``stress.txt`` naming the device and node. The band-switch bias lines (DR-34) bring the band
+       switches to 1.99 V. The path switches read 2.01 to 2.46 V and COM -0.49 to -0.61 V, set by
+       VDD plus COM's TX trough; the TX arm and the gate overshoot move them by under 0.2 V, and a
+       channel DC level large enough would leave no overdrive at ss_cold (design notes, "Network B").
+       Both rows are pending, and the datasheet states the stress.
+     - ``duplex``: ``switch_stress``, ``rf_node_min``
+   * - DR-33
+     - The divider and driver power rows held 8 and 6 mW against the plan's 6 and 8 mW.
+     - a budget eased
+     - Restored to 6 mW (div2_power) and 8 mW (clkdrv_power). Both miss and are pending with their
+       figures (6.52 mW at tt, and 9.18 mW with the extracted drivers), while the whole clock
+       path meets the 16 mW row.
+     - ``div2``: ``p_div_mw``; ``clkdrv``: ``p_drv_mw``; ``duplex``: ``p_clk``
+   * - DR-34
+     - Open band switches with both terminals at VDD see VDD plus the node swing, 2.1 to 2.3 V.
+     - blocks the stress row
+     - Two bias lines of three poly resistors each hold the bank terminals at 0.5 VDD while open and
+       0.2 VDD while closed, through 98.7 kOhm, and MIMs on the RANGE lines hold the gates. The
+       largest band-switch voltage is 1.99 V (gate to body at ff_hot, VDD plus 10 mV of ripple), and
+       an open switch's channel stays at least 0.2 V above its gate at the trough.
+     - ``duplex``: ``switch_stress`` (``stress.txt`` lists every band switch)
+   * - DR-35
+     - Network B's figures came from runs without the rw_* resistors, so the 3 nH TX arm would leave
+       main_tt at about +0.02 dB.
+     - blocks main_tt
+     - The TX arm was chosen from duplex runs with network B and the rw_* estimate at the tightest
+       point of each row (3, 4, 5 and 6 nH, design notes). 3 nH keeps main_tt at +0.10 dB and
+       lowers IL at ss_hot by 0.2 dB (low) and 0.7 dB (high). The band switches were sized at
+       Q = 30 after runs at 20, 45 and 60.
+     - ``duplex``: ``main_tt``, ``il_low``, ``il_high``
+   * - DR-36
+     - Network B returns the IF-return node to VSS through about 13.5 ohm, so a channel DC level
+       would draw about 15 mA.
+     - removes a remedy
+     - No channel DC level is tried in this build, because it would take the on switch's overdrive
+       at ss_cold (DR-31), so the star's inductor stays at VSS. A later attempt must return it to
+       the IF-return node and block RX.
+     - not covered: no channel DC level in the design
+   * - DR-37
+     - The plan's IL line for other products (1.0 dB) is below what txf at -5 dBc costs alone.
+     - budget
+     - The line is 1.6 dB in the plan, and ``make audit`` prints txf_dbc and img_dbc beside CL, IL
+       and isolation for each factor. In network B with 3 nH, TX at f0 + fM reaches ANT 8.6 to 13.1 dB
+       below the wanted output over the whole run, and the TX image 7.9 to 12.3 dB below it.
+     - ``make audit``; ``duplex``: ``txf_dbc``, ``img_dbc``
