@@ -84,7 +84,7 @@ The ports are listed in the order of the subcircuit ``cadmus_split`` in
      - transmit at f0 + fM, 50 ohm, 0 V DC, up to 0 dBm
    * - RX
      - output
-     - receive at the 20 MHz IF into 50 ohm, with a DC level of 14 to 32 mV (see "RX DC level")
+     - receive at the 20 MHz IF into 50 ohm, with a DC level of 12 to 32 mV (see "RX DC level")
    * - CLKP, CLKN
      - input
      - bench clock at 2fM, a 0 dBm sine into each side's 50 ohm pad termination to VSS (0.32 V
@@ -119,7 +119,8 @@ Operating conditions
      - sine at 2fM, 0 dBm from a 50 ohm source into each side's 50 ohm pad termination, CLKP and
        CLKN in antiphase
    * - TX
-     - up to 0 dBm at f0 + fM from 50 ohm. Every binding row is run with TX at 0 dBm.
+     - up to 0 dBm at f0 + fM from 50 ohm. Every binding row is run with TX at 0 dBm, where the path
+       switches exceed their 1.98 V rating (see "Device voltages at TX = 0 dBm").
    * - ANT, RX
      - 50 ohm. The duplex testbench drives ANT with -30 dBm at f0.
    * - ENO load
@@ -661,12 +662,13 @@ Netlist column, the cells of each testbench's runs:
 
 .. End of the generated tables.
 
-The whole-macro figures are from the extracted switch bank and drivers with the other three blocks
-as schematics. The same duplex run at tt, high-band centre, with every block as a schematic
-(``signoff sim signoff/cadmus_split.toml duplex --corner tt --at band=1 --at fpos=0 --samples 0
---schematic --out build/ds_sch_b1``, run with the files of commit 4a87ac5) compares as follows. The
-extracted column is the run of the electrical table, except txf_dbc, which is from the run in
-``build/ds_b1`` described under "TX emissions at ANT".
+The whole-macro figures are from the extracted switch bank and drivers, with the rw_* estimate of
+the contact and bus resistance that the capacitance-only extraction leaves out in the top cell, and
+the other three blocks as schematics. The same duplex run at tt, high-band centre, with every block
+as a schematic (``signoff sim signoff/cadmus_split.toml duplex --corner tt --at band=1 --at fpos=0
+--samples 0 --schematic --out build/schem_tt``, run with the files of commit 5103429) compares as
+follows. The schematic switches carry the symbol's nrd and nrs on top of the rw_* resistors, so that
+column counts about 0.87 ohm a path twice.
 
 .. list-table::
    :header-rows: 1
@@ -676,28 +678,28 @@ extracted column is the run of the electrical table, except txf_dbc, which is fr
      - Schematic
      - Drivers and switch bank extracted
    * - Conversion loss
-     - 7.71 dB
-     - 7.86 dB
+     - 7.06 dB
+     - 7.19 dB
    * - Insertion loss
-     - 6.78 dB
-     - 7.02 dB
+     - 5.75 dB
+     - 5.92 dB
    * - Isolation
-     - 33.1 dB
-     - 33.1 dB
+     - 32.9 dB
+     - 32.1 dB
    * - Clock-path power
      - 13.4 mW
      - 15.2 mW
    * - TX at f0 + fM at ANT (txf_dbc)
-     - -14.1 dBc
-     - -13.8 dBc
+     - -12.6 dBc
+     - -12.0 dBc
 
 The IIP3 figures are lower bounds. The third-order product lies below the floor that TX at 0 dBm
 leaves in the simulation, so iip3_slope reads that floor, not a slope (design notes, "The IIP3 bin
 held the beat of the two tones").
 
 Clock-path power is held to 16 mW at tt alone. The duplex runs of the same run print it at every
-corner: 6.3 to 13.5 mW in the low band and 10.7 to 21.0 mW in the high band, highest at ff_hot,
-upper high-band edge, at 1.98 V.
+corner: 6.3 to 13.6 mW in the low band and 10.7 to 21.1 mW in the high band, highest at ff_hot,
+upper high-band edge, at 1.98 V. The band-switch bias lines add about 5 uA from VDD.
 
 Notes for the radio
 -------------------
@@ -730,33 +732,63 @@ allow for. Both are given relative to the wanted output at ANT.
      - Range, run
    * - TX image at 2fM - f0 (f0 - 40 MHz)
      - ``img_dbc``
-     - -10.0 / -9.1 dBc (-16.3 / -16.1 dBm)
-     - -10.5 to -7.9 dBc over the corners and band points, worst at ss_cold, upper high-band
+     - -10.9 / -9.7 dBc (-16.9 / -15.7 dBm)
+     - -12.3 to -7.9 dBc over the corners and band points, worst at ss_cold, upper high-band
        edge. From the run of the electrical table.
    * - TX at its own frequency f0 + fM
      - ``txf_dbc``
-     - -10.9 / -13.8 dBc (-17.1 / -20.8 dBm)
-     - -17.5 to -8.4 dBc over the corners and band points, worst at ss_cold, upper low-band edge.
+     - -10.2 / -12.0 dBc (-16.2 / -17.9 dBm)
+     - -13.1 to -8.6 dBc over the corners and band points, worst at ff_hot, lower low-band edge.
        From the run of the electrical table.
 
 The TX image is the k = -3 product of the four paths. It falls on the RX image frequency, so it is
 inside the band whenever f0 is at least 40 MHz above the lower band edge. The tone at f0 + fM is TX
 that reaches ANT without conversion.
 
-The txf_dbc figures at tt agree with two earlier duplex runs made at commit cc5e221 into
-``build/ds_b0`` and ``build/ds_b1``, which read the same conversion loss, insertion loss and
-isolation. Other products at ANT, such as f0 + 2fM, are not measured by the transistor runs. The
+With network B, TX at its own frequency reaches ANT 10.2 and 12.0 dB below the wanted output at
+tt (10.9 and 13.8 dB with the third build's network), and 8.6 dB below it at worst. Other
+products at ANT, such as f0 + 2fM, are not measured by the transistor runs. The
 model gives both tones over the whole of each band (see "Full-band sweeps").
 
 RX DC level
 ~~~~~~~~~~~
 
 RX carries a DC level into its 50 ohm load (``rx_dc_mv``, the mean RX voltage of the duplex window).
-It reads 14.4 mV in the low band and 26.6 mV in the high band at tt, band centres, and 14.0 to
-16.4 mV and 23.0 to 32.4 mV over the corners and band points, highest at ff_hot. A DC block at the
+It reads 12.4 mV in the low band and 25.8 mV in the high band at tt, band centres, and 12.1 to
+31.3 mV over the corners and band points, highest at ff_hot. A DC block at the
 20 MHz IF would need nanofarads of MIM, so the macro has none, and the receiver must tolerate the
 level or block it. Its source has not been isolated by a run of its own (design notes, "RX carries a
 DC level").
+
+Device voltages at TX = 0 dBm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+TX at 0 dBm puts about 0.6 V of its tone on COM, and an on switch's channel follows it. Every duplex
+run prints the largest voltage between two terminals of an RF-path nfet_01v8 (``vterm_max_v``) and
+the lowest RF-path node voltage (``vnode_min_v``), and these stand as a reliability limit of the
+present design:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Limit
+     - Run of the electrical table
+   * - Largest voltage between two terminals of a path switch (gate to COM)
+     - 1.98 V
+     - 2.21 / 2.28 V at tt, band centres; 2.46 V at ff_hot, high band lower edge
+   * - Largest voltage across a band switch (gate to body)
+     - 1.98 V
+     - 1.99 V at ff_hot (VDD plus about 10 mV of ripple on the RANGE lines)
+   * - Lowest RF-path node (COM)
+     - -0.3 V
+     - -0.52 / -0.60 V at tt, band centres; -0.60 V at ff_hot
+
+An on switch's gate sits at VDD plus up to 0.18 V of coupling overshoot while its channel reaches
+COM's trough, and COM's trough forward-biases the switches' drain junctions to the substrate. Both
+scale with the TX swing at COM. The macro has no figure yet for the TX level at which both rows
+hold, or for the level that it takes while EN is low or the clock is stopped.
 
 Bench clock
 ~~~~~~~~~~~
@@ -786,9 +818,11 @@ The noise figure is a .noise estimate, not a measurement of the switching circui
 periodic noise analysis, and its devices are silent in transient. The nf testbench runs .noise on
 the RF path with every switch held on, takes the output noise density at RX at the IF, and divides
 it by the conversion gain of a short transient run of the whole macro in the same deck. Noise folded
-from the harmonics of fM and the noise of the clock path are not in it. The estimate reads 6.18 dB
-(low band) and 7.08 dB (high band) at tt, band centres, and 5.39 to 8.50 dB over the corners, so the
-6 dB stretch row is not met.
+from the harmonics of fM and the noise of the clock path are not in it. The estimate reads 11.7 dB
+(low band) and 6.5 dB (high band) at tt, band centres, and 6.0 to 17.0 dB over the corners, worst
+at ss_cold in the low band, so the 6 dB stretch row is not met. With the third build's network it
+read 6.2 and 7.1 dB at tt. The low band's rise came with network B and its band-switch bias, and no
+run has yet isolated its source.
 
 Start-up
 --------
@@ -857,49 +891,46 @@ cut while one does. The attempts on the binding rows are in the design notes.
      - Worst in the run
      - Best figure and reason
    * - main
-     - -1.12 dB at ff_hot, low-band centre
-     - Holds at both band centres at tt (0.07 / 0.14 dB, main_tt). 5 of 8 band centres miss, by
-       conversion loss at ss_hot and ss_cold and by isolation at ff_hot.
+     - -0.39 dB at ss_hot, low-band centre
+     - Holds at both band centres at tt (+0.10 / +0.81 dB, main_tt). 3 of 8 band centres miss, all
+       in the low band by conversion loss (ss_hot, ss_cold and ff_hot).
    * - cl_low
-     - 7.65 dB at ss_hot, upper edge
-     - 6.93 dB at tt, band centre. Met only there and at the ff_hot upper edge.
-   * - cl_high
-     - 8.36 dB at ss_hot, upper edge
-     - 7.74 dB at best. Met at tt, missed at the ff_hot upper edge and at the centre and upper edge
-       at ss_hot and ss_cold.
-   * - il_low
-     - 7.37 dB at ss_hot, upper edge
-     - 6.22 dB at best. Also 7.05 dB at ss_cold, upper edge.
-   * - iso
-     - 20.6 dB at ff_hot, low band lower edge
-     - 22.7 dB at tt and 23.9 dB at ff_hot centre in the low band, where the network's phase error
-       reaches 41 degrees. The high band holds.
+     - 7.73 dB at ss_hot, upper edge
+     - 6.88 dB at best, met only at tt, band centre, and at the ff_hot upper edge; 7.20 and 7.01 dB
+       at the tt band edges. The fourth recorded attempt; the network study bounds the low band's
+       worst CL at 6.1 dB with lossless inductors and 7.06 to 7.25 dB with twice the switch
+       conductance.
    * - iip3_slope
-     - 0.02 dB/dB at tt, high-band centre
-     - Both tone levels read the floor that TX at 0 dBm leaves in the simulation. 1.88 dB/dB before,
-       when the bin held the beat of the two tones.
+     - -0.40 dB/dB at tt, high-band centre
+     - Both tone levels read the floor that TX at 0 dBm leaves in the simulation.
    * - switch_off
-     - 0.60 V at ff_hot, high band lower edge
-     - Met only in the low band at ss_hot and ss_cold. A channel DC level, switch-node and COM
-       capacitance, and switch-node capacitance with an IF inductor per band were tried (0.51 V at
-       best, not kept), see the design notes, "Switch voltages".
+     - 0.62 V at ff_hot, high band lower edge
+     - 0.48 V at best, read on the gate's off plateau. Set by COM's TX swing; the attempts are in the
+       design notes, "Switch voltages".
+   * - switch_on
+     - 0.35 V at ss_cold, high band lower edge
+     - Read on the gate's plateau with the threshold at the channel's level. Met everywhere but the
+       ss_cold high band.
+   * - switch_stress
+     - 2.46 V at ff_hot, high band lower edge
+     - 2.01 V at best. Path switch gate to COM at every point (see "Device voltages at TX = 0 dBm").
+   * - rf_node_min
+     - -0.60 V at ff_hot, high band lower edge
+     - -0.49 V at best, COM at every point.
    * - model_cl_low
-     - 7.02 dB at tt, 400 MHz (model)
-     - The model's worst over the low band in 5 MHz steps. The transistors read 7.06 and 7.05 dB at
+     - 7.17 dB at tt (model)
+     - The model's worst over the low band in 5 MHz steps. The transistors read 7.20 and 7.01 dB at
        the tt band edges (cl_low), so the model follows the macro, which misses there.
    * - bank_open (fault)
-     - 8.18 dB at tt, 480 MHz (model, with the fault)
-     - The planted fault moves the model's worst low-band conversion loss from 7.02 to 8.18 dB, but
-       the row it targets already misses without it, so the fault check cannot show the catch
-       until cl_low is met at the tt band edges.
-   * - diplex_tx_loss
-     - 0.65 dB at every corner
-     - Mostly in the 6 nH Q = 10 series inductor. 3 nH reads 0.36 dB but costs main_tt 0.07 dB of
-       low-band conversion loss at tt.
+     - not shown
+     - The planted fault is aimed at model_cl_low, which misses without it, so the fault check
+       cannot show the catch until cl_low is met at the tt band edges.
+   * - div2_power
+     - 6.52 mW at tt
+     - Budget 6 mW. The whole clock path meets the 16 mW row at 15.8 mW.
    * - clkdrv_power
      - 9.18 mW at tt
-     - 7.45 mW on the schematic. The whole clock path must stay under the 16 mW row (15.8 mW), so
-       the drivers cannot take more.
+     - Budget 8 mW, 7.45 mW on the schematic. The whole clock path must stay under the 16 mW row.
    * - clkdrv_dead_min
      - 4.36 ps at ss_hot, low band
      - A chain re-centred to 12.8 ps cost main_tt 0.09 to 0.13 dB of conversion loss at tt and is
@@ -911,23 +942,27 @@ cut while one does. The attempts on the binding rows are in the design notes.
    * - clkdrv_fall
      - 50.5 ps at tt
      - 48.6 ps with the re-centred chain, which is not kept.
+   * - swbank_ron, ron
+     - 9.04 ohm at ss_hot
+     - 7.10 ohm at tt, with the rw_* estimate (2.1 to 2.3 ohm a path) of the drawn bank's contacts
+       and buses, against 6 ohm (15 % of the 40 ohm COM level).
+   * - swbank_spread
+     - 3.05 % over the 12 mismatch samples
+     - 2.7 % of it comes from the rw_* estimate, because the B ports sit at one end of their buses.
    * - qnet_loss
-     - 2.30 dB at ss_hot, low band upper edge
-     - 1.87 dB at best. Q = 10 alone costs 0.3 to 1.3 dB per branch.
+     - 2.09 dB at ff_hot, low band lower edge
+     - 1.49 dB at best. Q = 10 alone costs 0.3 to 1.3 dB per branch.
    * - qnet_loss_spread
-     - 6.02 dB at ss_cold, low band upper edge
-     - 0.79 dB at best. The +45 degree branch dissipates 1 dB less than the -135 degree one at
+     - 6.26 dB at ss_cold, low band upper edge
+     - 0.95 dB at best. The +45 degree branch dissipates about 1 dB less than the -135 degree one at
        Q = 10.
    * - qnet_phase
-     - 36.0 degrees at ff_hot, low band lower edge
-     - 1.9 degrees at best. The low-band ports sit at half the high-band level because the inductors
+     - 38.9 degrees at ff_hot, low band lower edge
+     - 1.3 degrees at best. The low-band ports sit at half the high-band level because the inductors
        are fixed.
    * - qnet_ports
-     - 37.4 % at ff_hot, low band lower edge
-     - 15 % at best.
-   * - qnet_mode_rl
-     - 22.4 dB at ff_hot, low-band centre
-     - 34.9 dB at best, with the testbench's loads at the sheet's 40 ohm COM level.
+     - 40.0 % at ff_hot, high band lower edge
+     - 11.9 % at best.
 
 The project's own items that stand in the same list:
 
@@ -938,19 +973,19 @@ The project's own items that stand in the same list:
    * - Item
      - State
    * - run_time
-     - A duplex run with both drawn blocks extracted takes 102 to 165 s of wall time (iip3 97 to
-       127 s) with eight runs side by side on 8 cores, against an aim of 90 s on one core. The
-       model_band bench takes about 3 minutes with its work split over four processes (9 minutes in
-       one), and the model bench under 2 minutes. The clean-clone run of the electrical table took
-       26.3 minutes.
+     - RUN_TIME_TEXT
 
-The two stretch rows, iso_35 (23.9 dB at ff_hot, low-band centre, against 35 dB) and nf (8.50 dB
-at ss_hot, high-band centre, against 6 dB), are not met. They gate nothing.
+The two stretch rows, iso_35 (29.8 dB at ss_cold, low-band centre, against 35 dB) and nf (17.0 dB
+at ss_cold, low-band centre, against 6 dB), are not met. They gate nothing.
 
 Full-band sweeps
 ----------------
 
-The sweeps below come from the real-number model, ``model/cadmus_split.sv``, run in Icarus
+The sweeps below were made on the third build's network, before network B, and have not been
+remade; the transistor points in their table and plots are that build's. They stand here as the
+model's view of that network until the sweeps are run again.
+
+The sweeps come from the real-number model, ``model/cadmus_split.sv``, run in Icarus
 Verilog. It solves the conversion matrix of the four switched paths, with each switch's conductance
 over the fM period taken from a run of the divider, drivers and switch bank together from the bench
 clock, and cs_qnet, cs_diplex and the off switch bank as admittance tables from .ac runs, all at the

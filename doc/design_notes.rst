@@ -1041,8 +1041,9 @@ closed, for 5 uA from VDD in all. An open switch then sees at most 0.5 VDD plus 
 to channel, and its channel's trough stays 0.2 V or more above its gate at 1.62 V. The closed
 switches' channels pulled the RANGE lines by about 60 mV, so rangeb carries 18.2 pF of MIM and rng
 4.0 pF, which leave about 10 mV. The largest band-switch voltage in the duplex runs is now 1.99 V
-(gate to body, ff_hot), VDD plus that ripple, against 2.3 V before. The lines settle with a time
-constant of about 22 us, so a band change takes about 100 us. The RF benches start from
+(gate to body, ff_hot), VDD plus that ripple, against 2.3 V before. Each line is 148 kOhm seen from its
+banks, whose MIMs it charges after a band change, so by hand estimate it settles with a time
+constant of some tens of microseconds; no bench measures it yet. The RF benches start from
 ``benches/qnet_bias.ic``.
 
 **Wider band switches cost more than they save.** The closed switch adds loss in the low band and

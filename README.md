@@ -21,61 +21,73 @@ RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz. The da
 ## Results
 
 The figures below come from one whole run, `signoff run signoff/cadmus_split.toml` inside
-`bash .ci/run` on a clean clone (commit cc59680; every transistor figure equals that of the
-earlier run at c6c816d), in which
-cs_swbank and cs_clkdrv are simulated from their extracted layouts (capacitance only) and the other
-three blocks as schematics, with the inductors as the Q = 10 model and the estimated wire loads
-between blocks. The run covers the four corners, both band edges and centres, and the 12-sample
-mismatch run. Rows not yet met stand in `signoff/pending` with their figures.
+`bash .ci/run` on a clean clone (commit CI_COMMIT; every figure equals that of the work-tree run at
+5103429), in which cs_swbank and cs_clkdrv are simulated from their extracted layouts (capacitance
+only) with the rw_* estimate of the contact and bus resistance that such an extraction leaves out,
+and the other three blocks as schematics, with the inductors as the Q = 10 model and the estimated
+wire loads between blocks. The run covers the four corners, both band edges and centres, and the
+12-sample mismatch run. Rows not yet met stand in `signoff/pending` with their figures.
 
 | Row | Figure | Limit | Typical, low / high band centre | Worst | Worst at | Status |
 |---|---|---|---|---|---|---|
-| main_tt | smallest margin of a duplex run (job_db) | >= 0 dB | 0.07 / 0.14 dB | 0.07 dB | tt, low-band centre | met |
-| main | smallest margin of a duplex run, every corner | >= 0 dB | 0.07 / 0.14 dB | -1.12 dB | ff_hot, low-band centre | pending |
-| cl_low | ANT-to-RX conversion loss, low band | <= 7 dB | 6.93 dB | 7.65 dB | ss_hot, low band upper edge | pending |
-| cl_high | ANT-to-RX conversion loss, high band | <= 8 dB | 7.86 dB | 8.36 dB | ss_hot, high band upper edge | pending |
-| il_low | TX-to-ANT insertion loss, low band | <= 7 dB | 6.22 dB | 7.37 dB | ss_hot, low band upper edge | pending |
-| il_high | TX-to-ANT insertion loss, high band | <= 8 dB | 7.02 dB | 7.92 dB | ss_hot, high band upper edge | met |
-| iso | TX-to-RX isolation | >= 25 dB | 26.4 / 33.1 dB | 20.6 dB | ff_hot, low band lower edge | pending |
-| iso_mc | TX-to-RX isolation, high-band centre, 12 mismatch samples | >= 25 dB | | 28.3 dB | tt, sample 9 | met |
-| rev | ANT-to-TX reverse transmission | <= -10 dB | -12.8 / -16.0 dB | -12.7 dB | ss_cold, low band lower edge | met |
-| iip3_high | ANT-to-RX IIP3, high band, a lower bound (see below) | >= +3 dBm | +19.6 dBm (high) | +15.1 dBm | tt, high band lower edge | met |
-| iip3_slope | slope of the IIP3 product between -25 and -15 dBm per tone | 3 +- 0.3 dB/dB | 0.02 dB/dB (high) | | tt, high-band centre | pending |
+| main_tt | smallest margin of a duplex run (job_db) | >= 0 dB | +0.10 / +0.81 dB | +0.10 dB | tt, low-band centre | met |
+| main | smallest margin of a duplex run, every corner | >= 0 dB | +0.10 / +0.81 dB | -0.39 dB | ss_hot, low-band centre | pending |
+| cl_low | ANT-to-RX conversion loss, low band | <= 7 dB | 6.90 dB | 7.73 dB | ss_hot, low band upper edge | pending |
+| cl_high | ANT-to-RX conversion loss, high band | <= 8 dB | 7.19 dB | 7.80 dB | ss_hot, high band upper edge | met |
+| il_low | TX-to-ANT insertion loss, low band | <= 7 dB | 6.02 dB | 6.99 dB | ss_hot, low band upper edge | met |
+| il_high | TX-to-ANT insertion loss, high band | <= 8 dB | 5.92 dB | 6.73 dB | ss_hot, high band upper edge | met |
+| iso | TX-to-RX isolation | >= 25 dB | 31.3 / 32.1 dB | 28.5 dB | ff_hot, low band lower edge | met |
+| iso_mc | TX-to-RX isolation, high-band centre, 12 mismatch samples | >= 25 dB | | 27.8 dB | tt, sample 9 | met |
+| rev | ANT-to-TX reverse transmission | <= -10 dB | -12.9 / -15.1 dB | -12.9 dB | tt, low-band centre | met |
+| iip3_high | ANT-to-RX IIP3, high band, a lower bound (see below) | >= +3 dBm | +21.4 dBm (high) | +14.3 dBm | tt, high band upper edge | met |
+| iip3_slope | slope of the IIP3 product between -25 and -15 dBm per tone | 3 +- 0.3 dB/dB | -0.40 dB/dB (high) | | tt, high-band centre | pending |
 | startup | bench-clock cycles to the quadrature sequence | <= 20 | 7.2 (tt, worst point) | 9.5 | ss_cold, high band lower edge | met |
 | p_clk | clock-path power, high band, tt | <= 16 mW | 15.2 mW (high) | 15.8 mW | tt, high band upper edge | met |
-| switch_off | largest gate-to-channel voltage of an off switch | <= 0.43 V | 0.46 / 0.56 V | 0.60 V | ff_hot, high band lower edge | pending |
-| switch_on | smallest overdrive of an on switch at the TX crest | >= 0.4 V | 0.86 / 0.77 V | 0.54 V | ss_cold, high-band centre | met |
-| iso_35 | isolation at band centre (stretch) | >= 35 dB | 26.4 / 33.1 dB | 23.9 dB | ff_hot, low-band centre | not met |
-| nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 6.2 / 7.1 dB | 8.5 dB | ss_hot, high-band centre | not met |
-| model_cl | model against transistors, conversion loss at band centre, tt | <= 0.5 dB | 0.03 / 0.02 dB | 0.03 dB | tt, low-band centre | met |
-| model_cl_low | worst model conversion loss over the low band, 5 MHz steps, tt | <= 7 dB | 7.02 dB | 7.02 dB | tt, 400 MHz | pending |
+| switch_off | largest gate-to-channel voltage of an off switch, on the gate's plateau | <= 0.43 V | 0.52 / 0.60 V | 0.62 V | ff_hot, high band lower edge | pending |
+| switch_on | smallest overdrive of an on switch at the TX crest, threshold at the channel's level | >= 0.4 V | 0.76 / 0.60 V | 0.35 V | ss_cold, high band lower edge | pending |
+| switch_stress | largest voltage between two terminals of an RF-path nfet_01v8 | <= 1.98 V | 2.21 / 2.28 V | 2.46 V | ff_hot, high band lower edge | pending |
+| rf_node_min | lowest RF-path node voltage | >= -0.3 V | -0.52 / -0.60 V | -0.60 V | ff_hot, high band lower edge | pending |
+| iso_35 | isolation at band centre (stretch) | >= 35 dB | 31.3 / 32.1 dB | 29.8 dB | ss_cold, low-band centre | not met |
+| nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 11.7 / 6.5 dB | 17.0 dB | ss_cold, low-band centre | not met |
+| model_cl | model against transistors, conversion loss at band centre, tt | <= 0.5 dB | 0.05 / 0.05 dB | 0.05 dB | tt, low-band centre | met |
+| model_cl_low | worst model conversion loss over the low band, 5 MHz steps, tt | <= 7 dB | 7.17 dB | 7.17 dB | tt | pending |
 
-Every figure is from the extracted switch bank and drivers. At tt, high-band centre, the same duplex
-run on the schematic of every block (`signoff sim signoff/cadmus_split.toml duplex --corner tt --at
-band=1 --at fpos=0 --schematic` at commit 46857d4) compares with it as follows.
+At tt, high-band centre, the same duplex run on the schematic of every block (`signoff sim
+signoff/cadmus_split.toml duplex --corner tt --at band=1 --at fpos=0 --samples 0 --schematic` at
+commit 5103429) compares with the sign-off run as follows. The schematic switches carry the
+symbol's nrd and nrs on top of the rw_* resistors, so that column counts about 0.87 ohm a path
+twice and is pessimistic on loss by a few hundredths of a dB.
 
-| Figure | Schematic | Extracted |
+| Figure | Schematic | Extracted, with rw_* |
 |---|---|---|
-| Conversion loss | 7.71 dB | 7.86 dB |
-| Insertion loss | 6.78 dB | 7.02 dB |
-| Isolation | 33.1 dB | 33.1 dB |
+| Conversion loss | 7.06 dB | 7.19 dB |
+| Insertion loss | 5.75 dB | 5.92 dB |
+| Isolation | 32.9 dB | 32.1 dB |
 | Clock-path power | 13.4 mW | 15.2 mW |
+
+The switch rows tell the designer what TX at 0 dBm does to the devices. COM carries the TX tone
+at about 0.6 V peak, so its trough forward-biases the switches' drain junctions by 0.5 to 0.6 V and
+an on switch's gate sits up to 2.46 V above its channel, against the 1.98 V that an nfet_01v8 is
+rated for. Those rows stay pending as a reliability limit of the present design (design notes,
+"Network B"). The band switches reach 1.99 V, VDD plus the ripple on their gate lines.
 
 The IIP3 figures are lower bounds. The third-order product lies below the floor that TX at 0 dBm
 leaves in the simulation, so the slope row cannot be read yet (design notes, "The IIP3 bin held the
-beat of the two tones").
+beat of the two tones"). The low-band noise figure rose from 6.2 dB (third build) to 11.7 dB at tt
+with network B; this stretch row is an estimate, and its source has not been isolated by a run.
 
 The model rows come from the real-number model in `model/` (see below), with its parameters from
 block runs at tt in the same sign-off run; their transistor figures are the model benches' own
 duplex runs. The model misses its low-band row because the macro itself misses 7 dB at the tt band
-edges. Its full-band sweeps at every corner are in the datasheet.
+edges (7.20 and 7.01 dB). Its full-band sweeps in the datasheet were made on the third build's
+network and have not been remade on network B.
 
 The image at f0 - 40 MHz folds onto the same IF, and the macro does not reject it. TX also leaves
-ANT at 2 fM - f0 (f0 - 40 MHz), 9.1 dB (high band) and 10.0 dB (low band) below the wanted output in
-the same run's duplex runs at tt, band centres (`img_dbc`), and 7.9 dB below it at worst, at ss_cold,
-upper high-band edge. TX at its own frequency f0 + fM reaches ANT 10.9 dB (low band) and 13.8 dB
-(high band) below the wanted output at tt, band centres (`txf_dbc`), and 8.4 dB below it at worst,
-at ss_cold, upper low-band edge.
+ANT at 2fM - f0 (f0 - 40 MHz), 10.9 dB (low band) and 9.7 dB (high band) below the wanted output in
+the same run's duplex runs at tt, band centres (`img_dbc`), and 7.9 dB below it at worst, at ss_cold, upper high-band edge. TX at its
+own frequency f0 + fM reaches ANT 10.2 dB (low band) and 12.0 dB (high band) below the wanted
+output at tt, band centres (`txf_dbc`), and 8.6 dB below it at worst, at ff_hot, lower low-band
+edge.
 
 ## Ports
 
@@ -83,15 +95,15 @@ at ss_cold, upper low-band edge.
 |---|---|---|
 | ANT | inout | antenna, 50 ohm, 0 V DC |
 | TX | input | transmit at f0 + fM, 50 ohm, 0 V DC, up to 0 dBm |
-| RX | output | receive at the 20 MHz IF into 50 ohm, 14 to 32 mV DC (see below) |
+| RX | output | receive at the 20 MHz IF into 50 ohm, 12 to 32 mV DC (see below) |
 | CLKP, CLKN | input | bench clock at 2 fM, 0 dBm into each pad's 50 ohm termination, 0 V DC |
-| RANGE | input | CMOS, 0 selects the low band |
+| RANGE | input | CMOS, 0 selects the low band; the band-switch bias lines (148 kOhm) charge the banks for tens of microseconds after a change, which no bench measures |
 | EN | input | CMOS, 0 powers the clock path down and opens every switch |
 | ENO | output | the internal enable, buffered, drives 50 fF |
 | VDD, VSS | supply | 1.62 to 1.98 V, all of the current drawn by the clock path |
 
-The RX pin carries a DC level: 14.4 mV (low band) and 26.6 mV (high band) at tt, band centres, and
-up to 32.4 mV at ff_hot, as the duplex bench prints it (`rx_dc_mv`, design notes, "RX carries a DC
+The RX pin carries a DC level: 12.4 mV (low band) and 25.8 mV (high band) at tt, band centres, and
+12.1 to 31.3 mV over the corners and band points, highest at ff_hot, as the duplex bench prints it (`rx_dc_mv`, design notes, "RX carries a DC
 level"). Its source, injected channel charge or COM rectifying the TX swing, has not been isolated
 by a run of its own.
 
@@ -147,12 +159,12 @@ that everything that failed is listed in `signoff/pending`, which CI prints. A f
 
 | Folder | Contents |
 |---|---|
-| `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, the scripts behind the free choices of `cs_qnet` (`cs_qnet_design.py`, `cs_qnet_sweep.py`), and the driver sizing sweep `cs_clkdrv_sweep.py` |
+| `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, the scripts behind the free choices of `cs_qnet` (network B: `cs_qnet_design.py`, `cs_qnet_sweep.py`), and the driver sizing sweep `cs_clkdrv_sweep.py` |
 | `spice/` | the top cell `cadmus_split` with its wire loads, and the inductor model `ind_q10` |
-| `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, one for each block, the model's two parameter benches, the crossed corners (`crossed.toml`) and the model sweeps (`sweep.toml`) |
-| `measure/` | the DFT and sequence code behind the whole-macro benches, the IIP3 slope check, the loss audit and the model bench with its parameter code, with their tests |
+| `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, one for each block, the model's two parameter benches, the crossed corners (`crossed.toml`) and the model sweeps (`sweep.toml`); the generated `qnet_bias.ic` and `qnet_probe.inc` (`make qnet-bias qnet-probe`) follow the cs_qnet netlist |
+| `measure/` | the DFT and sequence code behind the whole-macro benches, the switch voltage and stress figures (`duplex.py`, `rfpath.py`), the IIP3 slope check, the loss audit and the model bench with its parameter code, with their tests |
 | `model/` | the real-number SystemVerilog model, its band sweep and its complex-envelope view |
-| `layout/` | Magic Tcl scripts that draw `cs_swbank` and `cs_clkdrv`, and the PNG renderer |
+| `layout/` | Magic Tcl scripts that draw `cs_swbank` and `cs_clkdrv`, the estimate of the switch bank's contact and bus resistance (`cs_swbank_rw.py`, the top cell's rw_*), and the PNG renderer |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy of the project |
 | `tests/cases/` | test inputs written for the project (the envelope view's testbench) |
