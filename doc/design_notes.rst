@@ -1154,7 +1154,7 @@ section) on the current bench, every block as schematic. The third has a 40 ohm 
 60 degree antenna section, 6 nH in the TX arm, resized drivers and divider output stage, with
 cs_swbank and cs_clkdrv extracted. The fourth is network B (section "Network B") with 3 nH in the
 TX arm, the band switches on bias lines and the rw_* estimate in the top cell, with the same two
-blocks extracted (whole run FOURTH_RUN). Each figure is the worst over the corners and points.
+blocks extracted (the clean-clone run at 7e3167d). Each figure is the worst over the corners and points.
 
 .. list-table::
    :header-rows: 1
@@ -1663,6 +1663,13 @@ were idle, and the bank_open fault ran it again. With the bench's block runs sid
 model points split over four processes, the clean-clone ``bash .ci/run`` at b0401d3 took 25.2
 minutes (190 minutes of CPU): 21.5 minutes of spec runs and 2.9 minutes of planted faults, with
 every figure equal to the run at eb4f4c4.
+
+Network B doubled the time again. The clean-clone ``bash .ci/run`` at 7e3167d took 49 minutes (363
+minutes of CPU): 41.6 minutes of spec runs and 6 minutes of planted faults. Its 36 duplex runs took
+16.5 minutes, 3.5 to 4 minutes each with eight side by side, while one such run takes about 113 s
+with one other beside it, as does the same run with the third build's network. The duplex deck now
+saves the band switches' terminals and writes every saved vector, and the nf runs at the slow
+corners took longest. Which of these costs the most under load has not been measured.
 
 Real-number model
 -----------------

@@ -21,9 +21,9 @@ RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz. The da
 ## Results
 
 The figures below come from one whole run, `signoff run signoff/cadmus_split.toml` inside
-`bash .ci/run` on a clean clone (commit CI_COMMIT; every figure equals that of the work-tree run at
-5103429), in which cs_swbank and cs_clkdrv are simulated from their extracted layouts (capacitance
-only) with the rw_* estimate of the contact and bus resistance that such an extraction leaves out,
+`bash .ci/run` on a clean clone (commit 7e3167d, 49 minutes on 8 cores; every figure equals that
+of the work-tree run at 3f2b6e8), in which cs_swbank and cs_clkdrv are simulated from their
+extracted layouts (capacitance only) with the rw_* estimate of the contact and bus resistance that such an extraction leaves out,
 and the other three blocks as schematics, with the inductors as the Q = 10 model and the estimated
 wire loads between blocks. The run covers the four corners, both band edges and centres, and the
 12-sample mismatch run. Rows not yet met stand in `signoff/pending` with their figures.
@@ -54,7 +54,7 @@ wire loads between blocks. The run covers the four corners, both band edges and 
 
 At tt, high-band centre, the same duplex run on the schematic of every block (`signoff sim
 signoff/cadmus_split.toml duplex --corner tt --at band=1 --at fpos=0 --samples 0 --schematic` at
-commit 5103429) compares with the sign-off run as follows. The schematic switches carry the
+commit 3f2b6e8) compares with the sign-off run as follows. The schematic switches carry the
 symbol's nrd and nrs on top of the rw_* resistors, so that column counts about 0.87 ohm a path
 twice and is pessimistic on loss by a few hundredths of a dB.
 
@@ -153,7 +153,8 @@ configuration in `signoff/`: `cadmus_split.toml` for the whole macro, and `cs_sw
 `cs_clkdrv.toml` for the drawn blocks on their own (DRC, LVS and one row each on the extracted block).
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`, which CI prints. A full run takes about
-25 minutes on 8 cores with both drawn blocks extracted.
+50 minutes on 8 cores with both drawn blocks extracted (49 minutes for `bash .ci/run` on a clean
+clone at 7e3167d).
 
 ## Files
 
