@@ -992,7 +992,7 @@ The project's own items that stand in the same list:
    * - Item
      - State
    * - run_time
-     - A duplex run with both drawn blocks extracted takes about 2 minutes alone and 3.5 to 4 minutes
+     - A duplex run with both drawn blocks extracted takes about 2 minutes alone and 2 to 5 minutes
        with eight runs side by side on 8 cores, against an aim of 90 s on one core. The clean-clone
        run of the electrical table took 49 minutes, against 26 minutes with the third build's
        network and an aim of 30 minutes.

@@ -1666,10 +1666,11 @@ every figure equal to the run at eb4f4c4.
 
 Network B doubled the time again. The clean-clone ``bash .ci/run`` at 7e3167d took 49 minutes (363
 minutes of CPU): 41.6 minutes of spec runs and 6 minutes of planted faults. Its 36 duplex runs took
-16.5 minutes, 3.5 to 4 minutes each with eight side by side, while one such run takes about 113 s
-with one other beside it, as does the same run with the third build's network. The duplex deck now
-saves the band switches' terminals and writes every saved vector, and the nf runs at the slow
-corners took longest. Which of these costs the most under load has not been measured.
+16.5 minutes, 2 to 5 minutes each with eight side by side, while one such run takes about 113 s
+with one other beside it, as does the same run with the third build's network. The nf runs took 4
+to 7 minutes (longest at ff_hot) and the iip3 runs 3 to 5 minutes. The duplex deck now saves the
+band switches' terminals and writes every saved vector. Which of these costs the most under load
+has not been measured.
 
 Real-number model
 -----------------
