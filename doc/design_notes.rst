@@ -1132,8 +1132,12 @@ what they did:
   ff_hot, which is VDD plus 10 mV of ripple on the RANGE lines. No cost in loss.
 - The COM level at the TX frequency through the TX arm: 3 nH against 6 nH moved COM's trough by
   10 to 20 mV and vterm_max_v by under 0.01 V at the four points of the TX arm table.
-- The gates' overshoot: removing all of it would still leave VDD plus the COM trough, 2.5 V at
-  ff_hot, so it was not changed in the drawn drivers.
+- The gates' overshoot: a trial with 100 fF more on each gate in the top cell (duplex at ff_hot,
+  high band lower edge, and at tt, upper high-band edge and low-band centre) moved the gate's peak
+  by 4 mV (2.08 V at ff_hot) and vterm_max_v by 0.01 V, because the switch's own gate-to-channel
+  capacitance is several times larger. It cost 1.3 mW of clock power (17.1 mW at tt, upper
+  high-band edge, over the 16 mW row), so it is not kept. Removing the overshoot altogether would
+  still leave VDD plus the COM trough, 2.3 to 2.6 V at ff_hot.
 
 With the gates swinging rail to rail from a 1.98 V supply, the channel would have to stay at or
 above 0 V through the TX trough, which takes a channel DC level of about 0.6 V. At ss_cold the on
