@@ -1137,7 +1137,7 @@ what they did:
   by 4 mV (2.08 V at ff_hot) and vterm_max_v by 0.01 V, because the switch's own gate-to-channel
   capacitance is several times larger. It cost 1.3 mW of clock power (17.1 mW at tt, upper
   high-band edge, over the 16 mW row), so it is not kept. Removing the overshoot altogether would
-  still leave VDD plus the COM trough, 2.3 to 2.6 V at ff_hot.
+  still leave an on gate at VDD while COM swings 0.5 to 0.6 V below VSS.
 
 With the gates swinging rail to rail from a 1.98 V supply, the channel would have to stay at or
 above 0 V through the TX trough, which takes a channel DC level of about 0.6 V. At ss_cold the on
