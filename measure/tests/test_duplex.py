@@ -196,9 +196,10 @@ def test_swapped_ports_show():
     assert result["cl_db"] > 60
 
 
-def test_missing_switch_node_fails():
+@pytest.mark.parametrize("column", ["v(xdut.b3)", "v(vth_p600)"])
+def test_missing_switch_node_or_threshold_reference_fails(column):
     data = record()
-    del data["v(xdut.b3)"]
+    del data[column]
     with pytest.raises(MeasureError):
         figures(data)
 
@@ -253,13 +254,6 @@ def test_on_switch_threshold_at_the_channel_level():
 def test_channel_above_the_threshold_references_fails():
     with pytest.raises(MeasureError):
         figures(still_channel(record(), 1.0))
-
-
-def test_missing_threshold_reference_fails():
-    data = record()
-    del data["v(vth_p600)"]
-    with pytest.raises(MeasureError):
-        figures(data)
 
 
 def test_band_switch_gate_to_drain_sets_the_stress():
