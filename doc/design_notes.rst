@@ -1048,7 +1048,9 @@ constant of some tens of microseconds; no bench measures it yet. The RF benches 
 
 **Wider band switches cost more than they save.** The closed switch adds loss in the low band and
 the open one capacitance in the high band, which the shunt inductors must tune out, so they shrink
-and lose more. Duplex runs at tt, band centres (CL / IL / iso in dB):
+and lose more. Duplex runs at tt, band centres, with cs_swbank and cs_clkdrv extracted and the
+sheet of commit 328c29e with q_sw changed (at 20, 45 and 60 the rng MIM was three times the bank
+capacitance rather than ten, which moved CL by under 0.01 dB at 30); CL / IL / iso in dB:
 
 =====  ======================  ======================
 q_sw   Low band                High band
@@ -1078,7 +1080,8 @@ at ss_hot against 4.77 and 6.70 ohm, and a duplex run at tt, low-band centre los
 the blocks carry none.
 
 **TX arm.** With network B and the rw_* estimate in place, duplex runs at the points where each row
-is tightest chose the TX arm (CL / IL / iso in dB):
+is tightest chose the TX arm. They ran on the files of commit 21e8e2c (6 nH) and on copies of them
+with the arm's inductor changed, with cs_swbank and cs_clkdrv extracted (CL / IL / iso in dB):
 
 =====  ================  ================  ================  ================
 Arm    tt, low centre    ff_hot, low       ss_hot, low       ss_hot, high
@@ -1130,10 +1133,12 @@ what they did:
 
 - Band-switch bias lines (above): the band switches went from 2.3 V to 1.99 V, gate to body at
   ff_hot, which is VDD plus 10 mV of ripple on the RANGE lines. No cost in loss.
-- The COM level at the TX frequency through the TX arm: 3 nH against 6 nH moved COM's trough by
-  10 to 20 mV and vterm_max_v by under 0.01 V at the four points of the TX arm table.
-- The gates' overshoot: a trial with 100 fF more on each gate in the top cell (duplex at ff_hot,
-  high band lower edge, and at tt, upper high-band edge and low-band centre) moved the gate's peak
+- The COM level at the TX frequency through the TX arm: 3 nH against 6 nH raised COM's trough by
+  9 to 21 mV at three points of the TX arm table and lowered it by 9 mV at ss_hot, upper high-band
+  edge, and moved vterm_max_v by -0.01 to +0.03 V (up at that same point).
+- The gates' overshoot: a trial on a copy of commit 7e3167d with 100 fF more on each gate in the
+  top cell (duplex at ff_hot, high band lower edge, and at tt, upper high-band edge and low-band
+  centre) moved the gate's peak
   by 4 mV (2.08 V at ff_hot) and vterm_max_v by 0.01 V, because the switch's own gate-to-channel
   capacitance is several times larger. It cost 1.3 mW of clock power (17.1 mW at tt, upper
   high-band edge, over the 16 mW row), so it is not kept. Removing the overshoot altogether would

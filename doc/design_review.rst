@@ -281,7 +281,7 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - Rows ``switch_stress`` (1.98 V) and ``rf_node_min`` (-0.3 V) on every duplex run, with
        ``stress.txt`` naming the device and node. The band-switch bias lines (DR-34) bring the band
        switches to 1.99 V. The path switches read 2.01 to 2.46 V and COM -0.49 to -0.61 V, set by
-       VDD plus COM's TX trough. The TX arm moved them by under 0.02 V, 100 fF more on each gate by
+       VDD plus COM's TX trough. The TX arm moved them by 0.03 V at most, 100 fF more on each gate by
        0.01 V for 1.3 mW of clock power (not kept), and a channel DC level large enough would leave
        no overdrive at ss_cold (design notes, "Network B").
        Both rows are pending, and the datasheet states the stress.

@@ -73,7 +73,7 @@ rated for. Those rows stay pending as a reliability limit of the present design 
 
 The IIP3 figures are lower bounds. The third-order product lies below the floor that TX at 0 dBm
 leaves in the simulation, so the slope row cannot be read yet (design notes, "The IIP3 bin held the
-beat of the two tones"). The low-band noise figure rose from 6.2 dB (third build) to 11.7 dB at tt
+beat of the two tones"). The low-band noise figure rose from 6.2 dB (third build, clean-clone run at cc59680) to 11.7 dB at tt
 with network B; this stretch row is an estimate, and its source has not been isolated by a run.
 
 The model rows come from the real-number model in `model/` (see below), with its parameters from
