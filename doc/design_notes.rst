@@ -1679,7 +1679,8 @@ minutes of CPU): 41.6 minutes of spec runs and 6 minutes of planted faults. Its 
 with one other beside it, as does the same run with the third build's network. The nf runs took 4
 to 7 minutes (longest at ff_hot) and the iip3 runs 3 to 5 minutes. The duplex deck now saves the
 band switches' terminals and writes every saved vector. Which of these costs the most under load
-has not been measured.
+has not been measured. A second clean-clone ``bash .ci/run`` at 788425f, with the
+machine otherwise idle, took 37.6 minutes and gave every figure the same.
 
 Real-number model
 -----------------
