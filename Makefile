@@ -53,9 +53,17 @@ qnet-bias: build/netlist/cs_qnet.spice
 qnet-probe: build/netlist/cs_qnet.spice spice/cadmus_split.spice benches/duplex.sp
 	python3 benches/qnet_probe.py $< benches/qnet_probe.inc
 
-# main job: one duplex run of the whole macro at tt, high-band centre
-sim: netlist
-	signoff sim signoff/cadmus_split.toml duplex --corner tt --at band=1 --at fpos=0 --samples 0
+# main job: the main_tt row, one duplex run of the whole macro at each band centre at tt, side by
+# side. signoff sim exits 1 whenever any row that the bench feeds misses, so the verdict is read from
+# its main_tt lines instead.
+sim: netlist layout
+	@rm -rf build/sim && mkdir -p build/sim
+	@echo "two duplex runs at tt, about 3 minutes; logs in build/sim"
+	@for band in 0 1; do \
+		signoff sim signoff/cadmus_split.toml duplex --corner tt --at band=$$band --at fpos=0 --samples 0 \
+			--out build/sim/band$$band >build/sim/band$$band.log 2>&1 & \
+	done; wait
+	@python3 measure/main_job.py build/sim/band0.log build/sim/band1.log
 
 test:
 	python3 -m pytest -q measure/tests

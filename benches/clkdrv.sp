@@ -1,9 +1,6 @@
 * cs_clkdrv testbench
 
-.param high = {band}
-.param step = {fpos}
-.param f0 = {high > 0.5 ? 910e6 + 50e6*step : 440e6 + 40e6*step}
-.param fm = {f0 - 20e6}
+.include benches/freqplan.inc
 .param per = {1/fm}
 .param gap_ps = 65
 .param trim_ps = 0

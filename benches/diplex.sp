@@ -1,10 +1,6 @@
 * cs_diplex testbench
 
-* band and fpos each get a plain param, because signoff reads only the first word of an expression
-.param high = {band}
-.param position = {fpos}
-.param f0 = {high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
-.param fm = {f0 - 20e6}
+.include benches/freqplan.inc
 .csparam ftx = {f0 + fm}
 .csparam fmod = {fm}
 .csparam fant = {f0}

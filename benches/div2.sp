@@ -1,9 +1,5 @@
 * cs_div2 divider, 25 % phases and dead time
-.param high = {band}
-.param edge = {fpos}
-.param f0 = {high*(910e6 + 50e6*edge) + (1 - high)*(440e6 + 40e6*edge)}
-.param fm = {f0 - 20e6}
-.param fclk = {2*fm}
+.include benches/freqplan.inc
 .param tclk = {1/fclk}
 .param tramp = 2n
 .param ten_off = {54*tclk}

@@ -3,16 +3,9 @@
 .include spice/cadmus_split.spice
 
 * frequency plan
-* band and fpos each get a plain param before use
-.param high={band}
-.param position={fpos}
-.param f0={high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
-.param fm={f0 - 20e6}
-* TX sits one 10 MHz bin above f0 + fM at every point, 10 MHz past the TX band at the upper edge.
-* Below f0 + fM its leak at RX would sit at 10 MHz, whose second harmonic lands on the IF bin.
-.param offset=10e6
+.include benches/freqplan.inc
+.param offset={tx_offset}
 .param ftx={f0 + fm + offset}
-.param fclk={2*fm}
 .param range_v={high > 0.5 ? vdd : 0}
 
 * available powers: -30 dBm at ANT, 0 dBm at TX and at each clock pad

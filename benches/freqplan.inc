@@ -12,4 +12,3 @@
 * TX sits one 10 MHz bin above f0 + fM, 10 MHz past the TX band at the upper edge. Below f0 + fM its
 * leak at RX would sit at 10 MHz, whose second harmonic lands on the IF bin.
 .param tx_offset=10e6
-.param range_v={high > 0.5 ? vdd : 0}

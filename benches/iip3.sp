@@ -7,15 +7,10 @@
 * second-order products (60, 70 and 80 MHz) miss that bin, which they would not with tones at f0 and
 * f0 + 10 MHz, where the beat and the product share 10 MHz. TX sits 90 MHz above f0 + fM (below it at
 * the upper edge, to stay in the TX band), so that no product of TX up to third order lands on 20 MHz.
-* band and fpos each get a plain param before use
-.param high={band}
-.param position={fpos}
-.param f0={high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
-.param fm={f0 - 20e6}
+.include benches/freqplan.inc
 .param spacing=10e6
 .param f_low={f0 + spacing}
 .param ftx={position > 0.5 ? f0 + fm - 90e6 : f0 + fm + 90e6}
-.param fclk={2*fm}
 .param range_v={high > 0.5 ? vdd : 0}
 
 * -15 dBm available per tone, 0 dBm TX

@@ -2,8 +2,7 @@
 
 .include spice/cadmus_split.spice
 
-* band gets a plain param before use
-.param high={band}
+.include benches/freqplan.inc
 .param range_v={high > 0.5 ? vdd : 0}
 
 VDD vdd 0 {vdd}

@@ -2,12 +2,7 @@
 
 .include spice/cadmus_split.spice
 
-* band and fpos each get a plain param before use
-.param high={band}
-.param position={fpos}
-.param f0={high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
-.param fm={f0 - 20e6}
-.param fclk={2*fm}
+.include benches/freqplan.inc
 .param range_v={high > 0.5 ? vdd : 0}
 .param p_ant=-30
 .param a_ant={sqrt(8*50*1e-3*pow(10, p_ant/10))}

@@ -1,11 +1,6 @@
 * cs_qnet testbench: branch shares, port match and the converted mode, each sequence on its own load
 
-* band and fpos each get a plain param before use
-.param high={band}
-.param position={fpos}
-.param f0={high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
-.param fedge_lo={high > 0.5 ? 860e6 : 400e6}
-.param fedge_hi={high > 0.5 ? 960e6 : 480e6}
+.include benches/freqplan.inc
 .param range_v={high > 0.5 ? vdd : 0}
 
 * Loads seen through the 25 % switches. One switch passes |c1|^2 = 1/(2 pi^2) of its path's power

@@ -1,6 +1,12 @@
 #!/usr/bin/env python3
 """Free choices of the cs_qnet sheet, and the element values that its .param lines make of them."""
+import sys
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "measure"))
+import freqplan  # noqa: E402
 
 # COM level that the switch bank and the diplexer are sized for, and the antenna
 R_COM, R_ANT = 40.0, 50.0
@@ -9,7 +15,7 @@ R_COM, R_ANT = 40.0, 50.0
 # edge at the low cap corner, where isolation is worst, from 15 to 12 % off the network's centre.
 # The upper edge at the high cap corner moves further off, where CL misses its limit anyway at
 # Q = 10 (low_band_table).
-F_HIGH, F_LOW = 910e6, 425e6
+F_HIGH, F_LOW = freqplan.BAND_CENTRE[1], 425e6
 
 # Antenna section angle in the high band, degrees. 12 gives the best low-band match at the upper
 # edge at the high cap corner, and a larger angle costs match at the lower edge at the low cap
@@ -42,8 +48,9 @@ I_BIAS = 5e-6
 # benches/qnet_bank.sp at the bias levels: Ron at ss_hot, capacitance to VSS per terminal at tt
 RON_UM, CON_UM, COFF_UM = 1717.0, 1.1877e-15, 0.52581e-15
 
-IND_FA, IND_FB, IND_Q = 400e6, 960e6, 10.0
-LOW_EDGES = (400e6, 480e6)
+# the inductors' working range spans both bands
+IND_FA, IND_FB, IND_Q = freqplan.band_edges(0)[0], freqplan.band_edges(1)[1], 10.0
+LOW_EDGES = freqplan.band_edges(0)
 # MIM capacitance of a small capacitor at the high and low cap corners
 CAP_CORNERS = {"ss (high cap)": 0.134, "ff (low cap)": -0.125}
 # supply range, and the largest RF swing at a band-switch terminal

@@ -1,14 +1,29 @@
 """Figures of one duplex run: conversion loss, insertion loss, isolation, reverse transmission and switch stress."""
+import tomllib
+
 import numpy as np
 
 import rfpath
-from records import MeasureError, dbm, run_dir, run_post, tone, window
+from records import ROOT, MeasureError, dbm, run_dir, run_post, tone, window
+
+LIMITS = ROOT / "signoff" / "cadmus_split.limits.toml"
 
 # threshold reference fingers and their source levels
 REFERENCES = {"v(vth_m600)": -0.6, "v(vth_m300)": -0.3, "v(vth)": 0.0,
               "v(vth_p300)": 0.3, "v(vth_p600)": 0.6, "v(vth_p900)": 0.9}
 PAIRS = [("gate", "drain"), ("gate", "source"), ("gate", "body"),
          ("drain", "source"), ("drain", "body"), ("source", "body")]
+
+
+def job_limits(band, path=LIMITS):
+    """The rows that job_db weighs, from the specification's limits: CL and IL of the band, iso and rev."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+        suffix = "low" if band == 0 else "high"
+        return {"cl": rows[f"cl_{suffix}"]["max"], "il": rows[f"il_{suffix}"]["max"],
+                "iso": rows["iso"]["min"], "rev": rows["rev"]["max"]}
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: no job_db limit ({error})") from None
 
 
 def figures(plan, data, path=None):
@@ -19,7 +34,7 @@ def evaluate(plan, data, path=None):
     """The printed figures and the text of stress.txt; path is the RF path, by default from the netlists."""
     f0, fm, offset = plan["f0_hz"], plan["fm_hz"], plan["offset_hz"]
     ftx = f0 + fm + offset
-    limit = 7.0 if plan["band"] == 0 else 8.0
+    limit = job_limits(plan["band"])
     time, ant, rx, tx, supply = window(
         data["time"], data["v(ant)"], data["v(rx)"], data["v(tx)"], data["i(vdd)"],
         start=plan["window_start"], stop=plan["window_stop"])
@@ -38,8 +53,8 @@ def evaluate(plan, data, path=None):
         "rev_db": p_tx_reverse - plan["p_ant_dbm"],
         "p_clk_mw": -np.mean(supply) * plan["vdd"] * 1e3,
     }
-    result["job_db"] = min(limit - result["cl_db"], limit - result["il_db"],
-                           result["iso_db"] - 25.0, -10.0 - result["rev_db"])
+    result["job_db"] = min(limit["cl"] - result["cl_db"], limit["il"] - result["il_db"],
+                           result["iso_db"] - limit["iso"], limit["rev"] - result["rev_db"])
     result["img_dbc"] = p_ant_image - p_ant_wanted
     result["txf_dbc"] = p_ant_tx - p_ant_wanted
     inside = (data["time"] >= plan["window_start"]) & (data["time"] < plan["window_stop"])

@@ -163,6 +163,13 @@ def test_job_picks_the_worst_margin_in_either_order():
     assert reverse["job_db"] == pytest.approx(0.4, abs=1e-3)
 
 
+def test_job_limit_missing_from_the_configuration_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "cl_low"\nmax = 7\n')
+    with pytest.raises(MeasureError):
+        duplex.job_limits(0, limits)
+
+
 def test_tx_at_its_own_frequency_at_ant():
     result = figures(record(tx_dbc=-13.0))
     assert result["txf_dbc"] == pytest.approx(-13.0, abs=1e-3)
