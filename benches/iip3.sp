@@ -13,8 +13,10 @@
 .param ftx={position > 0.5 ? f0 + fm - 90e6 : f0 + fm + 90e6}
 .param range_v={high > 0.5 ? vdd : 0}
 
-* -15 dBm available per tone, 0 dBm TX
-.param p_tone=-15 p_tx=0
+* -7.5 dBm available per tone, 0 dBm TX. The product bin holds -92 to -96 dBm of simulation floor at RX
+* (tt, high-band centre, tones at -25 and -15 dBm, and -15 dBm without TX), and the product first stands
+* 20 dB over it at -7.5 dBm. At -2.5 dBm the lower tone's CL is 0.2 dB above its value at -10 dBm.
+.param p_tone=-7.5 p_tx=0
 .param a_tone={sqrt(8*50*1e-3*pow(10, p_tone/10))}
 .param a_tx={sqrt(8*50*1e-3*pow(10, p_tx/10))}
 .param a_clk={sqrt(8*50*1e-3)}

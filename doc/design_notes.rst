@@ -1756,3 +1756,37 @@ on a clone with the patch applied read a worst low-band conversion loss of 8.18 
 against 7.02 dB at 400 MHz without it (commit 2153ae2). The row itself misses without the fault,
 because the macro misses the 7 dB limit at the tt band edges (7.06 and 7.05 dB on the transistors),
 so the fault check cannot show the catch until cl_low is met.
+
+The IIP3 tone plan
+------------------
+
+**The IIP3 product sat in the floor.** With -25 and -15 dBm per tone, both levels read a lower
+third-order product of -92 to -96 dBm at RX, and a run at -15 dBm without TX read the same, so
+iip3_slope measured the simulation's floor (-0.40 dB/dB) and iip3_high was only a lower bound. The
+levels had to move up until the product stands 20 dB over that floor while the tones stay below
+1 dB compression. We ran the iip3 deck at tt, high-band centre, at five levels with TX at 0 dBm
+(the deck of the last whole run with ``p_tone`` edited, plain ngspice in ``build/ip/``, commit
+968dfdd):
+
+=========  ============  =================  =============  ==============
+Per tone   Lower tone CL  Product at RX      Local slope    iip3_dbm
+=========  ============  =================  =============  ==============
+-10 dBm    7.22 dB       -88.3 dBm                          +25.5 dBm
+-7.5 dBm   7.24 dB       -69.8 dBm          7.4 dB/dB      +20.0 dBm
+-5 dBm     7.30 dB       -48.7 dBm          8.4 dB/dB      +13.2 dBm
+-2.5 dBm   7.44 dB       -38.6 dBm          4.0 dB/dB      +11.8 dBm
+0 dBm      7.75 dB       -34.2 dBm          1.8 dB/dB      +13.2 dBm
+=========  ============  =================  =============  ==============
+
+The product first stands 20 dB over the floor at -7.5 dBm, and the lower tone's CL is still within
+0.5 dB of its small-signal value at 0 dBm, so the iip3 bench now runs at -7.5 dBm per tone and
+iip3_slope takes -7.5 and -2.5 dBm. It reads 6.24 dB/dB (``signoff sim signoff/cadmus_split.toml
+iip3_slope --corner tt --at band=1 --at fpos=0 --samples 0``). The product does not follow a 3:1
+slope anywhere between the floor and compression. It rises 7 to 8 dB/dB from -10 to -5 dBm, which
+is the exponential turn-on of a conducting channel rather than a polynomial, and then flattens. The
+off switches already sit at their threshold under TX alone (switch_off reads 0.60 V at this point
+against a 0.43 V limit), so the tones' swing at COM most likely pushes them into subthreshold
+conduction at the TX trough. That cause has not been isolated by a run of its own. iip3_high is
+now the figure at -7.5 dBm, which is an intercept extrapolated from one level rather than a true
+third-order intercept, and iip3_slope stays pending with the reason above. A pair at -5 and 0 dBm
+reads 2.9 dB/dB only because it averages a steep and a flat stretch, so it was not taken.

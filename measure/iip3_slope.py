@@ -8,7 +8,8 @@ from pathlib import Path
 from iip3 import figures
 from records import ROOT, SPICEINIT, MeasureError, command_deck, print_figures, read_plan, read_wrdata
 
-LEVELS = (-25.0, -15.0)
+# the iip3 bench's level and 5 dB above it, both clear of the floor and of 1 dB compression
+LEVELS = (-7.5, -2.5)
 
 
 def deck(bench, header, netlist, level):
@@ -40,7 +41,7 @@ def main():
     try:
         runs = {}
         for level in LEVELS:
-            work = folder / f"tone{level:+.0f}"
+            work = folder / f"tone{level:+g}"
             work.mkdir(exist_ok=True)
             (work / "iip3.sp").write_text(deck(ROOT / "benches/iip3.sp", header, netlist, level))
             (work / ".spiceinit").write_text(SPICEINIT)
@@ -54,7 +55,7 @@ def main():
             results[level] = figures(read_plan(work / "iip3.plan"), read_wrdata(work / "iip3.dat"))
         out = {"im3_slope": slope(results)}
         for level, result in results.items():
-            out[f"iip3_dbm_{-level:.0f}"] = result["iip3_dbm"]
+            out[f"iip3_dbm_{-level:g}".replace(".", "p")] = result["iip3_dbm"]
         print_figures(out)
     except (MeasureError, KeyError, OSError) as error:
         print(f"iip3_slope: {error}", file=sys.stderr)
