@@ -10,7 +10,7 @@ LAYOUTS := cs_swbank cs_clkdrv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png startup-png qnet-bias qnet-probe sim check test clean audit crossed
+.PHONY: all netlist layout layout-png startup-png qnet-bias qnet-probe sim check test clean audit crossed datasheet-runs
 
 all: netlist
 
@@ -76,6 +76,17 @@ check: netlist layout test
 
 clean:
 	rm -rf build
+
+# datasheet runs at tt outside the sign-off: TX compression at high-band centre (six duplex runs,
+# three at a time) and the RX port's match at both band centres
+datasheet-runs: netlist layout
+	rm -rf build/datasheet && mkdir -p build/datasheet
+	signoff sim benches/datasheet.toml tx_compression --corner tt --at band=1 --at fpos=0 --samples 0 \
+		--out build/datasheet/tx | tee build/datasheet/tx.log
+	for band in 0 1; do \
+		signoff sim benches/datasheet.toml rx_match --corner tt --at band=$$band --at fpos=0 --samples 0 \
+			--out build/datasheet/rx$$band | tee build/datasheet/rx$$band.log; \
+	done
 
 # loss audit at the worst corner of each band, one factor at a time set back to typical
 audit: netlist

@@ -1,4 +1,5 @@
 """Figures of one duplex run: conversion loss, insertion loss, isolation, reverse transmission and switch stress."""
+import math
 import tomllib
 
 import numpy as np
@@ -24,6 +25,14 @@ def job_limits(band, path=LIMITS):
                 "iso": rows["iso"]["min"], "rev": rows["rev"]["max"]}
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise MeasureError(f"{path}: no job_db limit ({error})") from None
+
+
+def return_loss(time, port, p_available_dbm, frequency):
+    """Return loss of a port driven by a sine source of this available power behind 50 ohm."""
+    amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (p_available_dbm / 10))
+    source = tone(time, amplitude * np.sin(2 * math.pi * frequency * time), frequency)
+    reflection = abs(2 * tone(time, port, frequency) / source - 1)
+    return -20 * math.log10(max(reflection, 1e-15))
 
 
 def figures(plan, data, path=None):
@@ -55,6 +64,8 @@ def evaluate(plan, data, path=None):
     }
     result["job_db"] = min(limit["cl"] - result["cl_db"], limit["il"] - result["il_db"],
                            result["iso_db"] - limit["iso"], limit["rev"] - result["rev_db"])
+    result["rl_ant_db"] = return_loss(time, ant, plan["p_ant_dbm"], f0)
+    result["rl_tx_db"] = return_loss(time, tx, plan["p_tx_dbm"], ftx)
     result["img_dbc"] = p_ant_image - p_ant_wanted
     result["txf_dbc"] = p_ant_tx - p_ant_wanted
     inside = (data["time"] >= plan["window_start"]) & (data["time"] < plan["window_stop"])

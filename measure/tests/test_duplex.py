@@ -170,6 +170,17 @@ def test_job_limit_missing_from_the_configuration_fails(tmp_path):
         duplex.job_limits(0, limits)
 
 
+def test_return_loss_of_a_matched_and_a_mismatched_port():
+    time = grid(0, STOP)
+    source = volts_for_dbm(-30.0) * 2 * np.sin(2 * np.pi * F0 * time)
+    window = (time >= START) & (time < STOP)
+    matched = duplex.return_loss(time[window], 0.5 * source[window], -30.0, F0)
+    assert matched > 100
+    # a 100 ohm load divides the source by 1.5: reflection 1/3, 9.54 dB
+    high = duplex.return_loss(time[window], source[window] * 2 / 3, -30.0, F0)
+    assert high == pytest.approx(9.54, abs=0.01)
+
+
 def test_tx_at_its_own_frequency_at_ant():
     result = figures(record(tx_dbc=-13.0))
     assert result["txf_dbc"] == pytest.approx(-13.0, abs=1e-3)
