@@ -5,7 +5,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# drawn blocks: each has a Magic script layout/NAME.tcl that writes build/layout/NAME.gds
+# drawn blocks: each has a Magic script layout/NAME.tcl that writes build/layout/NAME.gds and NAME.lef
 LAYOUTS := cs_swbank cs_clkdrv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -26,11 +26,11 @@ build/netlist:
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-# magic carries on after a script error, so only a fresh GDS counts as success
+# magic carries on after a script error, so only a fresh GDS and LEF count as success
 build/layout/%.gds: layout/%.tcl | build/layout
-	rm -f $@
+	rm -f $@ build/layout/$*.lef
 	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1
-	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ -a -s build/layout/$*.lef || { tail -20 build/layout/$*.log; exit 1; }
 
 build/layout:
 	mkdir -p $@

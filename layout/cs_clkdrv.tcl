@@ -161,6 +161,7 @@ proc draw_chain {path} {
         # link into this stage from the previous one (or from the west edge)
         if {$index == 1} {
             label_at [lindex $nodes 0] metal2 0.0 [expr {$y_link - 0.2}] 0.6 [expr {$y_link + 0.2}]
+            port make [expr {$path + 1}]
             crect metal2 0.0 [expr {$y_link - 0.2}] [expr {$spine + 0.2}] [expr {$y_link + 0.2}]
         } else {
             crect metal2 $previous_out [expr {$y_link - 0.2}] [expr {$spine + 0.2}] [expr {$y_link + 0.2}]
@@ -179,6 +180,7 @@ proc draw_chain {path} {
     # G leaves on the east edge, the same length for every chain
     crect metal2 $previous_out [expr {$y_link - 0.2}] $x_end [expr {$y_link + 0.2}]
     label_at G$path metal2 [expr {$x_end - 0.6}] [expr {$y_link - 0.2}] $x_end [expr {$y_link + 0.2}]
+    port make [expr {$path + 5}]
     return $previous_out
 }
 
@@ -235,8 +237,10 @@ foreach {name xs} [list VDD $x_vdd_w VSS $x_vss_w VSS $x_vss_e VDD $x_vdd_e] {
 }
 box values [iu $x_vdd_w] [iu [expr {$top - 1.0}]] [iu [expr {$x_vdd_w + $strap}]] [iu $top]
 label VDD center metal3
+port make 9
 box values [iu $x_vss_w] [iu [expr {$top - 1.0}]] [iu [expr {$x_vss_w + $strap}]] [iu $top]
 label VSS center metal3
+port make 10
 
 select top cell
 drc check
@@ -248,4 +252,5 @@ if {[drc list count total] > 0} {
 
 file mkdir build/layout
 gds write build/layout/cs_clkdrv.gds
+lef write build/layout/cs_clkdrv.lef
 quit -noprompt

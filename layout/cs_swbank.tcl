@@ -273,4 +273,5 @@ tech revert
 select top cell
 file mkdir $out
 gds write $out/cs_swbank.gds
+lef write $out/cs_swbank.lef
 quit -noprompt
