@@ -107,6 +107,11 @@ The RX pin carries a DC level: 12.4 mV (low band) and 25.8 mV (high band) at tt,
 level"). Its source, injected channel charge or COM rectifying the TX swing, has not been isolated
 by a run of its own.
 
+For a radio team's schematics the macro has an xschem symbol, `cells/cadmus_split.sym`, whose pins
+netlist in the order of the table above. Its SystemVerilog view is module `cadmus_split` in
+`model/cadmus_split_macro.sv`, with the same pins around the complex-envelope model (ANT, TX and RX
+as I and Q envelopes), where EN low or a stopped clock opens every switch.
+
 ## Running it
 
 The macro needs ngspice 45, xschem, Magic, Icarus Verilog, the sky130A PDK under `PDK_ROOT`,
@@ -161,12 +166,19 @@ clone at 7e3167d).
 | Folder | Contents |
 |---|---|
 | `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, the scripts behind the free choices of `cs_qnet` (network B: `cs_qnet_design.py`, `cs_qnet_sweep.py`), and the driver sizing sweep `cs_clkdrv_sweep.py` |
+| `cells/cadmus_split.sym` | the xschem symbol of the whole macro, for the level above |
 | `spice/` | the top cell `cadmus_split` with its wire loads, and the inductor model `ind_q10` |
 | `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, one for each block, the model's two parameter benches, the crossed corners (`crossed.toml`) and the model sweeps (`sweep.toml`); the generated `qnet_bias.ic` and `qnet_probe.inc` (`make qnet-bias qnet-probe`) follow the cs_qnet netlist |
 | `measure/` | the DFT and sequence code behind the whole-macro benches, the switch voltage and stress figures (`duplex.py`, `rfpath.py`), the IIP3 slope check, the loss audit and the model bench with its parameter code, with their tests |
+| `measure/tests/test_symbol.py` | netlists the symbol test with xschem and compares its pins with the top cell's subckt |
+| `measure/tests/test_macro_model.py` | runs the pin-level model's testbench in Icarus on a synthetic parameter file a band |
 | `model/` | the real-number SystemVerilog model, its band sweep and its complex-envelope view |
+| `model/cadmus_split_macro.sv` | module `cadmus_split`, the envelope view behind the macro's pins |
 | `layout/` | Magic Tcl scripts that draw `cs_swbank` and `cs_clkdrv`, the estimate of the switch bank's contact and bus resistance (`cs_swbank_rw.py`, the top cell's rw_*), and the PNG renderer |
+| `build/layout/` | the GDS and the LEF abstract of each drawn block, from `make layout` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy of the project |
 | `tests/cases/` | test inputs written for the project (the envelope view's testbench) |
+| `tests/cases/cadmus_split_symbol.sch` | the macro's symbol placed with a net of its own on every pin |
+| `tests/cases/macro_tb.sv` | the pin-level model's testbench |
 | `doc/` | the datasheet, design notes, the design review table, the model sweeps and the plots with their generators in `doc/plots/` |
