@@ -1,5 +1,4 @@
-// Steps the macro's pins through its states and prints ENO, RX for a unit ANT source and ANT for a
-// unit TX source in each, then the same envelopes of a low-band envelope view held at EN low.
+// Steps the macro's pins through its states and prints ENO and the envelopes in each.
 
 `timescale 1ns / 1ps
 
@@ -30,6 +29,7 @@ module macro_tb;
     CLKN = ~CLKN;
   end
 
+  // RX for a unit ANT source, and ANT for a unit TX source
   task automatic show(input string state);
     real rx_i, rx_q, ant_i, ant_q, off_rx_re, off_rx_im;
     ANT_I = 1.0;
