@@ -1,8 +1,54 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the macro, with its cause and its fix, in
-the order they came up. Figures are from schematic simulations at tt unless a corner is named.
+The design as built
+-------------------
+
+cadmus-split is a passive four-path mixer run in both directions at once. The RF path has no
+supply current. All of it goes to the clock path, 15.2 mW at tt in the high band (duplex, extracted
+blocks).
+
+**Clock path.** The bench clock at 2fM enters cs_div2 through 50 ohm pad terminations and about
+0.5 pF of coupling into a CML buffer. Two CML master-slave latches divide it by two, with a 0.5 %
+offset in the master's hold pair that picks the start-up state. CML-to-CMOS stages and NAND gating
+make the four 25 % phases P0 to P3, and each phase is held low by an RC-timed nfet until the
+previous one has fallen, which gives a gap of about 60 ps at VDD/2 that tracks the corner.
+cs_clkdrv is four identical tapered inverter chains, the last pfet about 100 um wide, which drive
+the switch gates G0 to G3 with 16 ps of dead time at 0.15 V (tt, top clock). The divider takes
+6.5 mW and the drivers 9.2 mW at tt with the 1880 MHz clock, each over its block budget.
+
+**Switches.** cs_swbank holds four nfet_01v8 switches from COM to B0 to B3, each 160 um wide in
+32 fingers at L = 0.15 um. Extracted, with the rw_* estimate of contacts and buses (2.1 to 2.3 ohm
+a path, ``layout/cs_swbank_rw.py``), each reads 7.1 ohm at tt and 9.0 ohm at ss_hot. COM is
+designed as a 40 ohm level, and the diplexer matches TX and RX to it.
+
+**Network.** cs_qnet is network B. Each switch node has the same 32.7 nH IF-return inductor to
+VSS, the four branches shift by -135, -45, +45 and +135 degrees with LC sections and meet at a star
+node, and a high-pass L section (16.9 pF in series, 16.6 nH to VSS at ANT) joins the star to ANT.
+Every capacitor is a cap_mim_m3_1 bank, an always-on part plus an addition behind an nfet_01v8 band
+switch. The band switches hang from two bias lines, 0.2 VDD for a closed bank and 0.5 VDD for an
+open one, through 148 kOhm, and RANGE sets which bank is closed. Every value is a ``.param``
+expression on the sheet, and ``cells/cs_qnet_design.py`` prints the free choices behind them. Every
+inductor is the Q = 10 ``ind_q10`` model and stays outside the drawn core.
+
+**Diplexer.** cs_diplex joins COM to TX through a high-pass arm (series MIM, then 3 nH in series
+and 33 nH to VSS) and to RX through a low-pass arm (82 nH, a MIM to VSS and 68 nH), which rejects fM
+by 38 dB at tt (diplex bench, upper high-band edge).
+
+**Layout.** cs_swbank (45 by 38 um) interleaves the fingers of the four switches in a common
+centroid with COM in the middle, dummies at the row ends and a guard ring. cs_clkdrv (41 by 88 um)
+stacks its four chains, mirrored in pairs, with equal G wires into the bank. Both are Magic Tcl
+scripts that write GDS and LEF, and the sign-off simulates them extracted (capacitance only). The
+other three blocks are schematics, joined in the top cell by estimated wire loads.
+
+**Model.** The real-number model in ``model/`` solves the four switched paths as a conversion
+matrix over the harmonics of fM, with switch conductances from a clock-path run and network
+admittances from .ac runs of the blocks, and gives CL, IL, isolation and reverse transmission over
+both bands.
+
+The sections below keep each design failure met while building the macro, with its cause and its
+fix, in the order they came up. Figures are from schematic simulations at tt unless a corner is
+named.
 
 Quadrature network
 ------------------

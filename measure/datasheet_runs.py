@@ -75,10 +75,17 @@ def main():
             folders = {level: folder / f"tx{level:+d}" for level in TX_LEVELS}
             runs = run([(folders[level], tx_deck(text, level)) for level in TX_LEVELS])
             for level in TX_LEVELS:
-                result = duplex.figures(*runs[folders[level]])
+                plan, data = runs[folders[level]]
+                result = duplex.evaluate(plan, data, plateaus=False)[0]
                 name = f"{'m' if level < 0 else 'p'}{abs(level)}"
-                for figure in ("il_db", "cl_db", "iso_db", "vterm_max_v", "vnode_min_v", "vgs_off_max_v"):
+                for figure in ("il_db", "cl_db", "iso_db", "vterm_max_v", "vnode_min_v"):
                     out[f"{figure}_{name}"] = result[figure]
+                # the plateau reading needs the on channel within the threshold references
+                try:
+                    inside = (data["time"] >= plan["window_start"]) & (data["time"] < plan["window_stop"])
+                    out[f"vgs_off_max_v_{name}"] = duplex.switch_voltages(plan, data, inside)["vgs_off_max_v"]
+                except MeasureError as error:
+                    print(f"TX {level:+d} dBm: no plateau figures, {error}")
         else:
             plan, data = run([(folder / "rx", rx_deck(text))])[folder / "rx"]
             time, rx = window(data["time"], data["v(rx)"], start=plan["window_start"], stop=plan["window_stop"])

@@ -39,8 +39,11 @@ def figures(plan, data, path=None):
     return evaluate(plan, data, path)[0]
 
 
-def evaluate(plan, data, path=None):
-    """The printed figures and the text of stress.txt; path is the RF path, by default from the netlists."""
+def evaluate(plan, data, path=None, plateaus=True):
+    """The printed figures and the text of stress.txt; path is the RF path, by default from the netlists.
+
+    plateaus=False leaves out the switch figures read on the gates' plateaus.
+    """
     f0, fm, offset = plan["f0_hz"], plan["fm_hz"], plan["offset_hz"]
     ftx = f0 + fm + offset
     limit = job_limits(plan["band"])
@@ -70,7 +73,8 @@ def evaluate(plan, data, path=None):
     result["txf_dbc"] = p_ant_tx - p_ant_wanted
     inside = (data["time"] >= plan["window_start"]) & (data["time"] < plan["window_stop"])
     result["rx_dc_mv"] = float(np.mean(rx)) * 1e3
-    result.update(switch_voltages(plan, data, inside))
+    if plateaus:
+        result.update(switch_voltages(plan, data, inside))
     stress, where = terminal_stress(data, inside, path or rfpath.rf_path())
     result.update(stress)
     return result, where
