@@ -77,8 +77,9 @@ check: netlist layout test
 clean:
 	rm -rf build
 
-# datasheet runs at tt outside the sign-off: TX compression at high-band centre (six duplex runs,
-# three at a time) and the RX port's match at both band centres
+# datasheet runs at tt outside the sign-off, about 40 minutes: TX compression at high-band centre
+# (six duplex runs, three at a time), and at both band centres the RX port's match and the RANGE
+# switching time into that band (a RANGE step, then ten duplex runs)
 datasheet-runs: netlist layout
 	rm -rf build/datasheet && mkdir -p build/datasheet
 	signoff sim benches/datasheet.toml tx_compression --corner tt --at band=1 --at fpos=0 --samples 0 \
@@ -86,6 +87,8 @@ datasheet-runs: netlist layout
 	for band in 0 1; do \
 		signoff sim benches/datasheet.toml rx_match --corner tt --at band=$$band --at fpos=0 --samples 0 \
 			--out build/datasheet/rx$$band | tee build/datasheet/rx$$band.log; \
+		signoff sim benches/datasheet.toml range_switch --corner tt --at band=$$band --at fpos=0 --samples 0 \
+			--out build/datasheet/range$$band | tee build/datasheet/range$$band.log; \
 	done
 
 # loss audit at the worst corner of each band, one factor at a time set back to typical
