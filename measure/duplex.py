@@ -109,6 +109,11 @@ def thresholds(data, inside):
     return np.array(levels), np.array(values)
 
 
+def off_gate_to_channel(gate, com, node):
+    """Largest voltage of an off switch's gate over the lower of its two channel ends."""
+    return float(np.max(gate - np.minimum(com, node)))
+
+
 def switch_voltages(plan, data, inside):
     """Switch-node swing, and the gate-to-channel voltages of off and on switches on their gates' plateaus."""
     try:
@@ -125,7 +130,7 @@ def switch_voltages(plan, data, inside):
         if np.ptp(gate[inside]) < 0.5 * vdd:
             raise MeasureError("a switch gate does not swing in the window")
         on, off = plateaus(data["time"], gate, vdd, inside)
-        off_max = max(off_max, float(np.max(gate[off] - np.minimum(com[off], node[off]))))
+        off_max = max(off_max, off_gate_to_channel(gate[off], com[off], node[off]))
 
         # Below the lowest reference the threshold is held at its value there, which reads the
         # overdrive low. Above the highest one there is nothing to hold it to.
