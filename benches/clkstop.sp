@@ -5,6 +5,7 @@
 
 * TX where the duplex bench puts it
 .param ftx={f0 + fm + tx_offset}
+.param range_v={high > 0.5 ? vdd : 0}
 
 * available powers: 0 dBm at TX and at each clock pad
 .param p_tx=0
