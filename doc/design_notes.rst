@@ -1836,3 +1836,48 @@ conduction at the TX trough. That cause has not been isolated by a run of its ow
 now the figure at -7.5 dBm, which is an intercept extrapolated from one level rather than a true
 third-order intercept, and iip3_slope stays pending with the reason above. A pair at -5 and 0 dBm
 reads 2.9 dB/dB only because it averages a steep and a flat stretch, so it was not taken.
+
+Clock loss
+----------
+
+**The stopped divider left two gates at VDD.** With the bench clock stopped, ck equals ckb, and
+the latches and the CML-to-CMOS converters settle at mid-levels. P1 and P3 sat at 1.4 V and G1 and
+G3 at VDD, so TX passed to ANT at its own frequency only 9.9 dB below its level, and the macro drew
+12.6 mW (clkstop testbench at tt, high-band centre, before the hold). The fix is a clock-activity
+hold in cs_div2. Four small pumps (3.9 fF MIMs) lift a node ``act`` on every rising edge of the
+converters' outputs, a long nfet mirrored from the divider's bias leaks it, and ``runb = NAND(act,
+ena)`` takes the place of the enable on the cut-off devices of the two Q converters. With qc and
+qbc low, every P is low. The phases are held 16 to 17 ns after the last clock edge at tt, 36 ns at
+ss_cold and 2 ns at ff_hot, and released 2.8 bench-clock cycles after EN rises. The hold adds
+0.03 mW to the divider (6.55 mW at tt with the 1880 MHz clock), and the start-up row moves by at
+most 0.04 cycles in the checks at tt, ss_cold and ff_hot.
+
+**A detector with a DC path would see a stopped clock as running.** The stopped converters rest
+at mid-rail, where any logic or switched-capacitor detector whose switches share a DC path
+conducts and keeps ``act`` high. The pump capacitor blocks DC, and each pump's switches are
+driven from the converter's own first stage, which moves before its output, so a node is emptied
+before a falling edge and joined to ``act`` before a rising one. A static input of any level can
+then only empty ``act``.
+
+**Gating all four converters would lock the hold.** The detector's only CMOS clock is the
+converters' output, so gating all four would stop the signal that releases the hold. Only the two
+Q converters are gated, and the I converters keep running while the hold is on.
+
+**Every switch open does not take TX at 0 dBm.** With every gate at 0 V, COM is loaded only by the
+off switches' capacitance, and TX at 0 dBm swings it by 0.57 V. An off switch then sees 0.57 V of
+gate-to-channel voltage at the trough, and COM (or the TX pin in the low band) falls to -0.57 V.
+The hold cannot mend this, so clkstop_switch_off and clkstop_rf_node_min stay pending, and the
+datasheet limits TX to below -7 dBm while EN is low or the clock is stopped. Going from 0 to -6 dBm
+of TX reduced the swing by only 4.4 dB, because at 0 dBm the junctions clamp part of it.
+
+RANGE switching time
+--------------------
+
+The band-switch bias lines settle over tens of microseconds after RANGE changes, which no duplex
+run can span. ``measure/range_switch.py`` steps RANGE with the clock path off
+(``benches/range_step.sp``), records the bias nodes, and starts a duplex run in the new band from
+the levels at each of nine times after the step. The high-band banks close within about 3 us, while
+the low-band banks open along their 148 kOhm lines with a time constant near 20 us. Going into the
+high band, CL is within 0.04 dB of its settled value from the first sample at 2.5 us on, because an
+opening switch is already off once its gate falls (``signoff sim benches/datasheet.toml
+range_switch --corner tt --at band=1 --at fpos=0``).

@@ -7,9 +7,9 @@ plan, also by hand, whose cases were then checked here by simulation. DR-15 to D
 review of the first whole build and of the plan revised after it. DR-27 and DR-28 were found in the
 plan's model section while the model was built, and were checked by runs of the model. DR-29 to
 DR-38 come from the review of the third build's results and of the plan revised for the fourth build
-(network B). The rows below cover those acted on in the fourth build; DR-32 (the model's isolation)
-and DR-38 (every switch open with TX at 0 dBm) are left to the model and clock-loss work that
-follows it. Each row says what was done and
+(network B). The rows below cover those acted on in the fourth build, and DR-32 (the model's
+isolation) and DR-38 (every switch open with TX at 0 dBm), which were taken up after it. Each row
+says what was done and
 which bench or row covers it. "Pending" means the covering row runs in CI and prints its figure, but
 the figure is not yet met and the row stands in ``signoff/pending``.
 
@@ -325,3 +325,14 @@ the figure is not yet met and the row stands in ``signoff/pending``.
        and isolation for each factor. In network B with 3 nH, TX at f0 + fM reaches ANT 8.6 to 13.1 dB
        below the wanted output over the whole run, and the TX image 7.9 to 12.3 dB below it.
      - ``make audit``; ``duplex``: ``txf_dbc``, ``img_dbc``
+   * - DR-38
+     - With every switch open and TX at 0 dBm, COM swings 0.6 V, off switches conduct and junctions
+       forward-bias; the stopped divider left G0 and G2 (G1 and G3 in the run) at VDD.
+     - fails in a tested mode
+     - A clock-activity hold in cs_div2 pulls every P low 16 to 17 ns after the clock stops at tt
+       (36 ns at ss_cold) and lets go 2.8 cycles after EN rises. The clkstop testbench reads the P
+       and G levels, the supply and the switch limits in the stopped state. The off-switch and
+       lowest-node limits still miss at TX 0 dBm (0.57 V and -0.57 V), and the datasheet limits TX
+       to below -7 dBm while EN is low or the clock is stopped.
+     - ``clkstop``: ``clkstop_p``, ``clkstop_g``, ``clkstop_power``, ``clkstop_switch_stress``;
+       pending ``clkstop_switch_off``, ``clkstop_rf_node_min``; ``startup``
