@@ -1878,6 +1878,11 @@ run can span. ``measure/range_switch.py`` steps RANGE with the clock path off
 (``benches/range_step.sp``), records the bias nodes, and starts a duplex run in the new band from
 the levels at each of nine times after the step. The high-band banks close within about 3 us, while
 the low-band banks open along their 148 kOhm lines with a time constant near 20 us. Going into the
-high band, CL is within 0.04 dB of its settled value from the first sample at 2.5 us on, because an
-opening switch is already off once its gate falls (``signoff sim benches/datasheet.toml
-range_switch --corner tt --at band=1 --at fpos=0``).
+high band, CL is within 0.04 dB of its settled value from the first sample at 0.5 us on, because an
+opening switch is already off once its gate falls. Going into the low band, the closing switches'
+terminals must fall from 0.5 to 0.2 VDD along the slow line while their gates are already high, and
+CL reads 9.61 dB at 0.5 us, 7.28 dB at 10 us, 7.03 dB at 20 us and 6.93 dB at 40 us against 6.90 dB
+settled, so it is within 0.1 dB between 20 and 40 us after the step (``signoff sim
+benches/datasheet.toml range_switch --corner tt --at band=B --at fpos=0``, B = 1 and 0, cs_swbank
+and cs_clkdrv extracted). Each duplex run starts from the levels at its time and holds them for its
+160 ns, so a point stands for the CL that the macro would have at that moment.
