@@ -1878,7 +1878,7 @@ run can span. ``measure/range_switch.py`` steps RANGE with the clock path off
 (``benches/range_step.sp``), records the bias nodes, and starts a duplex run in the new band from
 the levels at each of nine times after the step. The high-band banks close within about 3 us, while
 the low-band banks open along their 148 kOhm lines with a time constant near 20 us. Going into the
-high band, CL is within 0.04 dB of its settled value from the first sample at 0.5 us on, because an
+high band, CL is within 0.09 dB of its settled value from the first sample at 0.5 us on, because an
 opening switch is already off once its gate falls. Going into the low band, the closing switches'
 terminals must fall from 0.5 to 0.2 VDD along the slow line while their gates are already high, and
 CL reads 9.61 dB at 0.5 us, 7.28 dB at 10 us, 7.03 dB at 20 us and 6.93 dB at 40 us against 6.90 dB

@@ -102,7 +102,7 @@ edge.
 | TX | input | transmit at f0 + fM, 50 ohm, 0 V DC, up to 0 dBm |
 | RX | output | receive at the 20 MHz IF into 50 ohm, 12 to 32 mV DC (see below) |
 | CLKP, CLKN | input | bench clock at 2 fM, 0 dBm into each pad's 50 ohm termination, 0 V DC |
-| RANGE | input | CMOS, 0 selects the low band; after a change CL settles to within 0.1 dB in 2.5 us into the high band and 20 to 40 us into the low band (tt) |
+| RANGE | input | CMOS, 0 selects the low band; after a change CL settles to within 0.1 dB in 0.5 us into the high band and 20 to 40 us into the low band (tt) |
 | EN | input | CMOS, 0 powers the clock path down and opens every switch |
 | ENO | output | the internal enable, buffered, drives 50 fF |
 | VDD, VSS | supply | 1.62 to 1.98 V, all of the current drawn by the clock path |
