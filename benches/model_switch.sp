@@ -1,28 +1,29 @@
-* cadmus-split model parameters: switch conductance over the fM period, from the clock path
+* cadmus-split model parameters: switch conductance over the fM period, from the clock path with TX on COM
 
 .include spice/cadmus_split.spice
+.include benches/freqplan.inc
 
-* band and fpos each get a plain param before use
-.param high={band}
-.param position={fpos}
-.param f0={high > 0.5 ? 910e6 + 50e6*position : 440e6 + 40e6*position}
-.param fm={f0 - 20e6}
-.param fclk={2*fm}
 .param a_clk={sqrt(8*50*1e-3)}
 
-* The bank sees +dv across every switch for two periods, then -dv for two more. The difference of
-* the two windows, one period apart from the step, drops the charge that the gate edges push into
-* the channel, which is the same in both.
+* TX on COM where the duplex bench places it. COM is driven with the TX tone that the tt duplex runs
+* show at COM at band centre (0.29 V low band, 0.40 V high band, within 0.01 V at every corner), and
+* every switch node rides on COM, so an on switch sees its channel swing with TX and a small drop.
+.param ftx={f0 + fm + tx_offset}
+.param a_com={high > 0.5 ? 0.40 : 0.29}
+
+* Two copies of the clock path run side by side, one with +dv across every switch and one with -dv.
+* Their difference drops the gate-edge charge and the TX current into the junctions, which are the
+* same in both. TX walks through every phase of the clock once in a cycle of f0 - fM + tx_offset, so
+* the window is that cycle rounded to whole fM periods, and g is averaged over the TX phases.
 .param dv=5m
-.param per={1/fm}
-.param t_a={30n}
-.param t_step={t_a + 2.25*per}
-.param t_b={t_a + 3*per}
-.param t_stop={t_b + 2*per + 100p}
+.param t_settle=20n
+.param t_window={floor(fm/(f_if + tx_offset) + 0.5)/fm}
 
 VDD vdd 0 pwl(0 0 2n {vdd})
 VEN en 0 pwl(0 0 2n {vdd})
+VCOM com 0 sin(0 {a_com} {ftx})
 
+.subckt model_path com en vdd dv=0
 VCLKP clkp_src 0 sin(0 {a_clk} {fclk})
 RCLKP clkp_src clkp 50
 VCLKN clkn_src 0 sin(0 {-a_clk} {fclk})
@@ -50,28 +51,32 @@ cw_g1 g1 0 20f
 cw_g2 g2 0 20f
 cw_g3 g3 0 20f
 
-* channel at its 0 V level, as the IF-return inductors hold it
-VCOM com 0 0
-VB0 b0 0 pwl(0 {dv} {t_step} {dv} {t_step + 10p} {-dv})
-VB1 b1 0 pwl(0 {dv} {t_step} {dv} {t_step + 10p} {-dv})
-VB2 b2 0 pwl(0 {dv} {t_step} {dv} {t_step + 10p} {-dv})
-VB3 b3 0 pwl(0 {dv} {t_step} {dv} {t_step + 10p} {-dv})
+VB0 b0 com {dv}
+VB1 b1 com {dv}
+VB2 b2 com {dv}
+VB3 b3 com {dv}
+.ends
 
-.csparam fm_hz={fm} dv_v={dv} t_a={t_a} t_b={t_b} n_periods={2}
+xplus com en vdd model_path dv={dv}
+xminus com en vdd model_path dv={-dv}
 
-.save i(vb0) i(vb1) i(vb2) i(vb3) v(g0) v(g1) v(g2) v(g3)
-.tran 2p {t_stop} 0 4p uic
+.csparam fm_hz={fm} ftx_hz={ftx} com_tx_v={a_com} dv_v={dv} t_start={t_settle} t_stop={t_settle + t_window}
+
+.save i(v.xplus.vb0) i(v.xplus.vb1) i(v.xplus.vb2) i(v.xplus.vb3)
+.save i(v.xminus.vb0) i(v.xminus.vb1) i(v.xminus.vb2) i(v.xminus.vb3)
+.tran 2p {t_settle + t_window + 100p} 0 4p uic
 
 .control
 run
 echo "fm_hz $&fm_hz" > switch.plan
+echo "ftx_hz $&ftx_hz" >> switch.plan
+echo "com_tx_v $&com_tx_v" >> switch.plan
 echo "dv_v $&dv_v" >> switch.plan
-echo "window_a $&t_a" >> switch.plan
-echo "window_b $&t_b" >> switch.plan
-echo "periods $&n_periods" >> switch.plan
-linearize i(vb0) i(vb1) i(vb2) i(vb3) v(g0) v(g1) v(g2) v(g3)
+echo "window_start $&t_start" >> switch.plan
+echo "window_stop $&t_stop" >> switch.plan
+linearize
 set wr_singlescale
 set wr_vecnames
-wrdata switch.dat i(vb0) i(vb1) i(vb2) i(vb3) v(g0) v(g1) v(g2) v(g3)
+wrdata switch.dat all
 .endc
 .end

@@ -14,34 +14,39 @@ SAMPLES = 4096
 
 
 def conductance(plan, data):
-    """Channel conductance of each switch over one fM period, from the +dv and -dv windows.
+    """Channel conductance of each switch over one fM period, from the +dv and -dv copies of the clock path.
 
     Returns (period, samples), samples being a (4, SAMPLES) array on a uniform grid that starts where
     switch 0 rises through half of its peak, so that runs at other clock frequencies line up.
     """
-    period = 1.0 / plan["fm_hz"]
-    dv = plan["dv_v"]
-    periods = int(round(plan["periods"]))
+    try:
+        period = 1.0 / plan["fm_hz"]
+        dv = plan["dv_v"]
+        start, stop = plan["window_start"], plan["window_stop"]
+    except KeyError as error:
+        raise MeasureError(f"switch plan has no {error}") from None
+    periods = int(round((stop - start) / period))
     if dv <= 0 or periods < 1:
-        raise MeasureError("switch plan: dv and the period count must be positive")
+        raise MeasureError("switch plan: dv and the window must be positive")
+    if abs((stop - start) / period - periods) > 1e-3:
+        raise MeasureError(f"switch window holds {(stop - start) / period:.4f} fM periods, not a whole number")
     time = data["time"]
-    span = periods * period
-    for start in (plan["window_a"], plan["window_b"]):
-        if start < time[0] or start + span > time[-1] + 1e-12:
-            raise MeasureError("switch record does not cover both windows")
+    if start < time[0] or start + periods * period > time[-1] + 1e-12:
+        raise MeasureError("switch record does not cover the window")
 
-    fine = np.arange(periods * SAMPLES) * period / SAMPLES
+    fine = start + np.arange(periods * SAMPLES) * period / SAMPLES
     curves = []
     for index in range(4):
-        try:
-            current = data[f"i(vb{index})"]
-        except KeyError:
-            raise MeasureError(f"switch record has no i(vb{index})") from None
+        traces = []
+        for copy in ("xplus", "xminus"):
+            try:
+                traces.append(data[f"i(v.{copy}.vb{index})"])
+            except KeyError:
+                raise MeasureError(f"switch record has no i(v.{copy}.vb{index})") from None
         # current into the source's + node, so the channel's current from B to COM is its negative
-        plus = -np.interp(plan["window_a"] + fine, time, current)
-        minus = -np.interp(plan["window_b"] + fine, time, current)
-        curve = ((plus - minus) / (2 * dv)).reshape(periods, SAMPLES).mean(axis=0)
-        curves.append(curve)
+        plus = -np.interp(fine, time, traces[0])
+        minus = -np.interp(fine, time, traces[1])
+        curves.append(((plus - minus) / (2 * dv)).reshape(periods, SAMPLES).mean(axis=0))
     curves = np.array(curves)
 
     peak = curves.max(axis=1)

@@ -24,22 +24,31 @@ def pulse(phase, width=0.25, edge=0.02):
     return 0.2 * np.minimum(rise, fall)
 
 
-def switch_record(folder, order=(0, 1, 2, 3), sign=1.0, drop=None):
-    """A switch run: +dv for two periods from window_a, -dv from window_b, with gate feedthrough."""
+def switch_record(folder, order=(0, 1, 2, 3), sign=1.0, drop=None, periods=10, plan_drop=None):
+    """A switch run: the +dv and -dv copies side by side, with gate feedthrough and a TX tone on COM.
+
+    TX sits at 2 fM + 40 MHz, so ten periods hold one cycle of its phase against the clock. It swings
+    g by 20 % and pushes a junction current that both copies share.
+    """
     dt = 1e-12
-    t_a, t_b = 3.3e-9, 3.3e-9 + 3 * PERIOD
-    time = np.arange(0, t_b + 2 * PERIOD + 50e-12, dt)
+    start = 3.3e-9
+    ftx = 2 * FM + 40e6
+    time = np.arange(0, start + periods * PERIOD + 50e-12, dt)
     columns = {"time": time}
     for index in range(4):
         phase = ((time / PERIOD) - order[index] / 4 - 0.1) % 1.0
-        g = np.array([pulse(p) for p in phase])
-        feed = 3e-3 * np.sin(2 * math.pi * time / PERIOD * 3 + index)
-        level = np.where(time < t_a + 2.25 * PERIOD, DV, -DV) * sign
-        columns[f"i(vb{index})"] = -(g * level + feed)
+        g = np.array([pulse(p) for p in phase]) * (1 + 0.2 * np.cos(2 * math.pi * ftx * time))
+        common = 3e-3 * np.sin(2 * math.pi * time / PERIOD * 3 + index) + 1e-3 * np.sin(2 * math.pi * ftx * time)
+        for copy, level in (("xplus", DV), ("xminus", -DV)):
+            columns[f"i(v.{copy}.vb{index})"] = -(g * level * sign + common)
     if drop:
         del columns[drop]
     write_wrdata(folder / "switch.dat", columns)
-    write_plan(folder / "switch.plan", {"fm_hz": FM, "dv_v": DV, "window_a": t_a, "window_b": t_b, "periods": 2})
+    plan = {"fm_hz": FM, "ftx_hz": ftx, "com_tx_v": 0.3, "dv_v": DV, "window_start": start,
+            "window_stop": start + periods * PERIOD}
+    if plan_drop:
+        del plan[plan_drop]
+    write_plan(folder / "switch.plan", plan)
 
 
 def load(folder):
@@ -67,6 +76,7 @@ def test_conductance_recovered_and_aligned(tmp_path):
     switch_record(tmp_path)
     period, samples = model_params.conductance(*load(tmp_path))
     assert period == pytest.approx(PERIOD)
+    # TX's 20 % swing of g averages out over its phases, and its junction current cancels
     assert samples.max(axis=1) == pytest.approx([0.2] * 4, rel=1e-3)
     # switch 0 rises through half its peak at the start, and the average is a quarter of the peak
     assert samples[0][0] == pytest.approx(0.1, rel=0.05)
@@ -90,10 +100,26 @@ def test_reversed_switch_order_fails(tmp_path):
         model_params.check_order(period, samples)
 
 
-def test_missing_switch_column_fails(tmp_path):
-    switch_record(tmp_path, drop="i(vb2)")
+@pytest.mark.parametrize("column", ["i(v.xplus.vb2)", "i(v.xminus.vb0)"])
+def test_missing_switch_column_fails(tmp_path, column):
+    switch_record(tmp_path, drop=column)
     with pytest.raises(MeasureError):
         model_params.conductance(*load(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["window_stop", "window_start", "dv_v", "fm_hz"])
+def test_missing_plan_line_fails(tmp_path, name):
+    switch_record(tmp_path, plan_drop=name)
+    with pytest.raises(MeasureError):
+        model_params.conductance(*load(tmp_path))
+
+
+def test_window_of_a_part_period_fails(tmp_path):
+    switch_record(tmp_path)
+    plan, data = load(tmp_path)
+    plan["window_stop"] -= PERIOD / 3
+    with pytest.raises(MeasureError):
+        model_params.conductance(plan, data)
 
 
 def write_ac(path, frequency, currents):
