@@ -476,8 +476,13 @@ module cadmus_split_model #(
 
   // ---------------------------------------------------------------- one operating point
 
+  // TX sits tx_offset above f0 + fM, as in the duplex bench; 0 puts it exactly on f0 + fM.
+  real tx_offset = 0.0;
+
   // Port voltages per volt of open-circuit source, for a source at ANT at f0 (s = 0) and at TX at
-  // f0 + fM (s = 1): RX at f0 - fM, ANT at f0, f0 + fM and f0 - 2 fM, TX at f0 + fM.
+  // f0 + fM + tx_offset (s = 1). The TX source's tones lie on f0 + tx_offset + k fM, so the networks
+  // are taken again on that grid: RX at the IF (plus tx_offset for TX), ANT at the source's f0 + k fM
+  // for k = 0, 1 and -2, TX at k = 1.
   real rx_re [0:1], rx_im [0:1];
   real ant_re [0:1], ant_im [0:1];
   real antf_re [0:1], antf_im [0:1];
@@ -515,6 +520,9 @@ module cadmus_split_model #(
       end
 
     for (s = 0; s < sources; s++) begin
+      if (s == 1 && tx_offset != 0.0)
+        for (a = 0; a < h; a++) network(band, f0 + tx_offset + (a - kk) * fm, a);
+
       // right-hand side T Dsrc, Dsrc_i = (Z[COM][src] - Z[Bi][src]) / R0 at the source's harmonic
       src_node = (s == 0) ? ANT : TX;
       src_slot = (s == 0) ? kk : kk + 1;

@@ -1,11 +1,11 @@
 // Band sweep of the cadmus_split model: one CSV row a point, from +f_start to +f_stop in +f_step,
-// with RANGE as +band and EN as +en (1 unless given).
+// with RANGE as +band, EN as +en (1 unless given) and TX at f0 + fM + tx_offset (+tx_offset, in Hz).
 
 module cadmus_split_sweep;
 
   string params, out, mode;
   int band, enable, points, index, fd;
-  real f_start, f_stop, f_step, f0;
+  real f_start, f_stop, f_step, f0, tx_offset;
   real cl, il, iso, rev, img, txf;
 
   cadmus_split_model #(.PARAMS("")) model ();
@@ -17,6 +17,7 @@ module cadmus_split_sweep;
     if (!$value$plusargs("f_start=%f", f_start) || !$value$plusargs("f_stop=%f", f_stop) ||
         !$value$plusargs("f_step=%f", f_step))
       $fatal(1, "+f_start, +f_stop and +f_step (Hz) are needed");
+    if (!$value$plusargs("tx_offset=%f", tx_offset)) $fatal(1, "+tx_offset (Hz) is missing");
     if (!$value$plusargs("mode=%s", mode)) mode = "all";
     if (!$value$plusargs("en=%d", enable)) enable = 1;
     if (mode != "all" && mode != "cl") $fatal(1, "+mode is all or cl, not %s", mode);
@@ -24,6 +25,7 @@ module cadmus_split_sweep;
     if (f_step <= 0.0 || f_stop < f_start) $fatal(1, "empty sweep");
 
     model.load_file(params);
+    model.tx_offset = tx_offset;
     points = $rtoi((f_stop - f_start) / f_step + 0.5) + 1;
     fd = $fopen(out, "w");
     if (fd == 0) $fatal(1, "cannot write %s", out);
