@@ -1,8 +1,8 @@
 """Model bench: block runs give the model's parameters, the model runs in Icarus, and for 'cl' one
-transistor duplex at mid-band gives the conversion loss to compare.
+transistor duplex at mid-band gives the conversion loss and isolation to compare.
 
-    model_bench.py cl            model and transistors at band centre (cl_err_db)
-    model_bench.py band STEP     model CL over the band in STEP Hz (cl_max_db)
+    model_bench.py cl            model and transistors at band centre (cl_err_db, iso_err_db)
+    model_bench.py band STEP     model CL and isolation over the band in STEP Hz (cl_max_db, iso_min_db)
     model_bench.py sweep STEP    every model figure over the band, written to sweep.csv
 """
 import csv
@@ -13,12 +13,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import freqplan
 import model_params
 from duplex import figures as duplex_figures
-from records import ROOT, SPICEINIT, MeasureError, command_deck, print_figures, read_plan, read_wrdata
+from records import ROOT, SPICEINIT, MeasureError, command_deck, print_figures, read_plan, read_wrdata, tone, window
 
-BANDS = {0: (400e6, 440e6, 480e6), 1: (860e6, 910e6, 960e6)}
-F_IF = 20e6
+BANDS = {band: (freqplan.band_edges(band)[0], freqplan.f0(band), freqplan.band_edges(band)[1])
+         for band in freqplan.BAND_CENTRE}
 # Harmonics kept either side of f0. The switch edges keep the answer moving until k reaches about 50
 # in the low band and 31 in the high band (design notes, "Real-number model").
 SPAN = {0: 25e9, 1: 32e9}
@@ -121,7 +122,7 @@ def icarus(work, params, band, start, stop, step, mode):
         out = work / f"{mode}_{part}.csv"
         command = ["vvp", "-n", str(binary), f"+params={params}", f"+out={out}", f"+band={band}",
                    f"+f_start={start + first * step:.6e}", f"+f_stop={start + last * step:.6e}",
-                   f"+f_step={step:.6e}", f"+mode={mode}"]
+                   f"+f_step={step:.6e}", f"+tx_offset={freqplan.TX_OFFSET:.6e}", f"+mode={mode}"]
         log = open(work / f"icarus_{part}.log", "w")
         runs.append((out, last - first + 1, log, subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)))
     failed = []
@@ -150,9 +151,33 @@ def read_rows(path, expected):
     return rows
 
 
-def transistor_cl(folder):
-    """Conversion loss of the duplex run of the whole macro at band centre."""
-    return duplex_figures(read_plan(folder / "duplex.plan"), read_wrdata(folder / "duplex.dat"))["cl_db"]
+def transistor_figures(plan, data, path=None):
+    """Conversion loss, isolation and COM's TX tone of the duplex run of the whole macro at band centre."""
+    try:
+        figures = duplex_figures(plan, data, path)
+        time, com = window(data["time"], data["v(xdut.com)"], start=plan["window_start"], stop=plan["window_stop"])
+    except KeyError as error:
+        raise MeasureError(f"duplex record has no {error}") from None
+    ftx = plan["f0_hz"] + plan["fm_hz"] + plan["offset_hz"]
+    return figures["cl_db"], figures["iso_db"], abs(tone(time, com, ftx))
+
+
+def band_figures(rows, sweep):
+    """Worst conversion loss and isolation over the band, and for a sweep the other worst figures."""
+    try:
+        worst = max(rows, key=lambda row: row["cl_db"])
+        leak = min(rows, key=lambda row: row["iso_db"])
+        out = {"cl_max_db": worst["cl_db"], "cl_max_f0_mhz": worst["f0_hz"] / 1e6,
+               "cl_min_db": min(row["cl_db"] for row in rows),
+               "iso_min_db": leak["iso_db"], "iso_min_f0_mhz": leak["f0_hz"] / 1e6}
+        if sweep:
+            out.update({"il_max_db": max(row["il_db"] for row in rows),
+                        "rev_max_db": max(row["rev_db"] for row in rows)})
+    except KeyError as error:
+        raise MeasureError(f"the model's rows have no {error}") from None
+    except ValueError:
+        raise MeasureError("the model gave no rows") from None
+    return out
 
 
 def main():
@@ -181,21 +206,19 @@ def main():
         if mode == "cl":
             duplex = (work / "duplex", "duplex", "duplex.sp", 0)
             params = parameters(work, header_text, netlist, band, [0], corner, [duplex])
-            model = icarus(work, params, band, centre, centre, 1e6, "cl")[0]["cl_db"]
-            transistors = transistor_cl(duplex[0])
-            print_figures({"cl_model_db": model, "cl_transistor_db": transistors,
-                           "cl_err_db": abs(model - transistors)})
+            model = icarus(work, params, band, centre, centre, 1e6, "all")[0]
+            cl, iso, com = transistor_figures(read_plan(duplex[0] / "duplex.plan"),
+                                              read_wrdata(duplex[0] / "duplex.dat"))
+            print_figures({"cl_model_db": model["cl_db"], "cl_transistor_db": cl,
+                           "cl_err_db": abs(model["cl_db"] - cl),
+                           "iso_model_db": model["iso_db"], "iso_transistor_db": iso,
+                           "iso_err_db": abs(model["iso_db"] - iso),
+                           "com_tx_bench_v": read_plan(work / "switch_+0" / "switch.plan")["com_tx_v"],
+                           "com_tx_transistor_v": com})
         else:
             params = parameters(work, header_text, netlist, band, [-1, 0, 1], corner)
-            rows = icarus(work, params, band, low, high, step, "cl" if mode == "band" else "all")
-            worst = max(rows, key=lambda row: row["cl_db"])
-            out = {"cl_max_db": worst["cl_db"], "cl_max_f0_mhz": worst["f0_hz"] / 1e6,
-                   "cl_min_db": min(row["cl_db"] for row in rows)}
-            if mode == "sweep":
-                out.update({"il_max_db": max(row["il_db"] for row in rows),
-                            "iso_min_db": min(row["iso_db"] for row in rows),
-                            "rev_max_db": max(row["rev_db"] for row in rows)})
-            print_figures(out)
+            rows = icarus(work, params, band, low, high, step, "all")
+            print_figures(band_figures(rows, mode == "sweep"))
     except (MeasureError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

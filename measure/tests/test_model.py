@@ -48,9 +48,9 @@ def icarus(folder, sources, *arguments):
     return subprocess.run(["vvp", "-n", str(binary)] + list(arguments), cwd=folder, capture_output=True, text=True)
 
 
-def sweep(folder, params, start, stop):
+def sweep(folder, params, start, stop, tx_offset=10e6):
     return icarus(folder, [ROOT / "model" / "cadmus_split_sweep.sv"], f"+params={params}", "+out=out.csv",
-                  "+band=0", f"+f_start={start}", f"+f_stop={stop}", "+f_step=1e6")
+                  "+band=0", f"+f_start={start}", f"+f_stop={stop}", "+f_step=1e6", f"+tx_offset={tx_offset}")
 
 
 def test_mixer_conversion_loss(tmp_path):
@@ -82,6 +82,22 @@ def test_envelope_phase_and_enable(tmp_path):
     assert abs(rx_q) < 1e-3 * rx_i
     assert ant_i == pytest.approx(1.0, abs=1e-2)
     assert lines["off"][:2] == [0.0, 0.0]
+
+
+def test_tx_offset_leaves_the_conversion_loss(tmp_path):
+    mixer(tmp_path / "p")
+    losses = []
+    for offset in (0.0, 10e6):
+        assert sweep(tmp_path, "p", 440e6, 440e6, offset).returncode == 0
+        losses.append(read_rows(tmp_path / "out.csv", 1)[0]["cl_db"])
+    assert losses[0] == pytest.approx(losses[1], abs=1e-6)
+
+
+def test_sweep_without_tx_offset_fails(tmp_path):
+    mixer(tmp_path / "p")
+    run = icarus(tmp_path, [ROOT / "model" / "cadmus_split_sweep.sv"], "+params=p", "+out=out.csv", "+band=0",
+                 "+f_start=440e6", "+f_stop=440e6", "+f_step=1e6")
+    assert run.returncode != 0
 
 
 def test_truncated_parameters_fail(tmp_path):
@@ -125,7 +141,7 @@ def test_deck_on_the_signoff_netlists(tmp_path):
 def test_enable_low_converts_nothing(tmp_path):
     mixer(tmp_path / "p")
     run = icarus(tmp_path, [ROOT / "model" / "cadmus_split_sweep.sv"], "+params=p", "+out=out.csv", "+band=0",
-                 "+f_start=440e6", "+f_stop=440e6", "+f_step=1e6", "+en=0")
+                 "+f_start=440e6", "+f_stop=440e6", "+f_step=1e6", "+tx_offset=10e6", "+en=0")
     assert run.returncode == 0
     assert read_rows(tmp_path / "out.csv", 1)[0]["cl_db"] == pytest.approx(300.0)
 
@@ -137,3 +153,50 @@ def test_sweep_pieces_cover_every_point_once():
         covered = [index for first, last in pieces for index in range(first, last + 1)]
         assert covered == list(range(count))
         assert len(pieces) == min(parts, count)
+
+
+def band_rows():
+    return [{"f0_hz": 400e6, "cl_db": 7.1, "il_db": 6.0, "iso_db": 31.0, "rev_db": -13.0},
+            {"f0_hz": 440e6, "cl_db": 6.9, "il_db": 6.2, "iso_db": 24.0, "rev_db": -12.0},
+            {"f0_hz": 480e6, "cl_db": 7.0, "il_db": 6.1, "iso_db": 28.0, "rev_db": -14.0}]
+
+
+def test_band_figures_pick_the_worst_points():
+    import model_bench
+    out = model_bench.band_figures(band_rows(), sweep=False)
+    assert (out["cl_max_db"], out["cl_max_f0_mhz"], out["cl_min_db"]) == (7.1, 400.0, 6.9)
+    assert (out["iso_min_db"], out["iso_min_f0_mhz"]) == (24.0, 440.0)
+    assert "il_max_db" not in out
+    out = model_bench.band_figures(band_rows(), sweep=True)
+    assert (out["il_max_db"], out["rev_max_db"]) == (6.2, -12.0)
+
+
+@pytest.mark.parametrize("column", ["iso_db", "cl_db"])
+def test_band_figures_without_a_column_fail(column):
+    import model_bench
+    rows = band_rows()
+    del rows[1][column]
+    with pytest.raises(MeasureError):
+        model_bench.band_figures(rows, sweep=False)
+    with pytest.raises(MeasureError):
+        model_bench.band_figures([], sweep=False)
+
+
+def test_transistor_figures_from_a_duplex_record():
+    import model_bench
+    import test_duplex
+    cl, iso, com = model_bench.transistor_figures(test_duplex.plan(), test_duplex.record(cl=6.5, iso=31.0, com_pk=0.4),
+                                                  test_duplex.PATH)
+    assert cl == pytest.approx(6.5, abs=1e-3)
+    assert iso == pytest.approx(31.0, abs=1e-3)
+    assert com == pytest.approx(0.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.com)", "v(rx)"])
+def test_transistor_figures_without_a_vector_fail(column):
+    import model_bench
+    import test_duplex
+    data = test_duplex.record()
+    del data[column]
+    with pytest.raises(MeasureError):
+        model_bench.transistor_figures(test_duplex.plan(), data, test_duplex.PATH)
