@@ -1694,11 +1694,19 @@ ANT, TX and RX) and W_k the part of it seen across the four switches, the switch
 voltage that a source puts across each switch. The port voltages follow from V_k = Z_k (Isrc + E J).
 
 The parameters come from two block runs at the model's own corner. ``benches/model_switch.sp``
-runs cs_div2, cs_clkdrv and cs_swbank together from the bench clock, with COM at 0 V and every
-switch node at +5 mV and then -5 mV. The difference of the two windows drops the charge that the
-gate edges push into the channel, but it keeps the part of the channel charge that changes with the
-channel voltage, which shows as dips of -4 to -5 mS at the edges against a 217 mS peak (clock runs
-of the clean-clone run at b0401d3, tt). The model takes that as conductance, and it has no
+runs cs_div2, cs_clkdrv and cs_swbank together from the bench clock, as two copies side by side.
+COM carries the TX tone where the duplex bench puts it (f0 + fM + 10 MHz), at the level that the tt
+duplex runs show at COM at band centre: 0.29 V in the low band and 0.40 V in the high band, within
+0.01 V at the other corners. Every switch node rides on COM, 5 mV above it in one copy and 5 mV
+below it in the other. The difference of the two copies drops the charge that the gate edges push
+into the channel and the TX current into the junctions, but it keeps the part of the channel charge
+that changes with the channel voltage, which shows as dips of about -1 mS at the edges against a
+146 mS peak (tt, low-band centre, model bench at fd0213d), where the last whole sign-off run's
+clock run, with COM at 0 V, read -2.7 mS against 148 mS. TX passes
+through every phase of the clock once in a cycle of f0 - fM + 10 MHz (33 ns), so the window is that
+cycle rounded to whole fM periods, and the conductance is the average over the TX phases. A 100 ns
+window after 30 ns of settling gave the same isolation within 0.001 dB at tt, low-band centre, at
+2.4 times the run time. The model takes the result as conductance, and it has no
 capacitance of the channel while a switch is on. We take the
 whole clock path rather than the clkdrv bench, whose stand-in divider holds a 65 ps gap where the
 divider gives 56 to 68 ps. ``benches/model_net.sp`` runs .ac on cs_qnet (at the run's RANGE),
@@ -1741,14 +1749,43 @@ checks the phase of RX against ANT on a single-switch mixer with a known answer.
 ``read_real(fd, bank_c[i])`` in an automatic task crashed vvp without a message once the arrays
 were large. The readers are now functions that return the value.
 
-The model is small-signal about a channel at 0 V, while the duplex runs put TX at 0 dBm on COM,
-0.47 to 0.62 V peak on the switch nodes at tt. At tt, high-band centre, the model (``make sweep``
-at e8a4bea) reads 7.84 dB of conversion loss, 6.54 dB of insertion loss, 33.6 dB of isolation and
-the TX image at -9.2 dBc, against 7.86 dB, 7.02 dB, 33.1 dB and -9.1 dBc on the transistors (the
-clean-clone run at eb4f4c4). In the low band at tt, centre, the two read 6.90 and 6.93 dB, 6.19
-and 6.22 dB, and 25.8 and 26.4 dB. Only the high band's insertion loss is far apart, and no run
-has separated the share of the large TX swing from that of the 10 MHz TX offset that the duplex
-bench uses.
+The model was first small-signal about a channel at 0 V, with TX exactly at f0 + fM, while the
+duplex runs put TX at 0 dBm on COM, one 10 MHz bin above f0 + fM. In the third build the two read
+isolation up to 4.5 dB apart (ss_hot, high band), and the datasheet plots the model's. The model
+now takes the conductance with TX on COM as above, and places TX at f0 + fM + 10 MHz. The TX
+source's tones then lie on f0 + 10 MHz + k fM, so the model takes the networks again on that grid,
+and its leak reaches RX at 30 MHz, where the duplex measure reads it. ``model_bench.py cl`` prints
+the isolation of the model and of its own duplex run, and the row model_iso holds them within
+2 dB at tt at both band centres:
+
+.. list-table:: Model against transistors at tt, band centre (model bench at fd0213d)
+   :header-rows: 1
+
+   * - Band
+     - CL model (dB)
+     - CL transistors (dB)
+     - Isolation model (dB)
+     - Isolation transistors (dB)
+   * - low
+     - 6.82
+     - 6.90
+     - 31.20
+     - 31.30
+   * - high
+     - 6.97
+     - 7.19
+     - 32.57
+     - 32.07
+
+The two changes were also tried one at a time on the parameter files of the last whole run's model
+benches at tt (scratch runs, not kept). Placing TX 10 MHz higher moved the model's isolation from
+31.64 to 31.24 dB in the low band and from 32.45 to 32.62 dB in the high band. The conductance with
+TX on COM then moved it by -0.05 dB at both centres, so at tt the placement was the larger share.
+TX on COM also lowered the model's conversion loss, by 0.03 dB in the low band and 0.17 dB in the
+high band, which takes model_cl from 0.05 to 0.08 and 0.22 dB. We think the reason is that the
+phase average keeps only the part of the TX modulation of the switches that falls on multiples of
+fM. The products that the rest makes with the ANT tone are lost power in the transistors, and the
+model does not see them.
 
 The planted fault ``bank_open`` labels the far plate of the low-band shunt bank on B2 as y2p, so
 the bank floats at RF. ``signoff sim signoff/cadmus_split.toml model_band --corner tt --at band=0``
