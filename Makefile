@@ -109,7 +109,8 @@ build/sweep/%.txt: measure/model_bench.py measure/model_params.py model/cadmus_s
 		benches/model_switch.sp benches/model_net.sp benches/sweep.toml $(NETLISTS) $(LAYOUTS:%=build/layout/%.gds)
 	@mkdir -p build/sweep
 	rm -rf build/sweep/$*
+	echo "commit $$(git describe --always --dirty --abbrev=7)" >$@.part
 	name=$*; signoff sim benches/sweep.toml sweep --corner $${name%_*} --at band=$${name##*_} --samples 0 \
-		--out build/sweep/$* >$@.part 2>&1 || echo "signoff sim exited $$?" >>$@.part
+		--out build/sweep/$* >>$@.part 2>&1 || echo "signoff sim exited $$?" >>$@.part
 	mv $@.part $@
 

@@ -3,7 +3,11 @@
     python3 doc/plots/sweep.py SWEEP_FOLDER SIGNOFF_REPORT_FOLDER
 """
 import csv
+import hashlib
+import json
 import re
+import statistics
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,25 +17,41 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 DOC = Path(__file__).resolve().parent.parent
+ROOT = DOC.parent
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 BANDS = {0: ("low", 400, 480, 7.0), 1: ("high", 860, 960, 8.0)}
 FIGURES = (("cl_db", "Conversion loss (dB)", max), ("il_db", "Insertion loss (dB)", max),
            ("iso_db", "Isolation (dB)", min))
+MISMATCH_SAMPLES = 12
 
 
 def sweep_rows(folder, corner, band):
-    """Rows of one sweep run, or the reason it has none."""
+    """Rows of one sweep run and the commit it ran at, or None and the reason it has none."""
     log = folder / f"{corner}_{band}.txt"
     if not log.is_file():
-        return None, "not run"
+        return None, "not run", None
+    text = log.read_text()
+    commit = re.match(r"commit (\S+)", text)
     found = sorted((folder / f"{corner}_{band}").glob("spec/sweep/*/all.csv"))
-    if "signoff sim exited" in log.read_text() or len(found) != 1:
-        return None, "failed, see " + str(log)
+    if "signoff sim exited" in text or len(found) != 1:
+        return None, "failed, see " + str(log), None
+    if not commit:
+        sys.exit(f"sweep.py: {log} does not name its commit; run make sweep again")
     with open(found[0]) as handle:
         rows = [{name: float(value) for name, value in row.items()} for row in csv.DictReader(handle)]
     if len(rows) != (BANDS[band][2] - BANDS[band][1]) + 1:
-        return None, f"{len(rows)} rows, expected {(BANDS[band][2] - BANDS[band][1]) + 1}"
-    return rows, "ran"
+        return None, f"{len(rows)} rows, expected {(BANDS[band][2] - BANDS[band][1]) + 1}", None
+    return rows, "ran", commit.group(1)
+
+
+def post_figures(log, names):
+    if not log.is_file():
+        sys.exit(f"sweep.py: {log} is missing; give the folder of a whole sign-off run")
+    values = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), flags=re.MULTILINE))
+    try:
+        return {name: float(values[name]) for name in names}
+    except KeyError as error:
+        sys.exit(f"sweep.py: {log} has no {error}")
 
 
 def transistor_points(report, corner, band):
@@ -39,27 +59,57 @@ def transistor_points(report, corner, band):
     points = []
     for fpos, f0 in zip((-1, 0, 1), (BANDS[band][1], (BANDS[band][1] + BANDS[band][2]) / 2, BANDS[band][2])):
         log = report / "spec" / "duplex" / f"{corner}_band_{band}_fpos_{fpos}" / "post.log"
-        if not log.is_file():
-            sys.exit(f"sweep.py: {log} is missing; give the folder of a whole sign-off run")
-        values = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), flags=re.MULTILINE))
-        try:
-            points.append((f0, {name: float(values[name]) for name, _, _ in FIGURES}))
-        except KeyError as error:
-            sys.exit(f"sweep.py: {log} has no {error}")
+        points.append((f0, post_figures(log, [name for name, _, _ in FIGURES])))
     return points
+
+
+def mismatch_isolation(report):
+    """Isolation of the duplex runs with mismatch, tt at high-band centre."""
+    logs = sorted((report / "spec" / "duplex").glob("tt_band_1_fpos_0_sample_*/post.log"))
+    if len(logs) != MISMATCH_SAMPLES:
+        sys.exit(f"sweep.py: {len(logs)} mismatch runs in {report}, {MISMATCH_SAMPLES} expected")
+    return [post_figures(log, ["iso_db"])["iso_db"] for log in logs]
+
+
+def report_commits(report):
+    """The newest and oldest of the latest commits whose files match the inputs that the sign-off report hashes."""
+    inputs = json.loads((report / "report.json").read_text())["inputs"]
+    tracked = {path: digest for path, digest in inputs.items() if not path.startswith("build/")}
+    commits = subprocess.run(["git", "log", "--format=%h", "-200"], cwd=ROOT, capture_output=True, text=True,
+                             check=True).stdout.split()
+    matching = []
+    for commit in commits:
+        same = all(hashlib.sha256(subprocess.run(["git", "show", f"{commit}:{path}"], cwd=ROOT,
+                                                 capture_output=True).stdout).hexdigest() == digest
+                   for path, digest in tracked.items())
+        if same:
+            matching.append(commit)
+        elif matching:
+            break
+    if not matching:
+        sys.exit(f"sweep.py: no commit matches the inputs of {report}")
+    return matching[0], matching[-1]
 
 
 def main():
     sweeps, report = Path(sys.argv[1]), Path(sys.argv[2])
-    results, status = {}, {}
+    results, status, commits = {}, {}, {}
     for corner in CORNERS:
         for band in BANDS:
-            results[corner, band], status[corner, band] = sweep_rows(sweeps, corner, band)
+            results[corner, band], status[corner, band], commits[corner, band] = sweep_rows(sweeps, corner, band)
+    mismatch = mismatch_isolation(report)
+    ran = sorted({commit for commit in commits.values() if commit})
+    newest, oldest = report_commits(report)
 
     lines = [".. Generated by doc/plots/sweep.py from make sweep; do not edit. The datasheet includes it.", "",
              "The model runs over each band in 1 MHz steps at every corner, each corner and band from its",
              "own block runs (``make sweep``, which runs ``signoff sim benches/sweep.toml sweep`` at each",
-             "corner and band). The figures are the model's, with TX exactly at f0 + fM.", "",
+             "corner and band). The model places TX where the duplex testbench does, one 10 MHz bin above",
+             "f0 + fM at 0 dBm, and takes the switch conductance from a clock-path run with that TX tone on",
+             "COM. The sweeps ran at commit " + ", ".join(ran) + ". The curves are the model's. The points",
+             "are the transistors' duplex runs of the last whole sign-off run, whose testbenches and top-level",
+             f"netlist are those of commits {oldest} to {newest}, with cs_swbank and cs_clkdrv extracted from",
+             "their layouts and the other blocks as schematics.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Band", "     - Run", "     - CL, min to max (dB)",
              "     - IL, max (dB)", "     - Isolation, min (dB)", "     - Reverse, max (dB)"]
@@ -77,7 +127,7 @@ def main():
             else:
                 lines += ["     -", "     -", "     -", "     -"]
     lines += ["", "At the sign-off's own points (band edges and centre), the model and the transistor duplex",
-              "runs of the sign-off run in the second folder differ by at most:", "",
+              "runs differ by at most:", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Corner", "     - Band", "     - CL (dB)", "     - IL (dB)", "     - Isolation (dB)"]
     for corner in CORNERS:
@@ -92,6 +142,10 @@ def main():
                     worst[name] = max(worst[name], abs(by_f0[round(f0)][name] - values[name]))
             lines += [f"   * - {corner}", f"     - {BANDS[band][0]}", f"     - {worst['cl_db']:.2f}",
                       f"     - {worst['il_db']:.2f}", f"     - {worst['iso_db']:.1f}"]
+    lines += ["", f"The mismatch run of the sign-off (iso_mc, tt, high-band centre, {MISMATCH_SAMPLES} fixed-seed",
+              f"samples on the transistors) reads {min(mismatch):.1f} to {max(mismatch):.1f} dB of isolation,",
+              f"median {statistics.median(mismatch):.1f} dB. The model has no mismatch, so this spread stands",
+              "beside its curve in the high-band plot and is not folded into it."]
     (DOC / "model_sweep.rst").write_text("\n".join(lines) + "\n")
 
     for band, (label, low, high, limit) in BANDS.items():
@@ -111,13 +165,20 @@ def main():
                 axis.plot(*zip(*points), style + "o", fillstyle="none", label=f"transistors, {corner}")
                 if corner == worst:
                     break
+            if name == "iso_db" and band == 1:
+                # the spread sits just right of the centre so that it does not hide the tt point
+                centre = (low + high) / 2 + 3
+                axis.vlines(centre, min(mismatch), max(mismatch), color="C2", linewidth=1.5)
+                axis.plot([centre] * len(mismatch), mismatch, "C2_", markersize=6,
+                          label=f"transistors, tt mismatch ({len(mismatch)})")
             axis.axhline(limit if name != "iso_db" else 25.0, color="0.5", linestyle="--", linewidth=0.8)
             axis.legend(fontsize=6)
             axis.set_title(title, fontsize=9)
             axis.set_xlabel("f0 (MHz)", fontsize=8)
             axis.tick_params(labelsize=7)
             axis.grid(alpha=0.3)
-        figure.suptitle(f"{label.capitalize()} band, model sweep in 1 MHz steps", fontsize=9)
+        figure.suptitle(f"{label.capitalize()} band, model sweep in 1 MHz steps (lines) and transistor runs "
+                        "(markers)", fontsize=9)
         figure.tight_layout()
         figure.savefig(DOC / f"sweep_{label}.png")
         plt.close(figure)
