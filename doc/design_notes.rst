@@ -1790,6 +1790,20 @@ model does not see them.
 The planted fault ``bank_open`` labels the far plate of the low-band shunt bank on B2 as y2p, so
 the bank floats at RF. ``signoff sim signoff/cadmus_split.toml model_band --corner tt --at band=0``
 on a clone with the patch applied read a worst low-band conversion loss of 8.18 dB at 480 MHz,
-against 7.02 dB at 400 MHz without it (commit 2153ae2). The row itself misses without the fault,
-because the macro misses the 7 dB limit at the tt band edges (7.06 and 7.05 dB on the transistors),
-so the fault check cannot show the catch until cl_low is met.
+against 7.02 dB at 400 MHz without it (commit 2153ae2). The row model_cl_low misses without the
+fault, because the macro misses the 7 dB limit at the tt band edges, so the fault could not show a
+catch there. It is now aimed at model_iso_low, the model's worst isolation over the low band at tt
+in 5 MHz steps, which a bank left unconnected moves far more than the conversion loss:
+
+.. list-table:: model_band at tt, low band, 5 MHz steps (commit fd0213d)
+   :header-rows: 1
+
+   * - Tree
+     - Worst CL (dB)
+     - Worst isolation (dB)
+   * - as built
+     - 7.13 at 400 MHz
+     - 30.7 at 460 MHz
+   * - bank_open applied
+     - 7.96 at 400 MHz
+     - 19.7 at 470 MHz
