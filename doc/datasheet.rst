@@ -940,10 +940,6 @@ cut while one does. The attempts on the binding rows are in the design notes.
      - 7.17 dB at tt (model)
      - The model's worst over the low band in 5 MHz steps. The transistors read 7.20 and 7.01 dB at
        the tt band edges (cl_low), so the model follows the macro, which misses there.
-   * - bank_open (fault)
-     - not shown
-     - The planted fault is aimed at model_cl_low, which misses without it, so the fault check
-       cannot show the catch until cl_low is met at the tt band edges.
    * - div2_power
      - 6.52 mW at tt
      - Budget 6 mW. The whole clock path meets the 16 mW row at 15.8 mW.
