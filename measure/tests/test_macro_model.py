@@ -56,7 +56,7 @@ def icarus(folder, sources, *arguments):
 def model_cl(folder, band):
     icarus(folder, [MODEL / "cadmus_split.sv", MODEL / "cadmus_split_sweep.sv"], f"+params={PARAMS[band]}",
            "+out=sweep.csv", f"+band={band}", f"+f_start={CENTRE[band]}", f"+f_stop={CENTRE[band]}",
-           "+f_step=1e6")
+           "+f_step=1e6", "+tx_offset=0")
     return read_rows(folder / "sweep.csv", 1)[0]["cl_db"]
 
 

@@ -153,7 +153,7 @@ make check                          # about 40 to 50 minutes on 8 cores
 `make sim` ends with one line, `MAIN JOB MET` or `MAIN JOB MISSED`, and exits 0 only when main_tt
 holds at both band centres. The two runs also print every other row that the duplex bench feeds,
 for information only; they are kept in `build/sim/`. `make test` runs the short tests alone (the
-measurement code, the model wrappers and the symbol, about 20 seconds). `make check` draws the
+measurement code, the model views and the symbol, under a minute). `make check` draws the
 layouts, runs those tests and then `signoff run` on each configuration in `signoff/`:
 `cadmus_split.toml` for the whole macro, and `cs_swbank.toml` and `cs_clkdrv.toml` for the drawn
 blocks on their own (DRC, LVS, the LEF abstract and one row each on the extracted block). CI runs
