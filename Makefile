@@ -116,7 +116,7 @@ build/crossed/%.txt: benches/%.sp benches/crossed.toml signoff/cadmus_split.toml
 build/crossed:
 	mkdir -p $@
 
-# model sweeps over both bands in 1 MHz steps, every corner from its own block runs, then the results
+# model sweeps over both bands in 5 MHz steps, every corner from its own block runs, then the results
 # page and plots in doc/. Each run takes up to four processes, so -j2 fills 8 cores.
 SWEEP_CORNERS := tt ss_hot ss_cold ff_hot
 SWEEP_RUNS := $(foreach corner,$(SWEEP_CORNERS),$(corner)_0 $(corner)_1)

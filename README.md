@@ -173,7 +173,7 @@ Icarus Verilog, with `model/cadmus_split_sweep.sv` to sweep a band and
 `model/cadmus_split_envelope.sv`, a complex-envelope view at one carrier for the radio team's own
 simulations. `measure/model_bench.py` makes its parameter file from two block runs
 (`benches/model_switch.sp` for the switch conductance, `benches/model_net.sp` for the networks)
-and runs it. `make sweep` runs the model over both bands in 1 MHz steps at every corner, each from
+and runs it. `make sweep` runs the model over both bands in 5 MHz steps at every corner, each from
 its own block runs, and `make sweep-doc` writes `doc/model_sweep.rst` and the sweep plots from it,
 marking the transistor points of the whole sign-off run in `build/signoff/cadmus_split` (from
 `make check`), without which it stops.
