@@ -286,6 +286,20 @@ the figure is not yet met and the row stands in ``signoff/pending``.
        no overdrive at ss_cold (design notes, "Network B").
        Both rows are pending, and the datasheet states the stress.
      - ``duplex``: ``switch_stress``, ``rf_node_min``
+   * - DR-32
+     - The model linearises the switches about a 0 V channel with TX exactly at f0 + fM, while the
+       duplex bench puts TX at 0 dBm on COM one bin higher; the model's isolation, which the
+       datasheet plots, differed from the transistors by up to 4.5 dB.
+     - a datasheet curve is false
+     - The switch conductance now comes from two copies of the clock path with TX at 0 dBm on COM,
+       averaged over the TX phases, and the model places TX at f0 + fM + 10 MHz with the networks
+       taken again on that grid. At tt the model's isolation is within 0.1 dB (low band) and 0.5 dB
+       (high band) of its own duplex run at band centre. A second row holds the model's worst
+       low-band isolation in 5 MHz steps to 25 dB (30.7 dB), and the planted bank_open fault now
+       fails that row (19.7 dB). The sweeps in the datasheet are remade on this model at every
+       corner and carry the sign-off's transistor points and the spread of iso_mc.
+     - ``model``: ``model_iso``, ``model_cl``; ``model_band``: ``model_iso_low``,
+       ``model_cl_low`` (pending); fault ``bank_open``; ``make sweep``
    * - DR-33
      - The divider and driver power rows held 8 and 6 mW against the plan's 6 and 8 mW.
      - a budget eased
