@@ -191,8 +191,8 @@ OpenROAD flow.
 | `cells/` | the five leaf cells as xschem schematics and symbols, the inductor symbol, the scripts behind the free choices of `cs_qnet` (network B: `cs_qnet_design.py`, `cs_qnet_sweep.py`), and the driver sizing sweep `cs_clkdrv_sweep.py` |
 | `cells/cadmus_split.sym` | the xschem symbol of the whole macro, for the level above |
 | `spice/` | the top cell `cadmus_split` with its wire loads, and the inductor model `ind_q10` |
-| `benches/` | ngspice testbenches: `duplex`, `iip3`, `startup`, `nf` on the whole macro, one for each block, the model's two parameter benches, the crossed corners (`crossed.toml`) and the model sweeps (`sweep.toml`); the generated `qnet_bias.ic` and `qnet_probe.inc` (`make qnet-bias qnet-probe`) follow the cs_qnet netlist |
-| `measure/` | the DFT and sequence code behind the whole-macro benches, the switch voltage and stress figures (`duplex.py`, `rfpath.py`), the IIP3 slope check, the loss audit and the model bench with its parameter code, with their tests |
+| `benches/` | ngspice testbenches: `duplex`, `iip3`, `clkstop`, `startup`, `nf` on the whole macro, one for each block, the model's two parameter benches and the RANGE step (`range_step.sp`); the frequency plan that every deck includes (`freqplan.inc`); the crossed corners (`crossed.toml`), the model sweeps (`sweep.toml`) and the datasheet runs (`datasheet.toml`); the generated `qnet_bias.ic` and `qnet_probe.inc` (`make qnet-bias qnet-probe`) follow the cs_qnet netlist |
+| `measure/` | the DFT and sequence code behind the whole-macro benches, the switch voltage and stress figures (`duplex.py`, `rfpath.py`), the clock-stop figures, the IIP3 slope check, the loss audit, the model bench with its parameter code, the datasheet runs (`datasheet_runs.py`, `range_switch.py`), the frequency plan (`freqplan.py`) and the verdict of `make sim` (`main_job.py`), with their tests |
 | `measure/tests/test_symbol.py` | netlists the symbol test with xschem and compares its pins with the top cell's subckt |
 | `measure/tests/test_macro_model.py` | runs the pin-level model's testbench in Icarus on a synthetic parameter file a band |
 | `model/` | the real-number SystemVerilog model, its band sweep and its complex-envelope view |
