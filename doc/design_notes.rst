@@ -6,16 +6,18 @@ The design as built
 
 cadmus-split is a passive four-path mixer run in both directions at once. The RF path has no
 supply current. All of it goes to the clock path, 15.2 mW at tt in the high band (duplex, extracted
-blocks).
+blocks, run at 853f351).
 
 **Clock path.** The bench clock at 2fM enters cs_div2 through 50 ohm pad terminations and about
 0.5 pF of coupling into a CML buffer. Two CML master-slave latches divide it by two, with a 0.5 %
 offset in the master's hold pair that picks the start-up state. CML-to-CMOS stages and NAND gating
 make the four 25 % phases P0 to P3, and each phase is held low by an RC-timed nfet until the
 previous one has fallen, which gives a gap of about 60 ps at VDD/2 that tracks the corner.
-cs_clkdrv is four identical tapered inverter chains, the last pfet about 100 um wide, which drive
-the switch gates G0 to G3 with 16 ps of dead time at 0.15 V (tt, top clock). The divider takes
-6.5 mW and the drivers 9.2 mW at tt with the 1880 MHz clock, each over its block budget.
+A clock-activity hold pulls every phase low within about 17 ns at tt once the bench clock stops,
+so the macro then rests with every switch open, as it does with EN low. cs_clkdrv is four
+identical tapered inverter chains, the last pfet about 100 um wide, which drive the switch gates G0
+to G3 with 16 ps of dead time at 0.15 V (tt, top clock). The divider takes 6.55 mW and the drivers
+9.2 mW at tt with the 1880 MHz clock, each over its block budget.
 
 **Switches.** cs_swbank holds four nfet_01v8 switches from COM to B0 to B3, each 160 um wide in
 32 fingers at L = 0.15 um. Extracted, with the rw_* estimate of contacts and buses (2.1 to 2.3 ohm
@@ -42,9 +44,10 @@ scripts that write GDS and LEF, and the sign-off simulates them extracted (capac
 other three blocks are schematics, joined in the top cell by estimated wire loads.
 
 **Model.** The real-number model in ``model/`` solves the four switched paths as a conversion
-matrix over the harmonics of fM, with switch conductances from a clock-path run and network
-admittances from .ac runs of the blocks, and gives CL, IL, isolation and reverse transmission over
-both bands.
+matrix over the harmonics of fM, with switch conductances from a clock-path run that carries the
+TX tone on COM and network admittances from .ac runs of the blocks. It places TX where the duplex
+testbench does and gives CL, IL, isolation and reverse transmission over both bands, within 0.2 dB
+of CL and 0.5 dB of isolation of the transistors at tt, band centres.
 
 The sections below keep each design failure met while building the macro, with its cause and its
 fix, in the order they came up. Figures are from schematic simulations at tt unless a corner is
@@ -1728,6 +1731,11 @@ band switches' terminals and writes every saved vector. Which of these costs the
 has not been measured. A second clean-clone ``bash .ci/run`` at 788425f, with the
 machine otherwise idle, took 37.6 minutes and gave every figure the same.
 
+With the clkstop testbench, the model's switch runs with TX on COM and the model_iso rows, the
+clean-clone ``bash .ci/run`` at 853f351 took 41.1 minutes (293 minutes of CPU), with the machine
+otherwise idle: 31.4 minutes of spec runs and 8.4 minutes of planted faults, where the bank_open
+fault now reruns model_band at tt, whose two-copy switch runs take about 4 minutes each.
+
 Real-number model
 -----------------
 
@@ -1865,15 +1873,15 @@ levels had to move up until the product stands 20 dB over that floor while the t
 (the deck of the last whole run with ``p_tone`` edited, plain ngspice in ``build/ip/``, commit
 968dfdd):
 
-=========  ============  =================  =============  ==============
-Per tone   Lower tone CL  Product at RX      Local slope    iip3_dbm
-=========  ============  =================  =============  ==============
--10 dBm    7.22 dB       -88.3 dBm                          +25.5 dBm
--7.5 dBm   7.24 dB       -69.8 dBm          7.4 dB/dB      +20.0 dBm
--5 dBm     7.30 dB       -48.7 dBm          8.4 dB/dB      +13.2 dBm
--2.5 dBm   7.44 dB       -38.6 dBm          4.0 dB/dB      +11.8 dBm
-0 dBm      7.75 dB       -34.2 dBm          1.8 dB/dB      +13.2 dBm
-=========  ============  =================  =============  ==============
+========  =============  =============  ===========  =========
+Per tone  Lower tone CL  Product at RX  Local slope  iip3_dbm
+========  =============  =============  ===========  =========
+-10 dBm   7.22 dB        -88.3 dBm                   +25.5 dBm
+-7.5 dBm  7.24 dB        -69.8 dBm      7.4 dB/dB    +20.0 dBm
+-5 dBm    7.30 dB        -48.7 dBm      8.4 dB/dB    +13.2 dBm
+-2.5 dBm  7.44 dB        -38.6 dBm      4.0 dB/dB    +11.8 dBm
+0 dBm     7.75 dB        -34.2 dBm      1.8 dB/dB    +13.2 dBm
+========  =============  =============  ===========  =========
 
 The product first stands 20 dB over the floor at -7.5 dBm, and the lower tone's CL is still within
 0.5 dB of its small-signal value at 0 dBm, so the iip3 bench now runs at -7.5 dBm per tone and
