@@ -169,7 +169,9 @@ layouts, runs those tests and then `signoff run` on each configuration in `signo
 blocks on their own (DRC, LVS, the LEF abstract and one row each on the extracted block). CI runs
 `bash .ci/run`, which installs the Python packages, checks the tools and calls `make check`.
 
-`make layout-png` renders the layout pictures in `doc/`. `make audit` runs the loss audit (a duplex
+`make layout-png` renders the layout pictures in `doc/`. `make datasheet-runs` runs the datasheet's
+TX compression sweep, RX port match and RANGE switching time at tt, outside the sign-off (about 40
+minutes). `make audit` runs the loss audit (a duplex
 run at the worst point of each band at ss_hot, with each corner factor set back to typical in turn)
 and writes its tables to `build/audit/audit.rst`. `make -j4 crossed` runs the block testbenches and
 the start-up bench at the crossed corners of `benches/crossed.toml` (fast and cold, fast and hot at
@@ -183,8 +185,8 @@ Icarus Verilog, with `model/cadmus_split_sweep.sv` to sweep a band and
 `model/cadmus_split_envelope.sv`, a complex-envelope view at one carrier for the radio team's own
 simulations. `measure/model_bench.py` makes its parameter file from two block runs
 (`benches/model_switch.sp` for the switch conductance, `benches/model_net.sp` for the networks)
-and runs it. `make sweep` runs the model over both bands in 5 MHz steps at every corner, each from
-its own block runs, and `make sweep-doc` writes `doc/model_sweep.rst` and the sweep plots from it,
+and runs it. `make -j2 sweep` runs the model over both bands in 5 MHz steps at every corner, each
+from its own block runs (33 minutes on 8 cores), and `make sweep-doc` writes `doc/model_sweep.rst` and the sweep plots from it,
 marking the transistor points of the whole sign-off run in `build/signoff/cadmus_split` (from
 `make check`), without which it stops.
 
