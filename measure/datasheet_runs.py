@@ -5,13 +5,12 @@
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import duplex
 import freqplan
-from records import (ROOT, SPICEINIT, MeasureError, command_deck, print_figures, read_plan, read_wrdata,
+from records import (ROOT, MeasureError, command_deck, print_figures, read_plan, read_wrdata, run_decks,
                      window)
 
 TX_LEVELS = (-10, -6, -3, 0, 3, 6)
@@ -38,24 +37,9 @@ def rx_deck(text):
 
 
 def run(decks):
-    """Run (folder, text) decks, at most PROCESSES at once, and read each back."""
-    waiting, running, done = list(decks), [], {}
-    while waiting or running:
-        while waiting and len(running) < PROCESSES:
-            folder, text = waiting.pop(0)
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "duplex.sp").write_text(text)
-            (folder / ".spiceinit").write_text(SPICEINIT)
-            log = open(folder / "run.log", "w")
-            running.append((folder, log, subprocess.Popen(["ngspice", "-b", "duplex.sp"], cwd=folder,
-                                                          stdout=log, stderr=subprocess.STDOUT)))
-        folder, log, process = running.pop(0)
-        code = process.wait()
-        log.close()
-        if code:
-            raise MeasureError(f"{folder}: ngspice failed, see run.log")
-        done[folder] = (read_plan(folder / "duplex.plan"), read_wrdata(folder / "duplex.dat"))
-    return done
+    """Run (folder, text) duplex decks and read each back."""
+    run_decks([(folder, "duplex", text) for folder, text in decks], PROCESSES)
+    return {folder: (read_plan(folder / "duplex.plan"), read_wrdata(folder / "duplex.dat")) for folder, _ in decks}
 
 
 def main():

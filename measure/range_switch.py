@@ -7,14 +7,13 @@ the step, in the new band, and its CL stands for the CL at that time.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 import duplex
-from records import ROOT, SPICEINIT, MeasureError, command_deck, print_figures, read_plan, read_wrdata
+from records import ROOT, MeasureError, command_deck, print_figures, read_plan, read_wrdata, run_decks
 
 # times after the step, us; the last run starts from the settled levels of qnet_bias.ic
 TIMES_US = (0.5, 1, 2.5, 5, 10, 20, 40, 80, 160)
@@ -36,22 +35,6 @@ def with_band(header, band):
     return "\n".join(lines + [f".param band={band}"]) + "\n"
 
 
-def start(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    log = open(folder / "run.log", "w")
-    return folder, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                         stderr=subprocess.STDOUT)
-
-
-def finish(folder, log, process):
-    code = process.wait()
-    log.close()
-    if code:
-        raise MeasureError(f"{folder}: ngspice failed, see run.log")
-
-
 def ic_line(levels):
     return ".ic " + "\n+ ".join(f"v({node})={value:.6g}" for node, value in levels.items())
 
@@ -71,7 +54,7 @@ def main():
         step_header = folder / "step_header.spice"
         step_header.write_text(with_band(header, 1 - band))
         step = command_deck(ROOT / "benches/range_step.sp", step_header, netlist)
-        finish(*start(folder / "step", "range_step", step))
+        run_decks([(folder / "step", "range_step", step)], 1)
         plan = read_plan(folder / "step/range_step.plan")
         data = read_wrdata(folder / "step/range_step.dat")
         time = data["time"]
@@ -90,12 +73,7 @@ def main():
             decks.append((folder / f"t{microseconds:g}us", text.replace(include, ic_line(levels))))
         decks.append((folder / "settled", text))
 
-        waiting, running = list(decks), []
-        while waiting or running:
-            while waiting and len(running) < PROCESSES:
-                path, deck = waiting.pop(0)
-                running.append(start(path, "duplex", deck))
-            finish(*running.pop(0))
+        run_decks([(path, "duplex", deck) for path, deck in decks], PROCESSES)
 
         cl = {}
         for path, _ in decks:

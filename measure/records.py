@@ -1,6 +1,7 @@
 """Waveform files written by the benches, and single-bin tone measurement."""
 import math
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -142,3 +143,27 @@ def run_post(bench, figures):
     except (MeasureError, KeyError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def run_decks(decks, processes):
+    """Run (folder, name, text) ngspice decks, at most `processes` at once, one thread each."""
+    waiting, running = list(decks), []
+    try:
+        while waiting or running:
+            while waiting and len(running) < processes:
+                folder, name, text = waiting.pop(0)
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / f"{name}.sp").write_text(text)
+                (folder / ".spiceinit").write_text(SPICEINIT)
+                log = open(folder / "run.log", "w")
+                running.append((folder, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                                              stdout=log, stderr=subprocess.STDOUT)))
+            folder, log, process = running.pop(0)
+            code = process.wait()
+            log.close()
+            if code:
+                raise MeasureError(f"{folder}: ngspice failed, see run.log")
+    finally:
+        for _, log, process in running:
+            process.kill()
+            log.close()

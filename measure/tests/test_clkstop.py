@@ -2,9 +2,8 @@ import numpy as np
 import pytest
 
 import clkstop
-import rfpath
 from records import MeasureError
-from signals import grid, volts_for_dbm
+from signals import PATH, grid, volts_for_dbm
 
 F0, FM = 910e6, 890e6
 FCLK, FTX = 2 * FM, F0 + FM + 10e6
@@ -14,16 +13,6 @@ START, END = STOP + 100e-9, STOP + 150e-9
 PLAN = {"f0_hz": F0, "fm_hz": FM, "fclk_hz": FCLK, "ftx_hz": FTX, "band": 1, "vdd": VDD,
         "p_tx_dbm": 0.0, "enable_s": ENABLE, "stop_s": STOP, "window_start": START,
         "window_stop": END, "tone_start": END - 100e-9}
-
-# the four path switches and one band switch, as rfpath would find them
-PATH = rfpath.RfPath(
-    [rfpath.Switch(f"path switch {index}", {"drain": "v(xdut.com)", "gate": f"v(xdut.g{index})",
-                                            "source": f"v(xdut.b{index})", "body": None})
-     for index in range(4)]
-    + [rfpath.Switch("xdut.xq.xm0p", {"drain": "v(xdut.xq.x0p)", "gate": "v(xdut.xq.rangeb)",
-                                      "source": "v(xdut.xq.y0p)", "body": None})],
-    ["v(xdut.com)"] + [f"v(xdut.b{index})" for index in range(4)]
-    + ["v(ant)", "v(tx)", "v(rx)", "v(xdut.xq.x0p)", "v(xdut.xq.y0p)"])
 
 
 def pulses(index, time, begin, end):

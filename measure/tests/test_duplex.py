@@ -7,7 +7,7 @@ import pytest
 import duplex
 import rfpath
 from records import MeasureError, ROOT
-from signals import grid, volts_for_dbm
+from signals import PATH, grid, volts_for_dbm
 
 F0, FM, OFFSET = 910e6, 890e6, 10e6
 START, STOP = 60e-9, 160e-9
@@ -16,16 +16,6 @@ VDD, VTH = 1.8, 0.45
 # threshold against source level: flat unless a test gives the body effect
 FLAT = {level: VTH for level in duplex.REFERENCES.values()}
 BODY = {-0.6: 0.36, -0.3: 0.41, 0.0: 0.45, 0.3: 0.50, 0.6: 0.55, 0.9: 0.59}
-
-# the four path switches and one band switch, as rfpath would find them
-PATH = rfpath.RfPath(
-    [rfpath.Switch(f"path switch {index}", {"drain": "v(xdut.com)", "gate": f"v(xdut.g{index})",
-                                            "source": f"v(xdut.b{index})", "body": None})
-     for index in range(4)]
-    + [rfpath.Switch("xdut.xq.xm0p", {"drain": "v(xdut.xq.x0p)", "gate": "v(xdut.xq.rangeb)",
-                                      "source": "v(xdut.xq.y0p)", "body": None})],
-    ["v(xdut.com)"] + [f"v(xdut.b{index})" for index in range(4)]
-    + ["v(ant)", "v(tx)", "v(rx)", "v(xdut.xq.x0p)", "v(xdut.xq.y0p)"])
 
 
 def plan(band=1, offset=OFFSET):

@@ -8,6 +8,7 @@ import pytest
 
 import model_params
 from model_bench import read_rows
+from signals import one_path_network
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 MODEL = ROOT / "model"
@@ -26,11 +27,7 @@ def write_params(folder):
     for band, modulation in ((0, G / 2), (1, G)):
         coefficients = np.zeros((4, 5), complex)
         coefficients[0, 0], coefficients[0, 1] = G, modulation
-        qnet = np.zeros((2, 5, 5), complex)
-        qnet[:, 0, 0] = qnet[:, 4, 4] = 10
-        qnet[:, 0, 4] = qnet[:, 4, 0] = -10
-        for branch in (1, 2, 3):
-            qnet[:, branch, branch] = 1
+        qnet = one_path_network()
         diplex = np.zeros((2, 3, 3), complex)
         diplex[:, 0, 0] = 20
         diplex[:, 1, 1] = diplex[:, 2, 2] = 10

@@ -11,6 +11,7 @@ import pytest
 import model_params
 from model_bench import read_rows
 from records import MeasureError
+from signals import one_path_network
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 MODEL = ROOT / "model" / "cadmus_split.sv"
@@ -27,11 +28,7 @@ def mixer(path, coefficient_one=G / 2):
     coefficients = np.zeros((4, 5), complex)
     coefficients[0, 0], coefficients[0, 1] = G, coefficient_one
     frequency = np.array([1e6, 3e9])
-    qnet = np.zeros((2, 5, 5), complex)
-    qnet[:, 0, 0] = qnet[:, 4, 4] = 10
-    qnet[:, 0, 4] = qnet[:, 4, 0] = -10
-    for branch in (1, 2, 3):
-        qnet[:, branch, branch] = 1
+    qnet = one_path_network()
     diplex = np.zeros((2, 3, 3), complex)
     diplex[:, 0, 0] = diplex[:, 2, 2] = 10
     diplex[:, 0, 2] = diplex[:, 2, 0] = -10
