@@ -79,7 +79,7 @@ at about 0.6 V peak, so its trough forward-biases the switches' drain junctions 
 an on switch's gate sits up to 2.46 V above its channel, against the 1.98 V that an nfet_01v8 is
 rated for. Those rows stay pending as a reliability limit of the present design, and the datasheet
 gives IL and the device voltages against the TX level from -10 to +6 dBm. With EN low or the clock
-stopped, every switch is open (a hold in the divider pulls every phase low within 17 ns at tt),
+stopped, every switch is open (a hold in the divider pulls every phase low about 17 ns after the last clock edge at tt),
 and TX must then stay below -7 dBm (datasheet, "EN low and a stopped clock").
 
 IIP3 is read with two tones at -7.5 dBm, where the third-order product first stands 20 dB above
