@@ -1940,8 +1940,9 @@ the low-band banks open along their 148 kOhm lines with a time constant near 20 
 high band, CL is within 0.09 dB of its settled value from the first sample at 0.5 us on, because an
 opening switch is already off once its gate falls. Going into the low band, the closing switches'
 terminals must fall from 0.5 to 0.2 VDD along the slow line while their gates are already high, and
-CL reads 9.61 dB at 0.5 us, 7.28 dB at 10 us, 7.03 dB at 20 us and 6.93 dB at 40 us against 6.90 dB
+CL reads 9.62 dB at 0.5 us, 7.28 dB at 10 us, 7.04 dB at 20 us and 6.92 dB at 40 us against 6.89 dB
 settled, so it is within 0.1 dB between 20 and 40 us after the step (``signoff sim
-benches/datasheet.toml range_switch --corner tt --at band=B --at fpos=0``, B = 1 and 0, cs_swbank
-and cs_clkdrv extracted). Each duplex run starts from the levels at its time and holds them for its
+benches/datasheet.toml range_switch --corner tt --at band=B --at fpos=0``, cs_swbank and cs_clkdrv
+extracted, work tree at 7b8a2af for B = 1 and 9e21053 for B = 0; a run for B = 0 before the clock-loss
+hold, at 06c50ee, read the same within 0.03 dB). Each duplex run starts from the levels at its time and holds them for its
 160 ns, so a point stands for the CL that the macro would have at that moment.
