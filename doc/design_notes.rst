@@ -1734,7 +1734,9 @@ machine otherwise idle, took 37.6 minutes and gave every figure the same.
 With the clkstop testbench, the model's switch runs with TX on COM and the model_iso rows, the
 clean-clone ``bash .ci/run`` at 853f351 took 41.1 minutes (293 minutes of CPU), with the machine
 otherwise idle: 31.4 minutes of spec runs and 8.4 minutes of planted faults, where the bank_open
-fault now reruns model_band at tt, whose two-copy switch runs take about 4 minutes each.
+fault now reruns model_band at tt, whose two-copy switch runs take about 4 minutes each. A second
+clean-clone run at deb9b56, with only documents and measurement code changed and every figure the
+same, took 47.7 minutes (35.6 minutes of spec runs and 10.4 minutes of faults).
 
 Real-number model
 -----------------
