@@ -365,6 +365,55 @@ the high-band conversion loss at tt, band centre, read 8.27 dB with the old outp
 drivers as schematic, and 7.76 dB with the new output stage and the drivers extracted. At ss_hot,
 upper high-band edge, the same two runs read 8.77 and 8.20 dB.
 
+**The converters lost a phase under mismatch at ss_cold.** The div2 testbench at high-band centre
+(1780 MHz clock) with 12 fixed-seed mismatch samples read a P width spread of 13 to 110 ps at tt,
+24 to 206 ps at ss_hot and 11 to 59 ps at ff_hot, and at ss_cold 7 of the 12 samples lost a phase
+(``signoff sim signoff/cadmus_split.toml div2 --corner C --at band=1 --at fpos=0 --samples 12``,
+schematic, at 30d3105). In whole duplex runs at ss_cold one switch gate never rose in 3 of 4
+samples, and one further draw read 18.4 dB of isolation. The plan's width budget (2 ps for the
+divider) had only been checked without mismatch, and iso_mc had run its samples at tt alone.
+
+Each phase ends on the falling edge of one converter output and starts after the previous phase has
+ended on another's, so a width is the difference of two converters' falling-edge delays. Those
+delays were 214 to 230 ps at tt and 297 to 359 ps at ss_cold. Each converter was a two-mirror
+amplifier, whose output node swung rail to rail on the difference between a pfet mirror's current
+and that of an nfet mirror behind a second pfet mirror. At ss_cold the pfet diodes need about 1.2 V,
+which left the input pair in triode, and the W = 1 um nfet mirror had the largest threshold mismatch (20 mV, one sigma). To
+find the share of each device, a scratch copy of the deck put a DC source of one sigma of threshold
+mismatch in series with one gate at a time (nominal ss_cold, ibc converter). One sigma on the nfet
+mirror moved the falling edge by 49 ps, and all of the converter's devices together by 64 ps. On an
+earlier cut of the kept converter, the same runs on every latch device and on the P0 and P3 gates
+moved no converter's falling edge by more than 0.4 ps.
+
+Three designs were run against the mismatch spread (div2_width_mc, 12 samples a corner):
+
+- Larger mirror devices in the same amplifier (nfet mirror 2/0.3 um, then the pfets at 4/0.3 um as
+  well) slowed the output node as much as they improved matching: 22 to 54 ps at tt and 59 to
+  201 ps at ss_cold with the nfet mirror alone, and a lost phase in 5 of 6 ss_cold samples with both.
+- A 15 to 60 kOhm feedback resistor around the first inverter, to hold the output node near its
+  threshold, left the spread at 20 to 86 ps at tt, because the inverter could not hold the node and
+  it still swung by 1 V or more.
+- A single-mirror amplifier (a pfet mirror and the input pair, with no nfet mirror), its tail at
+  W = 9.6, L = 0.5 um and its pfets at 8/0.2 um, reads 4.9 to 20.1 ps at tt, 8.6 to 31.4 ps at
+  ss_hot, 12.4 to 43.9 ps at ss_cold and 4.3 to 19.1 ps at ff_hot, and no sample loses a phase. It
+  is kept. Its output falls only to the tail node, about 0.3 V at tt and 0.4 V at ff_hot, so the first stage is a NAND
+  whose 0.6/0.3 um nfet keeps its threshold above that level, and EN (run in the Q converters) cuts
+  the converter at that NAND instead of grounding the output, which would have drawn 138 uA a
+  converter through the pair. With one ss_cold sigma on each device its falling edge moves by 6 ps
+  in all (the input pair 3 ps, the first stage's pfet 3 ps). Its outputs are now high for 42 % (ss_cold)
+  to 49 % (tt, ff_hot) of the period, and each phase still starts on the hold, 147 ps or more after
+  the converter output that opens it has risen (nominal, 1880 MHz clock).
+
+A wider (4 um) or longer (4/0.3 um) input pair cost headroom at ss_cold and lost phases in 2 of 12
+samples. The kept converter draws its tail current alone, about 140 uA at tt, so the divider falls
+from 6.55 to 6.17 mW at tt with the 1880 MHz clock. At ss_cold the falling edge still comes 200 to
+240 ps after the latch crossing, and the input pair, the mirror and the first stage each add a few
+ps of spread through that delay. A 2 ps spread on every die needs phase edges that the bench clock
+itself sets rather than four converters, which is a change of the divider's architecture, so
+div2_width_mc stays pending with its best figure. iso_mc at ss_cold, high-band centre, reads 31.8 to
+36.8 dB over four samples (duplex, cs_swbank and cs_clkdrv extracted), where three of the same four
+failed before.
+
 Switch voltages
 ---------------
 

@@ -255,7 +255,10 @@ def rows(report_dir):
             numbers = [value for _, value in found]
             worst_at = place(worst(spec, found)[0]) if found else ""
             if found and len(found) > 1 and all(point(where)[3] for where, _ in found):
-                worst_at += f" ({len(found)} samples)"
+                corners = {point(where)[0] for where, _ in found}
+                each = len(found) // len(corners)
+                worst_at += (f" ({len(found)} samples)" if len(corners) == 1
+                             else f" ({each} samples at each of {len(corners)} corners)")
             table[group].append([
                 spec["name"], LABELS.get(spec["name"], spec.get("about", "")), limit_text(spec),
                 number(min(numbers), unit) if numbers else "",
