@@ -6,17 +6,18 @@ The design as built
 
 cadmus-split is a passive four-path mixer run in both directions at once. The RF path has no
 supply current. All of it goes to the clock path, 15.2 mW at tt in the high band (duplex, extracted
-blocks, run at 853f351).
+blocks, run at de6e421).
 
 **Clock path.** The bench clock at 2fM enters cs_div2 through 50 ohm pad terminations and about
 0.5 pF of coupling into a CML buffer. Two CML master-slave latches divide it by two, with a 0.5 %
-offset in the master's hold pair that picks the start-up state. CML-to-CMOS stages and NAND gating
-make the four 25 % phases P0 to P3, and each phase is held low by an RC-timed nfet until the
-previous one has fallen, which gives a gap of about 60 ps at VDD/2 that tracks the corner.
-A clock-activity hold pulls every phase low within about 17 ns at tt once the bench clock stops,
-so the macro then rests with every switch open, as it does with EN low. cs_clkdrv is four
+offset in the master's hold pair that picks the start-up state. Four CML-to-CMOS converters, each
+an input pair with one pfet mirror followed by a NAND, and NAND gating make the four 25 % phases P0
+to P3, and each phase is held low by an RC-timed nfet until the previous one has fallen, which gives
+a gap of about 60 ps at VDD/2 that tracks the corner. Once the bench clock stops, every phase falls
+within about 2 ns at tt and a clock-activity hold then cuts the Q converters, so the macro rests
+with every switch open, as it does with EN low. cs_clkdrv is four
 identical tapered inverter chains, the last pfet about 100 um wide, which drive the switch gates G0
-to G3 with 16 ps of dead time at 0.15 V (tt, top clock). The divider takes 6.55 mW and the drivers
+to G3 with 16 ps of dead time at 0.15 V (tt, top clock). The divider takes 6.59 mW and the drivers
 9.2 mW at tt with the 1880 MHz clock, each over its block budget.
 
 **Switches.** cs_swbank holds four nfet_01v8 switches from COM to B0 to B3, each 160 um wide in
@@ -46,8 +47,8 @@ other three blocks are schematics, joined in the top cell by estimated wire load
 **Model.** The real-number model in ``model/`` solves the four switched paths as a conversion
 matrix over the harmonics of fM, with switch conductances from a clock-path run that carries the
 TX tone on COM and network admittances from .ac runs of the blocks. It places TX where the duplex
-testbench does and gives CL, IL, isolation and reverse transmission over both bands, within 0.2 dB
-of CL and 0.5 dB of isolation of the transistors at tt, band centres.
+testbench does and gives CL, IL, isolation and reverse transmission over both bands, within
+0.22 dB of CL and 0.51 dB of isolation of the transistors at tt, band centres (run at de6e421).
 
 The sections below keep each design failure met while building the macro, with its cause and its
 fix, in the order they came up. Figures are from schematic simulations at tt unless a corner is
@@ -378,14 +379,16 @@ ended on another's, so a width is the difference of two converters' falling-edge
 delays were 214 to 230 ps at tt and 297 to 359 ps at ss_cold. Each converter was a two-mirror
 amplifier, whose output node swung rail to rail on the difference between a pfet mirror's current
 and that of an nfet mirror behind a second pfet mirror. At ss_cold the pfet diodes need about 1.2 V,
-which left the input pair in triode, and the W = 1 um nfet mirror had the largest threshold mismatch (20 mV, one sigma). To
-find the share of each device, a scratch copy of the deck put a DC source of one sigma of threshold
-mismatch in series with one gate at a time (nominal ss_cold, ibc converter). One sigma on the nfet
-mirror moved the falling edge by 49 ps, and all of the converter's devices together by 64 ps. On an
-earlier cut of the kept converter, the same runs on every latch device and on the P0 and P3 gates
-moved no converter's falling edge by more than 0.4 ps.
+which left the input pair in triode, and the W = 1 um nfet mirror had the largest threshold
+mismatch (20 mV, one sigma). To find the share of each device, a scratch copy of the deck put a DC
+source of one sigma of threshold mismatch in series with one gate at a time (nominal ss_cold, ibc
+converter). One sigma on the nfet mirror moved the falling edge by 49 ps, and all of the
+converter's devices together by 64 ps. On an earlier cut of the kept converter, the same runs on
+every latch device and on the P0 and P3 gates moved no converter's falling edge by more than
+0.4 ps.
 
-Three designs were run against the mismatch spread (div2_width_mc, 12 samples a corner):
+Three designs were run against the mismatch spread (the div2 testbench at high-band centre, with the
+first 6 of the fixed-seed samples unless 12 are named):
 
 - Larger mirror devices in the same amplifier (nfet mirror 2/0.3 um, then the pfets at 4/0.3 um as
   well) slowed the output node as much as they improved matching: 22 to 54 ps at tt and 59 to
@@ -394,25 +397,44 @@ Three designs were run against the mismatch spread (div2_width_mc, 12 samples a 
   threshold, left the spread at 20 to 86 ps at tt, because the inverter could not hold the node and
   it still swung by 1 V or more.
 - A single-mirror amplifier (a pfet mirror and the input pair, with no nfet mirror), its tail at
-  W = 9.6, L = 0.5 um and its pfets at 8/0.2 um, reads 4.9 to 20.1 ps at tt, 8.6 to 31.4 ps at
-  ss_hot, 12.4 to 43.9 ps at ss_cold and 4.3 to 19.1 ps at ff_hot, and no sample loses a phase. It
-  is kept. Its output falls only to the tail node, about 0.3 V at tt and 0.4 V at ff_hot, so the first stage is a NAND
-  whose 0.6/0.3 um nfet keeps its threshold above that level, and EN (run in the Q converters) cuts
-  the converter at that NAND instead of grounding the output, which would have drawn 138 uA a
-  converter through the pair. With one ss_cold sigma on each device its falling edge moves by 6 ps
-  in all (the input pair 3 ps, the first stage's pfet 3 ps). Its outputs are now high for 42 % (ss_cold)
-  to 49 % (tt, ff_hot) of the period, and each phase still starts on the hold, 147 ps or more after
-  the converter output that opens it has risen (nominal, 1880 MHz clock).
+  W = 9.6, L = 0.5 um, is kept. Its output falls only to the tail node, about 0.3 V at tt and
+  0.4 V at ff_hot, so the first stage is a NAND whose 0.6/0.3 um nfet keeps its threshold above that
+  level, and EN (run in the Q converters) cuts the converter at that NAND instead of grounding the
+  output, which would have drawn 138 uA a converter through the pair. With the pfets at 8/0.2 um it
+  read 4.9 to 20.1 ps at tt and 12.4 to 43.9 ps at ss_cold over 12 samples, and one ss_cold sigma
+  on each device moved its falling edge by 6 ps in all (the input pair 3 ps, the first stage's pfet
+  3 ps).
 
 A wider (4 um) or longer (4/0.3 um) input pair cost headroom at ss_cold and lost phases in 2 of 12
-samples. The kept converter draws its tail current alone, about 140 uA at tt, so the divider falls
-from 6.55 to 6.17 mW at tt with the 1880 MHz clock. At ss_cold the falling edge still comes 200 to
-240 ps after the latch crossing, and the input pair, the mirror and the first stage each add a few
-ps of spread through that delay. A 2 ps spread on every die needs phase edges that the bench clock
-itself sets rather than four converters, which is a change of the divider's architecture, so
-div2_width_mc stays pending with its best figure. iso_mc at ss_cold, high-band centre, reads 31.8 to
-36.8 dB over four samples (duplex, cs_swbank and cs_clkdrv extracted), where three of the same four
-failed before.
+samples. The 8/0.2 um pfets failed at the crossed corner sf_cold (``make crossed``, div2): the
+pfet diode left the pair and the tail about 0.4 V, the converter output swung only 0.25 to 1.25 V,
+and the outputs were high for 22 % of the period, so no two overlapped and every phase was lost in
+the high band. 10/0.2 and 12/0.2 um still failed there (gaps of 102 to 160 ps), and lvt pfets at
+4/0.35 and 6/0.35 um passed sf_cold but spread the widths more (66 and 74 ps at ss_cold). The pfets
+are now 16/0.2 um. The div2 testbench at the seven crossings (``make build/crossed/div2.txt`` at
+de6e421) then reads gaps of 52.4 to 74.1 ps, 72.6 ps or more at sf_cold, and a width_top spread of
+0.19 ps at worst, with no phase lost. Its power misses the tt budget at ff_cold (9.13 mW),
+ff_hot_slowrc and ss_cold_highv, as it did before.
+
+As built, div2_width_mc reads 4.2 to 23.8 ps at tt, 8.2 to 36.0 ps at ss_hot, 4.1 to 53.8 ps at
+ss_cold and 3.0 to 20.6 ps at ff_hot, and no sample loses a phase. The converter outputs are high
+for 42 % (ss_cold) to 49 % (tt, ff_hot) of the period, and each phase still starts on the hold,
+about 150 ps after the converter output that opens it has risen (nominal, 1880 MHz clock, 8/0.2 um
+pfets). The divider takes 6.59 mW at tt with the 1880 MHz clock (6.55 mW before). At ss_cold the
+falling edge comes 200 to 240 ps after the latch crossing, and the input pair, the mirror and the
+first stage each add a few ps of spread through that delay. A 2 ps spread on every die needs phase
+edges that the bench clock itself sets rather than four converters, which is a change of the
+divider's architecture, so div2_width_mc stays pending with its best figure.
+
+The low-band noise-figure estimate fell from 11.8 to 5.5 dB at tt with this change. The nf
+testbench divides by the conversion loss of its own short run, which read 12.7 dB in the low band
+with the previous converters (the nf testbench rerun at 30d3105) and reads 6.4 dB now, near the
+duplex testbench's 6.9 dB. Why the short run lost 6 dB with the previous converters has not been
+traced.
+
+Under the lock that runs iso_mc's 12 samples at every corner, the divider before this change lost
+a gate in 10 of the 12 ss_cold samples, and the other two read 25.3 and 30.1 dB (duplex, cs_swbank
+and cs_clkdrv extracted, at 30d3105).
 
 Switch voltages
 ---------------
@@ -1956,11 +1978,16 @@ G3 at VDD, so TX passed to ANT at its own frequency only 9.9 dB below its level,
 12.6 mW (clkstop testbench at tt, high-band centre, before the hold). The fix is a clock-activity
 hold in cs_div2. Four small pumps (3.9 fF MIMs) lift a node ``act`` on every rising edge of the
 converters' outputs, a long nfet mirrored from the divider's bias leaks it, and ``runb = NAND(act,
-ena)`` takes the place of the enable on the cut-off devices of the two Q converters. With qc and
-qbc low, every P is low. The phases are held 16 to 17 ns after the last clock edge at tt, 36 ns at
+ena)`` takes the place of the enable on the cut-off devices of the two Q converters (now ``run``
+takes the place of ``ena`` at the Q converters' first-stage NANDs). With qc and qbc low, every P is
+low. The phases are held 16 to 17 ns after the last clock edge at tt, 36 ns at
 ss_cold and 2 ns at ff_hot, and released 2.8 bench-clock cycles after EN rises. The hold adds
 0.03 mW to the divider (6.55 mW at tt with the 1880 MHz clock), and the start-up row moves by at
-most 0.04 cycles in the checks at tt, ss_cold and ff_hot.
+most 0.04 cycles in the checks at tt, ss_cold and ff_hot. Since the single-mirror converters (Clock
+path, "The converters lost a phase under mismatch at ss_cold"), a stopped converter's output rests
+below its NAND's threshold, so every phase is low 1.2 to 1.6 ns after the stop at tt (clkstop, run
+at de6e421), 2.1 ns at ss_cold and 0.9 ns at ff_hot (low band, lower edge), and the hold cuts the Q
+converters 6.8 ns after the stop at tt, high-band centre.
 
 **A detector with a DC path would see a stopped clock as running.** The stopped converters rest
 at mid-rail, where any logic or switched-capacitor detector whose switches share a DC path

@@ -350,3 +350,9 @@ the figure is not yet met and the row stands in ``signoff/pending``.
        to below -7 dBm while EN is low or the clock is stopped.
      - ``clkstop``: ``clkstop_p``, ``clkstop_g``, ``clkstop_power``, ``clkstop_switch_stress``;
        pending ``clkstop_switch_off``, ``clkstop_rf_node_min``; ``startup``
+   * - DR-39
+     - Mismatch at ss_cold, high-band centre: a converter edge moves so far that a phase is lost;
+       isolation 18.4 dB.
+     - blocks iso_mc
+     - Single-mirror converters; no phase lost in 12 samples a corner.
+     - ``iso_mc`` (every corner); pending ``div2_width_mc``

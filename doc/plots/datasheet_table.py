@@ -61,6 +61,7 @@ LABELS = {
     "div2_gap_max": "P gap at VDD/2, largest of four",
     "div2_width": "P width spread, % of the fM period",
     "div2_width_top": "P width spread, 1880 MHz clock",
+    "div2_width_mc": "P width spread, high-band centre, mismatch samples",
     "div2_phase": "P edge spacing error, % of the period",
     "clkdrv_power": "driver power, fM = 940 MHz",
     "clkdrv_dead_min": "G dead time at 0.15 V, smallest of four",

@@ -21,11 +21,12 @@ RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz. The da
 ## Results
 
 The figures below come from one whole run, `signoff run signoff/cadmus_split.toml` inside
-`bash .ci/run` on a clean clone (commit 853f351, 41 minutes on 8 cores), in which cs_swbank and
+`bash .ci/run` on a clean clone (commit de6e421, 91 minutes on 8 cores), in which cs_swbank and
 cs_clkdrv are simulated from their extracted layouts (capacitance only) with the rw_* estimate of
 the contact and bus resistance that such an extraction leaves out, and the other three blocks as
 schematics, with the inductors as the Q = 10 model and the estimated wire loads between blocks. The
-run covers the four corners, both band edges and centres, and the 12-sample mismatch run. Rows not
+run covers the four corners, both band edges and centres, and 12 fixed-seed mismatch samples at
+high-band centre at each corner. Rows not
 yet met stand in `signoff/pending` with their figures. `python3 doc/plots/datasheet_table.py
 build/signoff --write` wrote the table from that run's reports, together with the datasheet's.
 
@@ -33,29 +34,29 @@ build/signoff --write` wrote the table from that run's reports, together with th
 
 | Row | Figure | Limit | Typical | Worst | Worst at | Status |
 |---|---|---|---|---|---|---|
-| main_tt | smallest margin of a duplex run (job_db), tt | >= 0 dB | 0.11 / 0.83 dB | 0.11 dB | tt, low-band centre | met |
-| main | smallest margin of a duplex run (job_db), every corner | >= 0 dB | 0.11 / 0.83 dB | -0.39 dB | ss_hot, low-band centre | pending |
-| cl_low | ANT-to-RX conversion loss, low band | <= 7 dB | 6.89 dB | 7.72 dB | ss_hot, low band upper edge | pending |
-| cl_high | ANT-to-RX conversion loss, high band | <= 8 dB | 7.17 dB | 7.79 dB | ss_hot, high band upper edge | met |
-| il_low | TX-to-ANT insertion loss, low band | <= 7 dB | 6.02 dB | 6.99 dB | ss_hot, low band upper edge | met |
+| main_tt | smallest margin of a duplex run (job_db), tt | >= 0 dB | 0.11 / 0.82 dB | 0.11 dB | tt, low-band centre | met |
+| main | smallest margin of a duplex run (job_db), every corner | >= 0 dB | 0.11 / 0.82 dB | -0.39 dB | ss_hot, low-band centre | pending |
+| cl_low | ANT-to-RX conversion loss, low band | <= 7 dB | 6.89 dB | 7.75 dB | ss_hot, low band upper edge | pending |
+| cl_high | ANT-to-RX conversion loss, high band | <= 8 dB | 7.18 dB | 7.80 dB | ss_hot, high band upper edge | met |
+| il_low | TX-to-ANT insertion loss, low band | <= 7 dB | 6.02 dB | 7.00 dB | ss_hot, low band upper edge | met |
 | il_high | TX-to-ANT insertion loss, high band | <= 8 dB | 5.92 dB | 6.72 dB | ss_hot, high band upper edge | met |
 | iso | TX-to-RX isolation | >= 25 dB | 31.3 / 32.1 dB | 28.5 dB | ff_hot, low band lower edge | met |
-| iso_mc | TX-to-RX isolation, high-band centre, mismatch samples | >= 25 dB |  | 28.1 dB | tt, high-band centre, sample 9 (12 samples) | met |
-| rev | ANT-to-TX reverse transmission | <= -10 dB | -12.9 / -15.1 dB | -12.9 dB | tt, low-band centre | met |
-| iip3_high | ANT-to-RX IIP3, high band | >= 3 dBm | +19.7 dBm | +12.3 dBm | ff_hot, high band lower edge | met |
-| startup | bench-clock cycles to the quadrature sequence | <= 20 cycles | 7.24 cycles (worst edge) | 8.80 cycles | ss_cold, high band upper edge | met |
-| p_clk | clock-path power, high band, tt | <= 16 mW | 15.2 mW | 15.8 mW | tt, high band upper edge | met |
-| model_cl | model against transistors, conversion loss | <= 0.5 dB | 0.07 / 0.20 dB | 0.20 dB | tt, high band | met |
-| iso_35 | isolation at band centre (stretch) | >= 35 dB | 31.3 / 32.1 dB | 29.8 dB | ss_cold, low-band centre | not met (stretch) |
-| nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 11.8 / 6.48 dB | 17.2 dB | ss_cold, low-band centre | not met (stretch) |
-| iip3_slope | slope of the IIP3 product, -7.5 to -2.5 dBm per tone | 2.7 to 3.3 dB/dB | 6.12 dB/dB | 6.12 dB/dB | tt, high-band centre | pending |
-| switch_off | largest gate-to-channel voltage of an off switch | <= 0.43 V | 0.52 / 0.59 V | 0.63 V | ff_hot, high band lower edge | pending |
+| iso_mc | TX-to-RX isolation, high-band centre, mismatch samples | >= 25 dB |  | 29.8 dB | ss_cold, high-band centre, sample 4 (12 samples at each of 4 corners) | met |
+| rev | ANT-to-TX reverse transmission | <= -10 dB | -13.0 / -15.0 dB | -13.0 dB | tt, low-band centre | met |
+| iip3_high | ANT-to-RX IIP3, high band | >= 3 dBm | +18.8 dBm | +11.1 dBm | ff_hot, high band upper edge | met |
+| startup | bench-clock cycles to the quadrature sequence | <= 20 cycles | 8.30 cycles (worst edge) | 9.57 cycles | ss_cold, high band upper edge | met |
+| p_clk | clock-path power, high band, tt | <= 16 mW | 15.2 mW | 15.9 mW | tt, high band upper edge | met |
+| model_cl | model against transistors, conversion loss | <= 0.5 dB | 0.07 / 0.22 dB | 0.22 dB | tt, high band | met |
+| iso_35 | isolation at band centre (stretch) | >= 35 dB | 31.3 / 32.1 dB | 29.9 dB | ss_cold, low-band centre | not met (stretch) |
+| nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 5.53 / 6.48 dB | 16.8 dB | ss_cold, low-band centre | not met (stretch) |
+| iip3_slope | slope of the IIP3 product, -7.5 to -2.5 dBm per tone | 2.7 to 3.3 dB/dB | 5.80 dB/dB | 5.80 dB/dB | tt, high-band centre | pending |
+| switch_off | largest gate-to-channel voltage of an off switch | <= 0.43 V | 0.52 / 0.59 V | 0.62 V | ff_hot, high band upper edge | pending |
 | switch_on | smallest overdrive of an on switch at the TX crest | >= 0.4 V | 0.76 / 0.60 V | 0.35 V | ss_cold, high band lower edge | pending |
 | switch_stress | largest voltage between two terminals of an RF-path nfet_01v8 | <= 1.98 V | 2.21 / 2.29 V | 2.46 V | ff_hot, high band lower edge | pending |
 | rf_node_min | lowest RF-path node voltage | >= -0.3 V | -0.52 / -0.60 V | -0.60 V | ff_hot, high band lower edge | pending |
 | switch_vth | switch finger threshold at 100 nA W/L | >= 0.53 V |  | 0.53 V | ff_hot | met |
 | model_cl_low | model conversion loss over the low band, worst of 5 MHz steps | <= 7 dB | 7.13 dB | 7.13 dB | tt, low band | pending |
-| model_iso | model against transistors, isolation at band centre | <= 2 dB | 0.11 / 0.50 dB | 0.50 dB | tt, high band | met |
+| model_iso | model against transistors, isolation at band centre | <= 2 dB | 0.09 / 0.51 dB | 0.51 dB | tt, high band | met |
 | model_iso_low | model isolation over the low band, worst of 5 MHz steps | >= 25 dB | 30.7 dB | 30.7 dB | tt, low band | met |
 
 <!-- End of the results table. -->
@@ -79,27 +80,26 @@ at about 0.6 V peak, so its trough forward-biases the switches' drain junctions 
 an on switch's gate sits up to 2.46 V above its channel, against the 1.98 V that an nfet_01v8 is
 rated for. Those rows stay pending as a reliability limit of the present design, and the datasheet
 gives IL and the device voltages against the TX level from -10 to +6 dBm. With EN low or the clock
-stopped, every switch is open (a hold in the divider pulls every phase low about 17 ns after the last clock edge at tt),
+stopped, every switch is open (every phase falls within about 2 ns of the last clock edge at tt, and a hold in the divider then keeps it low),
 and TX must then stay below -7 dBm (datasheet, "EN low and a stopped clock").
 
 IIP3 is read with two tones at -7.5 dBm, where the third-order product first stands 20 dB above
 the simulation's floor. The product does not follow a 3:1 slope anywhere between that floor and
-compression (6.1 dB/dB from -7.5 to -2.5 dBm), so iip3_high is an intercept from one level rather
+compression (5.8 dB/dB from -7.5 to -2.5 dBm), so iip3_high is an intercept from one level rather
 than a true third-order intercept, and iip3_slope stays pending (design notes, "The IIP3 tone
-plan"). The low-band noise figure rose from 6.2 dB (third build, clean-clone run at cc59680) to
-11.8 dB at tt with network B; this stretch row is an estimate, and its source has not been
-isolated by a run.
+plan"). The noise figure is a stretch row and a .noise estimate: 5.5 dB in the low band and
+6.5 dB in the high band at tt, and 16.8 dB at worst (ss_cold, low-band centre).
 
 The model rows come from the real-number model in `model/`, with its parameters from block runs at
 tt in the same sign-off run; their transistor figures are the model benches' own duplex runs. The
 model takes its switch conductance with the TX tone on COM and places TX where the duplex bench
-does, and its isolation is within 0.5 dB of the transistors at tt, band centres. The model misses
+does, and its isolation is within 0.51 dB of the transistors at tt, band centres. The model misses
 its low-band CL row because the macro itself misses 7 dB at the tt band edges. Its sweeps over both
 bands at every corner are in the datasheet beside the transistor points.
 
 The image at f0 - 40 MHz folds onto the same IF, and the macro does not reject it. TX also leaves
 ANT at 2fM - f0 (f0 - 40 MHz), 10.9 dB (low band) and 9.8 dB (high band) below the wanted output
-in the same run's duplex runs at tt, band centres (`img_dbc`), and 8.0 dB below it at worst, at
+in the same run's duplex runs at tt, band centres (`img_dbc`), and 7.9 dB below it at worst, at
 ss_cold, upper high-band edge. TX at its own frequency f0 + fM reaches ANT 10.2 dB (low band) and
 12.0 dB (high band) below the wanted output at tt, band centres (`txf_dbc`), and 8.6 dB below it at
 worst, at ff_hot, lower low-band edge.
@@ -118,7 +118,7 @@ worst, at ff_hot, lower low-band edge.
 | VDD, VSS | supply | 1.62 to 1.98 V, all of the current drawn by the clock path |
 
 The RX pin carries a DC level: 12.4 mV (low band) and 25.8 mV (high band) at tt, band centres, and
-12.1 to 31.3 mV over the corners and band points, highest at ff_hot, as the duplex bench prints it (`rx_dc_mv`, design notes, "RX carries a DC
+12.1 to 31.2 mV over the corners and band points, highest at ff_hot, as the duplex bench prints it (`rx_dc_mv`, design notes, "RX carries a DC
 level"). Its source, injected channel charge or COM rectifying the TX swing, has not been isolated
 by a run of its own.
 
@@ -157,7 +157,7 @@ at tt), then run the tests and the whole sign-off:
 
 ```
 make netlist layout && make sim     # about 3 minutes
-make check                          # about 40 to 50 minutes on 8 cores
+make check                          # about 90 minutes on 8 cores
 ```
 
 `make sim` ends with one line, `MAIN JOB MET` or `MAIN JOB MISSED`, and exits 0 only when main_tt
