@@ -1987,7 +1987,8 @@ most 0.04 cycles in the checks at tt, ss_cold and ff_hot. Since the single-mirro
 path, "The converters lost a phase under mismatch at ss_cold"), a stopped converter's output rests
 below its NAND's threshold, so every phase is low 1.2 to 1.6 ns after the stop at tt (clkstop, run
 at de6e421), 2.1 ns at ss_cold and 0.9 ns at ff_hot (low band, lower edge), and the hold cuts the Q
-converters 6.8 ns after the stop at tt, high-band centre.
+converters 6.8 ns after the stop at tt, high-band centre (read in a scratch copy of the clkstop
+deck that saved the hold's nodes, which is not kept).
 
 **A detector with a DC path would see a stopped clock as running.** The stopped converters rest
 at mid-rail, where any logic or switched-capacitor detector whose switches share a DC path

@@ -8,7 +8,8 @@ review of the first whole build and of the plan revised after it. DR-27 and DR-2
 plan's model section while the model was built, and were checked by runs of the model. DR-29 to
 DR-38 come from the review of the third build's results and of the plan revised for the fourth build
 (network B). The rows below cover those acted on in the fourth build, and DR-32 (the model's
-isolation) and DR-38 (every switch open with TX at 0 dBm), which were taken up after it. Each row
+isolation) and DR-38 (every switch open with TX at 0 dBm), which were taken up after it. DR-39
+comes from mismatch runs of the whole macro and of the clock path at ss_cold. Each row
 says what was done and
 which bench or row covers it. "Pending" means the covering row runs in CI and prints its figure, but
 the figure is not yet met and the row stands in ``signoff/pending``.
@@ -29,7 +30,8 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - Isolation is judged at both edges and every corner, with all three routes present in the
        transient. The network was tuned on the whole duplex run rather than on a star return-loss
        budget, and the duplex bench prints the TX image level (``img_dbc``).
-     - ``duplex``: rows ``iso``, ``iso_mc`` (met at every corner and edge since network B); ``qnet``:
+     - ``duplex``: rows ``iso`` (met at every corner and edge since network B), ``iso_mc``
+       (high-band centre, mismatch samples at every corner); ``qnet``:
        ``mode_rl_db``
    * - DR-2
      - A series inductor at a switch node has no path for the branch's f0 current while the switch is
