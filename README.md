@@ -21,7 +21,8 @@ RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz. The da
 ## Results
 
 The figures below come from one whole run, `signoff run signoff/cadmus_split.toml` inside
-`bash .ci/run` on a clean clone (commit de6e421, 91 minutes on 8 cores), in which cs_swbank and
+`bash .ci/run` on a clean clone (commit de6e421, 91 minutes on 8 cores; again on a fresh clone at
+3e9f674, 20 minutes, with the same figures), in which cs_swbank and
 cs_clkdrv are simulated from their extracted layouts (capacitance only) with the rw_* estimate of
 the contact and bus resistance that such an extraction leaves out, and the other three blocks as
 schematics, with the inductors as the Q = 10 model and the estimated wire loads between blocks. The
@@ -157,7 +158,7 @@ at tt), then run the tests and the whole sign-off:
 
 ```
 make netlist layout && make sim     # about 3 minutes
-make check                          # about 90 minutes on 8 cores
+make check                          # about 20 minutes on 8 cores
 ```
 
 `make sim` ends with one line, `MAIN JOB MET` or `MAIN JOB MISSED`, and exits 0 only when main_tt
