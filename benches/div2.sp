@@ -171,6 +171,58 @@ end
 * widths, rise spacing and gaps over eight fM periods before EN falls
 let tw1 = toff - 2/fclk
 let tw0 = tw1 - 8*tm
+
+* order over the 32 rises from the first P0 rise two fM periods before
+* that window: each rise must be the next phase in P0..P3, its phase must
+* fall before the next rise, and the same phase must rise again one fM
+* period (within 5 %) later; a rise that breaks any of these, or is missing,
+* counts one. A divider that follows the bench clock, or a hold that stops
+* the phases while the clock runs, reads up to 32.
+let tord = tw0 - 2*tm
+let e0 = -1
+let e = 0
+while (e < nev) & (e0 < 0)
+  if (evp[e] = 0) & (evt[e] >= tord)
+    let e0 = e
+  end
+  let e = e + 1
+end
+let order_miss = 32
+if e0 >= 0
+  let order_miss = 0
+  let m = 0
+  while m < 32
+    let idx = e0 + m
+    if idx + 4 >= nev
+      let order_miss = order_miss + 1
+    else
+      let jj = evp[idx]
+      let bad = 0
+      if jj <> m - 4*floor(m/4)
+        let bad = 1
+      end
+      let trise = evt[idx]
+      let tfl = 2
+      let k = 0
+      while k < nfall[jj]
+        let kk = jj*nmax + k
+        if (fall[kk] > trise) & (fall[kk] < tfl)
+          let tfl = fall[kk]
+        end
+        let k = k + 1
+      end
+      if tfl > evt[idx + 1]
+        let bad = 1
+      end
+      let idn = idx + 4
+      if (evp[idn] <> jj) | (abs(evt[idn] - trise - tm) > 0.05*tm)
+        let bad = 1
+      end
+      let order_miss = order_miss + bad
+    end
+    let m = m + 1
+  end
+end
 let wsum = unitvec(4)*0
 let ssum = unitvec(4)*0
 let wn = unitvec(4)*0
@@ -275,6 +327,7 @@ echo "phase_err_pct = $&phase_err_pct"
 echo "width_ps = $&width_ps"
 echo "start_cycles = $&start_cycles"
 echo "restart_cycles = $&restart_cycles"
+echo "order_miss = $&order_miss"
 echo "i_off_ua = $&i_off_ua"
 echo "p_off_v = $&p_off_v"
 .endc
