@@ -50,7 +50,7 @@ rtw twref 0 1e9
 vto toref 0 {ten_on}
 rto toref 0 1e9
 
-.save v(p0) v(p1) v(p2) v(p3) v(vdd) i(vdd) v(fmref) v(fcref) v(twref) v(toref)
+.save v(p0) v(p1) v(p2) v(p3) v(xdut.act) v(vdd) i(vdd) v(fmref) v(fcref) v(twref) v(toref)
 .tran 1p {tstop} 0 10p uic
 
 .control
@@ -280,6 +280,12 @@ let gap_min_ps = gmin*1e12
 let gap_max_ps = gmax*1e12
 let width_ps = mean(wavg)*1e12
 
+* lowest level of the clock-activity hold's node while the clock runs, over
+* the same span as the order count; the hold stops the Q converters once
+* act falls through the runb NAND's threshold
+meas tran actmin min v(xdut.act) from=$&tord to=$&tw1
+let act_min_v = actmin
+
 * supply power over the same whole periods
 let pw = -v(vdd)*i(vdd)
 meas tran pavg avg pw from=$&tw0 to=$&tw1
@@ -328,6 +334,7 @@ echo "width_ps = $&width_ps"
 echo "start_cycles = $&start_cycles"
 echo "restart_cycles = $&restart_cycles"
 echo "order_miss = $&order_miss"
+echo "act_min_v = $&act_min_v"
 echo "i_off_ua = $&i_off_ua"
 echo "p_off_v = $&p_off_v"
 .endc

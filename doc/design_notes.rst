@@ -416,11 +416,12 @@ de6e421) then reads gaps of 52.4 to 74.1 ps, 72.6 ps or more at sf_cold, and a w
 0.19 ps at worst, with no phase lost. Its power misses the tt budget at ff_cold (9.13 mW),
 ff_hot_slowrc and ss_cold_highv, as it did before.
 
-As built, div2_width_mc reads 4.2 to 23.8 ps at tt, 8.2 to 36.0 ps at ss_hot, 4.1 to 53.8 ps at
-ss_cold and 3.0 to 20.6 ps at ff_hot, and no sample loses a phase. The converter outputs are high
-for 42 % (ss_cold) to 49 % (tt, ff_hot) of the period, and each phase still starts on the hold,
-about 150 ps after the converter output that opens it has risen (nominal, 1880 MHz clock, 8/0.2 um
-pfets). The divider takes 6.59 mW at tt with the 1880 MHz clock (6.55 mW before). At ss_cold the
+With this change (at de6e421), div2_width_mc read 4.2 to 23.8 ps at tt, 8.2 to 36.0 ps at
+ss_hot, 4.1 to 53.8 ps at ss_cold and 3.0 to 20.6 ps at ff_hot, and no sample lost a phase. The
+converter outputs are high for 42 % (ss_cold) to 49 % (tt, ff_hot) of the period, and each phase
+still starts on the hold, about 150 ps after the converter output that opens it has risen
+(nominal, 1880 MHz clock, 8/0.2 um pfets). The divider took 6.59 mW at tt with the 1880 MHz clock
+(6.55 mW before). At ss_cold the
 falling edge comes 200 to 240 ps after the latch crossing, and the input pair, the mirror and the
 first stage each add a few ps of spread through that delay. A 2 ps spread on every die needs phase
 edges that the bench clock itself sets rather than four converters, which is a change of the
@@ -435,6 +436,44 @@ traced.
 Under the lock that runs iso_mc's 12 samples at every corner, the divider before this change lost
 a gate in 10 of the 12 ss_cold samples, and the other two read 25.3 and 30.1 dB (duplex, cs_swbank
 and cs_clkdrv extracted, at 30d3105).
+
+**The latches followed the 760 MHz clock under mismatch at ff_hot.** The div2 testbench's order
+count (``order_miss``: of 32 P rises, those that break the P0..P3 order at fM) read 24 or 32 in 6
+of the 12 fixed-seed samples at ff_hot, lower low-band edge (760 MHz clock), and 32 in one sample
+at the low band's upper edge (920 MHz), and 0 everywhere at tt, ss_hot and ss_cold
+(div2_order_mc, ``signoff sim signoff/cadmus_split.toml div2 --corner C --samples 12``, schematic,
+at a91ad57). Whole duplex runs at ff_hot, lower low-band edge, stopped in 4 of 12 samples with a
+switch gate that never swung (samples 1, 2, 4 and 11, cs_swbank and cs_clkdrv extracted, same
+build). No mismatch run had been made in the low band, and the nominal ff_hot point divided.
+
+A scratch copy of the div2 deck for sample 1 with the latch nodes written showed the cause. The
+clock at the latch clock pairs is the buffer's soft-limited sine, ±0.46 V differential with
+2.8 V/ns at its crossing, so both latches are partly open for about 100 ps around each crossing.
+At ff_hot the master regenerates within that time: i - ib swung from +0.25 to -0.35 V within
+100 ps of the crossing, the slave, not yet closed, took the new state, and the master, tracking the
+slave, flipped back in the same half period. The master then changed state once per clock period,
+and P0 and P1 pulsed at the clock rate while P2 and P3 never rose. Each draw's offsets decided
+whether the race was won, and the nominal point, though it divided, read 4.0 ps (0.15 %) of width
+spread there against 0.3 ps or less elsewhere. With the converters no longer swinging rail to
+rail, the clock-activity hold's node fell to 1.03 V in that sample while the clock ran.
+
+The clock pair of each latch now has its hold side (MMC2, MSC2) at W = 20 um, twice the track side,
+so that at the crossing both latches lean to hold and the slave closes before the master opens.
+Scratch copies of the netlist with the hold sides at 12, 14, 20 and 28 um broke the order in 3, 0,
+0 and 0 of 40 samples at ff_hot, lower low-band edge, and at 14, 20 and 28 um none of the 12
+samples at any corner and band edge did. 20 um is kept for margin. As built, div2_order_mc reads 0
+in all 192 runs, the nominal width spread at ff_hot, lower low-band edge, is 0.24 ps, div2_width_mc
+reads 4.1 to 25.0 ps at tt, 7.9 to 35.4 ps at ss_hot, 4.3 to 53.6 ps at ss_cold and 2.7 to 20.5 ps
+at ff_hot, and the divider takes 6.62 mW at tt with the 1880 MHz clock (6.59 mW before). The
+hold's node stays at 1.27 V or more at ss_cold and 1.32 V or more at tt and ff_hot while the
+760 MHz clock runs (``act_min_v``, 12 samples, lower low-band edge). Duplex runs at ff_hot, lower
+low-band edge, read 28.1 to 28.8 dB of isolation over the 12 samples. With the clock stopped the
+latches rest balanced, and the I converters, which stay enabled, now rest inside their linear
+range, so the stopped macro draws 4.39 mW at tt against 4.08 mW before (clkstop, low-band
+centre). At the crossed corner sf_cold, 6 of the 24 high-band samples still lose phases, as they
+did before this change (``signoff sim benches/crossed.toml div2 --corner sf_cold --samples 12``);
+the low band there, and ff_cold, ff_hot_lowv, ff_hot_slowrc and fs_hot at the lower low-band
+edge, break no order in 12 samples.
 
 Switch voltages
 ---------------

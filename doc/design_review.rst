@@ -9,9 +9,8 @@ plan's model section while the model was built, and were checked by runs of the 
 DR-38 come from the review of the third build's results and of the plan revised for the fourth build
 (network B). The rows below cover those acted on in the fourth build, and DR-32 (the model's
 isolation) and DR-38 (every switch open with TX at 0 dBm), which were taken up after it. DR-39
-comes from mismatch runs of the whole macro and of the clock path at ss_cold. Each row
-says what was done and
-which bench or row covers it. "Pending" means the covering row runs in CI and prints its figure, but
+comes from mismatch runs of the whole macro and of the clock path at ss_cold, and DR-40 from those
+at ff_hot, lower low-band edge. Each row says what was done and which bench or row covers it. "Pending" means the covering row runs in CI and prints its figure, but
 the figure is not yet met and the row stands in ``signoff/pending``.
 
 .. list-table::
@@ -358,3 +357,9 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - blocks iso_mc
      - Single-mirror converters; no phase lost in 12 samples a corner.
      - ``iso_mc`` (every corner); pending ``div2_width_mc``
+   * - DR-40
+     - Mismatch at ff_hot, 760 MHz clock: latches race through at slow sine crossings; gates stop
+       or pulse at the clock rate.
+     - blocks il, iso
+     - Clock-pair hold sides twice the track sides; no sample breaks the order.
+     - ``div2_order_mc``; ``iso_mc``

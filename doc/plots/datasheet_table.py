@@ -62,6 +62,7 @@ LABELS = {
     "div2_width": "P width spread, % of the fM period",
     "div2_width_top": "P width spread, 1880 MHz clock",
     "div2_width_mc": "P width spread, high-band centre, mismatch samples",
+    "div2_order_mc": "P rises of 32 that break the P0..P3 order at fM, band edges, mismatch samples",
     "div2_phase": "P edge spacing error, % of the period",
     "clkdrv_power": "driver power, fM = 940 MHz",
     "clkdrv_dead_min": "G dead time at 0.15 V, smallest of four",
@@ -257,9 +258,13 @@ def rows(report_dir):
             worst_at = place(worst(spec, found)[0]) if found else ""
             if found and len(found) > 1 and all(point(where)[3] for where, _ in found):
                 corners = {point(where)[0] for where, _ in found}
-                each = len(found) // len(corners)
-                worst_at += (f" ({len(found)} samples)" if len(corners) == 1
-                             else f" ({each} samples at each of {len(corners)} corners)")
+                places = {point(where)[1:3] for where, _ in found}
+                each = len(found) // (len(corners) * len(places))
+                worst_at += (f" ({len(found)} samples)" if len(corners) * len(places) == 1
+                             else f" ({each} samples at each of {len(corners)} corners)"
+                             if len(places) == 1
+                             else f" ({each} samples at each of {len(corners)} corners"
+                                  f" and {len(places)} band points)")
             table[group].append([
                 spec["name"], LABELS.get(spec["name"], spec.get("about", "")), limit_text(spec),
                 number(min(numbers), unit) if numbers else "",
