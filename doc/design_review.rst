@@ -9,9 +9,10 @@ plan's model section while the model was built, and were checked by runs of the 
 DR-38 come from the review of the third build's results and of the plan revised for the fourth build
 (network B). The rows below cover those acted on in the fourth build, and DR-32 (the model's
 isolation) and DR-38 (every switch open with TX at 0 dBm), which were taken up after it. DR-39
-comes from mismatch runs of the whole macro and of the clock path at ss_cold, and DR-40 from those
-at ff_hot, lower low-band edge. Each row says what was done and which bench or row covers it. "Pending" means the covering row runs in CI and prints its figure, but
-the figure is not yet met and the row stands in ``signoff/pending``.
+comes from mismatch runs of the whole macro and of the clock path at ss_cold, DR-40 from those at
+ff_hot, lower low-band edge, and DR-41 from a reading of the datasheet against the testbench. Each
+row says what was done and which bench or row covers it. "Pending" means the covering row runs in
+CI and prints its figure, but the figure is not yet met and the row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +364,9 @@ the figure is not yet met and the row stands in ``signoff/pending``.
      - blocks il, iso
      - Clock-pair hold sides twice the track sides; no sample breaks the order.
      - ``div2_order_mc``; ``iso_mc``
+   * - DR-41
+     - Documents put TX at f0 + fM; the testbench reads IL, isolation and reverse transmission
+       10 MHz above each band point.
+     - documents
+     - Operating conditions and Worst at say so; edges themselves are not read.
+     - not covered: documents only

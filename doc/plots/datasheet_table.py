@@ -87,6 +87,12 @@ LABELS = {
 BAND = {0: "low", 1: "high"}
 EDGE = {-1: "lower edge", 1: "upper edge"}
 
+# The duplex testbench places TX one 10 MHz bin above f0 + fM, so these are read 10 MHz above the
+# band point that a run names (benches/freqplan.inc).
+ABOVE = {"duplex.il_db", "duplex.iso_db", "duplex.rev_db"}
+ISO_EDGES = ("Isolation at the band edges themselves is lower than the iso row's figures, "
+             "and the sign-off does not read it.")
+
 
 def number(value, unit):
     if value is None:
@@ -104,17 +110,20 @@ def number(value, unit):
     return text
 
 
-def place(where):
-    """'ss_hot band=0 fpos=1 sample 3' to 'ss_hot, low band upper edge, sample 3'."""
+def place(where, above=False):
+    """'ss_hot band=0 fpos=1 sample 3' to 'ss_hot, low band upper edge, sample 3', or with above
+    to 'ss_hot, 10 MHz above the upper low-band edge, sample 3'."""
     words = dict(re.findall(r"(band|fpos)=(-?\d+)", where))
     corner = where.split()[0]
     parts = [corner]
     if "band" in words:
         band = BAND[int(words["band"])]
         if "fpos" in words and int(words["fpos"]) != 0:
-            parts.append(f"{band} band {EDGE[int(words['fpos'])]}")
+            edge = EDGE[int(words["fpos"])]
+            parts.append(f"10 MHz above the {edge.split()[0]} {band}-band edge" if above
+                         else f"{band} band {edge}")
         elif "fpos" in words:
-            parts.append(f"{band}-band centre")
+            parts.append(f"10 MHz above {band}-band centre" if above else f"{band}-band centre")
         else:
             parts.append(f"{band} band")
     sample = re.search(r"sample (\d+)", where)
@@ -255,7 +264,7 @@ def rows(report_dir):
                 sources[key] = bench_source(folder, bench)
             unit = spec.get("unit", "")
             numbers = [value for _, value in found]
-            worst_at = place(worst(spec, found)[0]) if found else ""
+            worst_at = place(worst(spec, found)[0], spec["figure"] in ABOVE) if found else ""
             if found and len(found) > 1 and all(point(where)[3] for where, _ in found):
                 corners = {point(where)[0] for where, _ in found}
                 places = {point(where)[1:3] for where, _ in found}
@@ -318,7 +327,7 @@ def legend(sources):
 
 
 def electrical(table, sources):
-    return "\n\n".join([list_table("Whole macro", table["macro"]),
+    return "\n\n".join([list_table("Whole macro", table["macro"]), ISO_EDGES,
                          list_table("Blocks inside the whole-macro configuration", table["blocks"]),
                          list_table("Drawn blocks, each in its own configuration", table["drawn"]),
                          legend(sources)])
@@ -357,7 +366,7 @@ def readme_table(table):
     for row in table["macro"]:
         lines.append(f"| {row[0]} | {row[1]} | {row[2]} | {with_unit(row[4], row)} | "
                      f"{with_unit(worst_text(row), row)} | {row[6]} | {row[7]} |")
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n\n" + ISO_EDGES
 
 
 # generated regions: file, start marker, end marker, text maker
