@@ -35,29 +35,29 @@ build/signoff --write` wrote the table from that run's reports, together with th
 
 | Row | Figure | Limit | Typical | Worst | Worst at | Status |
 |---|---|---|---|---|---|---|
-| main_tt | smallest margin of a duplex run (job_db), tt | >= 0 dB | 0.11 / 0.82 dB | 0.11 dB | tt, low-band centre | met |
-| main | smallest margin of a duplex run (job_db), every corner | >= 0 dB | 0.11 / 0.82 dB | -0.39 dB | ss_hot, low-band centre | pending |
-| cl_low | ANT-to-RX conversion loss, low band | <= 7 dB | 6.89 dB | 7.75 dB | ss_hot, low band upper edge | pending |
-| cl_high | ANT-to-RX conversion loss, high band | <= 8 dB | 7.18 dB | 7.80 dB | ss_hot, high band upper edge | met |
+| main_tt | smallest margin of a duplex run (job_db), tt | >= 0 dB | 0.10 / 0.83 dB | 0.10 dB | tt, low-band centre | met |
+| main | smallest margin of a duplex run (job_db), every corner | >= 0 dB | 0.10 / 0.83 dB | -0.39 dB | ss_hot, low-band centre | pending |
+| cl_low | ANT-to-RX conversion loss, low band | <= 7 dB | 6.90 dB | 7.73 dB | ss_hot, low band upper edge | pending |
+| cl_high | ANT-to-RX conversion loss, high band | <= 8 dB | 7.17 dB | 7.80 dB | ss_hot, high band upper edge | met |
 | il_low | TX-to-ANT insertion loss, low band | <= 7 dB | 6.02 dB | 7.00 dB | ss_hot, 10 MHz above the upper low-band edge | met |
 | il_high | TX-to-ANT insertion loss, high band | <= 8 dB | 5.92 dB | 6.72 dB | ss_hot, 10 MHz above the upper high-band edge | met |
 | iso | TX-to-RX isolation | >= 25 dB | 31.3 / 32.1 dB | 28.5 dB | ff_hot, 10 MHz above the lower low-band edge | met |
-| iso_mc | TX-to-RX isolation, high-band centre, mismatch samples | >= 25 dB |  | 29.8 dB | ss_cold, 10 MHz above high-band centre, sample 4 (12 samples at each of 4 corners) | met |
-| rev | ANT-to-TX reverse transmission | <= -10 dB | -13.0 / -15.0 dB | -13.0 dB | tt, 10 MHz above low-band centre | met |
-| iip3_high | ANT-to-RX IIP3, high band | >= 3 dBm | +18.8 dBm | +11.1 dBm | ff_hot, high band upper edge | met |
-| startup | bench-clock cycles to the quadrature sequence | <= 20 cycles | 8.30 cycles (worst edge) | 9.57 cycles | ss_cold, high band upper edge | met |
-| p_clk | clock-path power, high band, tt | <= 16 mW | 15.2 mW | 15.9 mW | tt, high band upper edge | met |
-| model_cl | model against transistors, conversion loss | <= 0.5 dB | 0.07 / 0.22 dB | 0.22 dB | tt, high band | met |
+| iso_mc | TX-to-RX isolation, high-band centre, mismatch samples | >= 25 dB |  | 29.9 dB | ss_cold, 10 MHz above high-band centre, sample 4 (12 samples at each of 4 corners) | met |
+| rev | ANT-to-TX reverse transmission | <= -10 dB | -13.0 / -15.1 dB | -13.0 dB | tt, 10 MHz above low-band centre | met |
+| iip3_high | ANT-to-RX IIP3, high band | >= 3 dBm | +18.3 dBm | +11.3 dBm | ff_hot, high band upper edge | met |
+| startup | bench-clock cycles to the quadrature sequence | <= 20 cycles | 8.34 cycles (worst edge) | 9.77 cycles | ss_hot, high band upper edge | met |
+| p_clk | clock-path power, high band, tt | <= 16 mW | 15.3 mW | 15.9 mW | tt, high band upper edge | met |
+| model_cl | model against transistors, conversion loss | <= 0.5 dB | 0.08 / 0.21 dB | 0.21 dB | tt, high band | met |
 | iso_35 | isolation at band centre (stretch) | >= 35 dB | 31.3 / 32.1 dB | 29.9 dB | ss_cold, 10 MHz above low-band centre | not met (stretch) |
-| nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 5.53 / 6.48 dB | 16.8 dB | ss_cold, low-band centre | not met (stretch) |
-| iip3_slope | slope of the IIP3 product, -7.5 to -2.5 dBm per tone | 2.7 to 3.3 dB/dB | 5.80 dB/dB | 5.80 dB/dB | tt, high-band centre | pending |
-| switch_off | largest gate-to-channel voltage of an off switch | <= 0.43 V | 0.52 / 0.59 V | 0.62 V | ff_hot, high band upper edge | pending |
+| nf | noise figure, a .noise estimate (stretch) | <= 6 dB | 5.57 / 6.48 dB | 17.0 dB | ss_cold, low-band centre | not met (stretch) |
+| iip3_slope | slope of the IIP3 product, -7.5 to -2.5 dBm per tone | 2.7 to 3.3 dB/dB | 5.61 dB/dB | 5.61 dB/dB | tt, high-band centre | pending |
+| switch_off | largest gate-to-channel voltage of an off switch | <= 0.43 V | 0.51 / 0.59 V | 0.63 V | ff_hot, high band lower edge | pending |
 | switch_on | smallest overdrive of an on switch at the TX crest | >= 0.4 V | 0.76 / 0.60 V | 0.35 V | ss_cold, high band lower edge | pending |
-| switch_stress | largest voltage between two terminals of an RF-path nfet_01v8 | <= 1.98 V | 2.21 / 2.29 V | 2.46 V | ff_hot, high band lower edge | pending |
-| rf_node_min | lowest RF-path node voltage | >= -0.3 V | -0.52 / -0.60 V | -0.60 V | ff_hot, high band lower edge | pending |
+| switch_stress | largest voltage between two terminals of an RF-path nfet_01v8 | <= 1.98 V | 2.21 / 2.28 V | 2.46 V | ff_hot, high band lower edge | pending |
+| rf_node_min | lowest RF-path node voltage | >= -0.3 V | -0.51 / -0.60 V | -0.60 V | ff_hot, high band lower edge | pending |
 | switch_vth | switch finger threshold at 100 nA W/L | >= 0.53 V |  | 0.53 V | ff_hot | met |
 | model_cl_low | model conversion loss over the low band, worst of 5 MHz steps | <= 7 dB | 7.13 dB | 7.13 dB | tt, low band | pending |
-| model_iso | model against transistors, isolation at band centre | <= 2 dB | 0.09 / 0.51 dB | 0.51 dB | tt, high band | met |
+| model_iso | model against transistors, isolation at band centre | <= 2 dB | 0.10 / 0.52 dB | 0.52 dB | tt, high band | met |
 | model_iso_low | model isolation over the low band, worst of 5 MHz steps | >= 25 dB | 30.7 dB | 30.7 dB | tt, low band | met |
 
 Isolation at the band edges themselves is lower than the iso row's figures, and the sign-off does not read it.
