@@ -5,8 +5,8 @@ The design as built
 -------------------
 
 cadmus-split is a passive four-path mixer run in both directions at once. The RF path has no
-supply current. All of it goes to the clock path, 15.2 mW at tt in the high band (duplex, extracted
-blocks, run at de6e421).
+supply current. All of it goes to the clock path, 15.3 mW at tt in the high band (duplex, extracted
+blocks, run at bf52ca8).
 
 **Clock path.** The bench clock at 2fM enters cs_div2 through 50 ohm pad terminations and about
 0.5 pF of coupling into a CML buffer. Two CML master-slave latches divide it by two, with a 0.5 %
@@ -48,7 +48,7 @@ other three blocks are schematics, joined in the top cell by estimated wire load
 matrix over the harmonics of fM, with switch conductances from a clock-path run that carries the
 TX tone on COM and network admittances from .ac runs of the blocks. It places TX where the duplex
 testbench does and gives CL, IL, isolation and reverse transmission over both bands, within
-0.22 dB of CL and 0.51 dB of isolation of the transistors at tt, band centres (run at de6e421).
+0.21 dB of CL and 0.52 dB of isolation of the transistors at tt, band centres (run at bf52ca8).
 
 The sections below keep each design failure met while building the macro, with its cause and its
 fix, in the order they came up. Figures are from schematic simulations at tt unless a corner is
@@ -1848,6 +1848,11 @@ fault now reruns model_band at tt, whose two-copy switch runs take about 4 minut
 clean-clone run at deb9b56, with only documents and measurement code changed and every figure the
 same, took 47.7 minutes (35.6 minutes of spec runs and 10.4 minutes of faults).
 
+The div2_order_mc row added 192 div2 runs of 3 to 6 s each, eight side by side. The clean-clone
+``bash .ci/run`` at bf52ca8 took 19.4 minutes (139 minutes of CPU): 15.7 minutes of spec runs and
+3.1 minutes of planted faults. In it the model's band run took about 3.7 minutes and each of its
+band-centre runs about 2 minutes (file times of the run folders), so run_time stays pending.
+
 Real-number model
 -----------------
 
@@ -2027,7 +2032,11 @@ path, "The converters lost a phase under mismatch at ss_cold"), a stopped conver
 below its NAND's threshold, so every phase is low 1.2 to 1.6 ns after the stop at tt (clkstop, run
 at de6e421), 2.1 ns at ss_cold and 0.9 ns at ff_hot (low band, lower edge), and the hold cuts the Q
 converters 6.8 ns after the stop at tt, high-band centre (read in a scratch copy of the clkstop
-deck that saved the hold's nodes, which is not kept).
+deck that saved the hold's nodes, which is not kept). Since the clock pairs' hold sides were doubled
+(Clock path, "The latches followed the 760 MHz clock under mismatch at ff_hot"), the stopped latches
+rest balanced with the I converters inside their linear range in the tt run, and every phase is
+low 1.6 to 1.9 ns after the stop at tt (clkstop, run at bf52ca8), 2.6 ns at ss_cold and 1.5 ns at
+ff_hot (low band, lower edge).
 
 **A detector with a DC path would see a stopped clock as running.** The stopped converters rest
 at mid-rail, where any logic or switched-capacitor detector whose switches share a DC path
