@@ -10,14 +10,16 @@ blocks, run at bf52ca8).
 
 **Clock path.** The bench clock at 2fM enters cs_div2 through 50 ohm pad terminations and about
 0.5 pF of coupling into a CML buffer. Two CML master-slave latches divide it by two, with a 0.5 %
-offset in the master's hold pair that picks the start-up state. Four CML-to-CMOS converters, each
+offset in the master's hold pair that picks the start-up state, and each latch's clock pair has its
+hold side twice its track side, so that at the slow crossings of the lowest bench clock both
+latches hold and the state cannot race through both. Four CML-to-CMOS converters, each
 an input pair with one pfet mirror followed by a NAND, and NAND gating make the four 25 % phases P0
 to P3, and each phase is held low by an RC-timed nfet until the previous one has fallen, which gives
 a gap of about 60 ps at VDD/2 that tracks the corner. Once the bench clock stops, every phase falls
 within about 2 ns at tt and a clock-activity hold then cuts the Q converters, so the macro rests
 with every switch open, as it does with EN low. cs_clkdrv is four
 identical tapered inverter chains, the last pfet about 100 um wide, which drive the switch gates G0
-to G3 with 16 ps of dead time at 0.15 V (tt, top clock). The divider takes 6.59 mW and the drivers
+to G3 with 16 ps of dead time at 0.15 V (tt, top clock). The divider takes 6.62 mW and the drivers
 9.2 mW at tt with the 1880 MHz clock, each over its block budget.
 
 **Switches.** cs_swbank holds four nfet_01v8 switches from COM to B0 to B3, each 160 um wide in
