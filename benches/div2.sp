@@ -172,17 +172,19 @@ end
 let tw1 = toff - 2/fclk
 let tw0 = tw1 - 8*tm
 
-* order over the 32 rises from the first P0 rise two fM periods before
-* that window: each rise must be the next phase in P0..P3, its phase must
-* fall before the next rise, and the same phase must rise again one fM
+* order over the 32 rises from the first P0 rise in the two fM periods
+* before that window: each rise must be the next phase in P0..P3, its phase
+* must fall before the next rise, and the same phase must rise again one fM
 * period (within 5 %) later; a rise that breaks any of these, or is missing,
 * counts one. A divider that follows the bench clock, or a hold that stops
-* the phases while the clock runs, reads up to 32.
+* the phases while the clock runs, reads up to 32. The first rise is taken
+* before the window so that phases which only start again after EN's
+* restart cannot stand in for it.
 let tord = tw0 - 2*tm
 let e0 = -1
 let e = 0
 while (e < nev) & (e0 < 0)
-  if (evp[e] = 0) & (evt[e] >= tord)
+  if (evp[e] = 0) & (evt[e] >= tord) & (evt[e] < tw0)
     let e0 = e
   end
   let e = e + 1

@@ -454,10 +454,11 @@ clock at the latch clock pairs is the buffer's soft-limited sine, ±0.46 V diffe
 At ff_hot the master regenerates within that time: i - ib swung from +0.25 to -0.35 V within
 100 ps of the crossing, the slave, not yet closed, took the new state, and the master, tracking the
 slave, flipped back in the same half period. The master then changed state once per clock period,
-and P0 and P1 pulsed at the clock rate while P2 and P3 never rose. Each draw's offsets decided
-whether the race was won, and the nominal point, though it divided, read 4.0 ps (0.15 %) of width
-spread there against 0.3 ps or less elsewhere. With the converters no longer swinging rail to
-rail, the clock-activity hold's node fell to 1.03 V in that sample while the clock ran.
+and P0 and P1 pulsed at the clock rate while P2 and P3 never rose. In sample 3 (the same deck
+with the phases written) they came at fM but in reverse order, P3, P2, P1, P0. Each draw's offsets
+decided whether the race was won, and the nominal point, though it divided, read 4.0 ps (0.15 %) of
+width spread there against 0.3 ps or less elsewhere. With the converters no longer swinging rail
+to rail, the clock-activity hold's node fell to 1.03 V in sample 1 while the clock ran.
 
 The clock pair of each latch now has its hold side (MMC2, MSC2) at W = 20 um, twice the track side,
 so that at the crossing both latches lean to hold and the slave closes before the master opens.
