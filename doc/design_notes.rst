@@ -465,16 +465,18 @@ so that at the crossing both latches lean to hold and the slave closes before th
 Scratch copies of the netlist and the div2 deck with the hold sides at 12, 14 and 20 um broke the
 order in 3, 0 and 0 of 40 samples at ff_hot, lower low-band edge, and at 14, 20 and 28 um every one
 of the 12 samples at every corner and band edge found the ordered sequence from power-up
-(``start_cycles``). 20 um, about 1.4 times the narrowest that held, is kept for margin. As built,
-div2_order_mc reads 0 in all 192 runs, the nominal width spread at ff_hot, lower low-band edge, is
-0.24 ps, div2_width_mc reads 4.1 to 25.0 ps at tt, 7.9 to 35.4 ps at ss_hot, 4.3 to 53.6 ps at
-ss_cold and 2.7 to 20.5 ps at ff_hot, and the divider takes 6.62 mW at tt with the 1880 MHz clock
-(6.59 mW before). The hold's node stays at 1.27 V or more at ss_cold and 1.32 V or more at tt and
-ff_hot while the 760 MHz clock runs (``act_min_v``, 12 samples, lower low-band edge). Duplex runs at
-ff_hot, lower low-band edge, read 28.1 to 28.8 dB of isolation over the 12 samples. With the clock
-stopped the latches rest balanced, and the I converters, which stay enabled, now rest inside their
-linear range, so the stopped macro draws 4.39 mW at tt against 4.08 mW before (clkstop, low-band
-centre) and 8.35 mW at ff_hot (lower low-band edge). At the crossed corner sf_cold, 6 of the 24
+(``start_cycles``). 20 um, about 1.4 times the narrowest that held, is kept for margin. As built
+(the fresh-clone sign-off run at bf52ca8 unless another run is named), div2_order_mc reads 0 in all
+192 runs, the nominal width spread at ff_hot, lower low-band edge, is 0.24 ps, div2_width_mc reads
+4.1 to 25.0 ps at tt, 7.9 to 35.4 ps at ss_hot, 4.3 to 53.6 ps at ss_cold and 2.7 to 20.5 ps at
+ff_hot, and the divider takes 6.62 mW at tt with the 1880 MHz clock (6.59 mW before). The hold's
+node stays at 1.27 V or more at ss_cold and 1.32 V or more at tt and ff_hot while the 760 MHz clock
+runs (``act_min_v``, 12 samples, lower low-band edge, ``signoff sim`` of div2). Duplex runs at
+ff_hot, lower low-band edge, read 28.1 to 28.8 dB of isolation over the 12 samples (``signoff sim``
+of duplex with ``--samples 12``, the circuit of 43f9c9f). With the clock stopped the latches rest
+balanced, and the I converters, which stay enabled, now rest inside their linear range, so the
+stopped macro draws 4.39 mW at tt against 4.08 mW before (clkstop, low-band centre) and 8.35 mW at
+ff_hot (lower low-band edge, ``signoff sim`` of clkstop). At the crossed corner sf_cold, 6 of the 24
 high-band samples still lose phases, as they did before this change (``signoff sim
 benches/crossed.toml div2 --corner sf_cold --samples 12``); the low band there, and ff_cold,
 ff_hot_lowv, ff_hot_slowrc and fs_hot at the lower low-band edge, break no order in 12 samples.
@@ -2037,10 +2039,9 @@ below its NAND's threshold, so every phase is low 1.2 to 1.6 ns after the stop a
 at de6e421), 2.1 ns at ss_cold and 0.9 ns at ff_hot (low band, lower edge), and the hold cuts the Q
 converters 6.8 ns after the stop at tt, high-band centre (read in a scratch copy of the clkstop
 deck that saved the hold's nodes, which is not kept). Since the clock pairs' hold sides were doubled
-(Clock path, "The latches followed the 760 MHz clock under mismatch at ff_hot"), the stopped latches
-rest balanced with the I converters inside their linear range in the tt run, and every phase is
-low 1.6 to 1.9 ns after the stop at tt (clkstop, run at bf52ca8), 2.6 ns at ss_cold and 1.5 ns at
-ff_hot (low band, lower edge).
+(Clock path, "The latches followed the 760 MHz clock under mismatch at ff_hot", which gives the
+stopped converters' state and power), every phase is low 1.6 to 1.9 ns after the stop at tt
+(clkstop, run at bf52ca8), 2.6 ns at ss_cold and 1.5 ns at ff_hot (low band, lower edge).
 
 **A detector with a DC path would see a stopped clock as running.** The stopped converters rest
 at mid-rail, where any logic or switched-capacitor detector whose switches share a DC path
