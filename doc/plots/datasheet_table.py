@@ -265,6 +265,8 @@ def rows(report_dir):
             unit = spec.get("unit", "")
             numbers = [value for _, value in found]
             worst_at = place(worst(spec, found)[0], spec["figure"] in ABOVE) if found else ""
+            if len(found) > 1 and len({value for _, value in found}) == 1:
+                worst_at = "the same at every point"
             if found and len(found) > 1 and all(point(where)[3] for where, _ in found):
                 corners = {point(where)[0] for where, _ in found}
                 places = {point(where)[1:3] for where, _ in found}

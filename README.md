@@ -21,7 +21,8 @@ RANGE selects the band at the antenna: 400 to 480 MHz, or 860 to 960 MHz. The da
 ## Results
 
 The figures below come from one whole run, `signoff run signoff/cadmus_split.toml` inside
-`bash .ci/run` on a fresh clone (commit bf52ca8, 19 minutes on 8 cores), in which cs_swbank and
+`bash .ci/run` on a fresh clone (commit 8ce78be, 18 minutes on 8 cores; the run at bf52ca8 gave
+the same figures), in which cs_swbank and
 cs_clkdrv are simulated from their extracted layouts (capacitance only) with the rw_* estimate of
 the contact and bus resistance that such an extraction leaves out, and the other three blocks as
 schematics, with the inductors as the Q = 10 model and the estimated wire loads between blocks. The
